@@ -1,0 +1,50 @@
+spillway-guard quiescent current
+.include blocks/spillway.spice
+
+* supply and logic supply
+Vsupply vdd 0 pwl(0 0 20u {vdd})
+Vlogic vddd 0 {vddd}
+
+* switch on from 50 us, no load, ISENSE at 0 V
+Ven_source en_source 0 pwl(0 0 50u 0 50.01u {vdd})
+Ren en_source en 10k
+Vpin isense 0 0
+Cout vout 0 100n
+
+* trim logic idle, fuses unburnt
+Rtrim trim 0 10k
+Rfuse0 fuse0 0 10k
+Rfuse1 fuse1 0 10k
+Rfuse2 fuse2 0 10k
+Rfuse3 fuse3 0 10k
+Rfuse4 fuse4 0 10k
+Rfuse5 fuse5 0 10k
+Rcode0 code0 0 10k
+Rcode1 code1 0 10k
+Rcode2 code2 0 10k
+Rcode3 code3 0 10k
+Rcode4 code4 0 10k
+Rcode5 code5 0 10k
+Rhold hold_l 0 10k
+Cbelow below_l 0 10f
+Ctrim trim_l 0 10f
+
+* device under test
+Xdut vdd 0 vout en isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
++ vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l spillway
+Creset reset_n 0 1p
+Cbor bor 0 1p
+
+.control
+save v(reset_n) i(vsupply) i(vpin)
+tran 0.5u 600u
+meas tran release when v(reset_n)=1.6 rise=1
+let start = release + 100u
+meas tran supply_current avg i(vsupply) from=$&start to=600u
+meas tran isense_current avg i(vpin) from=$&start to=600u
+let iq = -supply_current*1e6
+let isense = isense_current*1e6
+echo "iq_ua = $&iq"
+echo "isense_ua = $&isense"
+.endc
+.end

@@ -1,0 +1,48 @@
+spillway-guard power-on reset
+.include blocks/spillway.spice
+
+.param tramp=1m
+.param vhigh=3.3
+
+* supply: slow rise through the rising threshold, power down, then a 0 to 3.3 V ramp of tramp
+Vsupply supply 0 pwl(0 0 20u 2.85 170u 2.85 470u 3.15 700u 3.15 720u 0 1000u 0 {1000u + tramp} {vhigh})
+Rsupply supply vdd 0.1
+Vlogic vddd 0 {vddd}
+
+* 10 uA sunk by RESET_N, fading out within 0.1 V of VDD
+Bload vdd reset_n i=10u*min(1, max(0, (v(vdd) - v(reset_n))/0.1))
+
+* trim logic idle, fuses unburnt, switch off
+Rtrim trim 0 10k
+Ren en 0 10k
+Rfuse0 fuse0 0 10k
+Rfuse1 fuse1 0 10k
+Rfuse2 fuse2 0 10k
+Rfuse3 fuse3 0 10k
+Rfuse4 fuse4 0 10k
+Rfuse5 fuse5 0 10k
+Rcode0 code0 0 10k
+Rcode1 code1 0 10k
+Rcode2 code2 0 10k
+Rcode3 code3 0 10k
+Rcode4 code4 0 10k
+Rcode5 code5 0 10k
+Rhold hold_l 0 10k
+Cbelow below_l 0 10f
+Ctrim trim_l 0 10f
+Vpin isense 0 0
+
+* device under test
+Xdut vdd 0 vout en isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
++ vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l spillway
+Cout vout 0 100n
+
+.tran 0.2u {1500u + tramp}
+.control
+save v(vdd) v(reset_n) v(bor)
+run
+set wr_vecnames
+set wr_singlescale
+wrdata reset.txt v(vdd) v(reset_n) v(bor)
+.endc
+.end

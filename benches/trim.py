@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Trim search and threshold ramps"""
+
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from spillway import measure, spice  # noqa: E402
+from spillway.waveform import read_table  # noqa: E402
+
+TARGET = 2.90
+LSB = 7.5e-3
+TRIM_VOLTAGE = TARGET - LSB / 2
+TRIM_TEMP = 27
+TEMPS = [-20, 27, 85]
+MIDSCALE = 32
+
+# Supply corners of the ramps: (time in us, VDD)
+# Each threshold is crossed at 0.2 mV/us near where it is expected; the untrimmed one can lie anywhere in the range.
+SUPPLY = [(0, 0), (20, 3.2), (150, 3.2), (170, 2.96), (770, 2.84), (790, 2.75),
+          (840, 2.75), (860, 2.92), (1510, 3.05), (1530, 3.2),
+          (1600, 3.2), (2500, 2.75)]
+FALL = 150
+RISE = 840
+UNTRIMMED = 1600
+END = 2500
+
+BENCH = """
+* bandgap and threshold core
+Xreference vdd 0 vbg ready ib_cmp ib_dac ib_dly ib_sns bandgap
+Xcore vdd 0 vbg ib_cmp ib_dac d0 d1 d2 d3 d4 d5 rstn hold below bor_core
+
+* next-stage loads of the unused outputs
+XMdelay_load ib_dly ib_dly 0 0 sg13_hv_nmos w=1u l=4u
+XMsense_load ib_sns ib_sns 0 0 sg13_hv_nmos w=1u l=4u
+Cready ready 0 20f
+Cbelow below 0 20f
+
+* supply
+Vsupply vdd 0 {supply}
+
+* code, tap select and hold at VDD level through 10 kOhm
+{drivers}
+"""
+
+
+def driver(name, control):
+    """Return a VDD-level driver of one input from a 0 to 1 control source."""
+    return (f"V{name}_control {name}_control 0 {control}\n"
+            f"B{name} {name}_source 0 v=v(vdd)*v({name}_control)\n"
+            f"R{name} {name}_source {name} 10k\n")
+
+
+def step(start_us, before, after):
+    """Return a PWL control that moves from before to after at start_us."""
+    return f"pwl(0 {before} {start_us}u {before} {start_us + 0.01}u {after})"
+
+
+def deck(header, netlist, temp, supply, drivers, control):
+    """Return one deck at temp with the given supply and input drivers."""
+    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
+    body = BENCH.replace("{supply}", supply).replace("{drivers}", drivers)
+    return f"trim bench at {temp} C\n{header}\n{netlist}\n{body}\n.control\n{control}\n.endc\n.end\n"
+
+
+def code_drivers(code, later=None, at_us=None):
+    """Return drivers of D0..D5, switching to a later code at at_us when given."""
+    text = ""
+    for bit in range(6):
+        now = (code >> bit) & 1
+        if later is None:
+            text += driver(f"d{bit}", f"dc {now}")
+        else:
+            text += driver(f"d{bit}", step(at_us, now, (later >> bit) & 1))
+    return text
+
+
+def search(header, netlist, folder):
+    """Run the binary search at the trim voltage, from the MSB, as the trim logic does."""
+    code = 0
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        drivers = code_drivers(trial) + driver("rstn", "dc 0") + driver("hold", "dc 1")
+        supply = f"pwl(0 0 20u {TRIM_VOLTAGE})"
+        control = ("save v(below) v(vdd)\ntran 1u 150u\n"
+                   "meas tran below_end find v(below) at=149u\n"
+                   "meas tran vdd_end find v(vdd) at=149u\n")
+        output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, control), folder, f"search_bit{bit}")
+        values = spice.figures(output)
+        below = values["below_end"] > values["vdd_end"] / 2
+        print(f"trim: bit {bit}, code {trial:2d}: VDD {'below' if below else 'above'} threshold", file=sys.stderr)
+        if below:
+            code = trial
+    return code
+
+
+def ramps(header, netlist, folder, temp, code):
+    """Return the falling and rising thresholds at code and the falling threshold at mid-scale."""
+    supply = "pwl(" + " ".join(f"{moment}u {level}" for moment, level in SUPPLY) + ")"
+    drivers = (code_drivers(code, MIDSCALE, UNTRIMMED - 50)
+               + driver("rstn", f"pwl(0 1 {RISE - 30}u 1 {RISE - 29.99}u 0 "
+                                f"{UNTRIMMED - 50}u 0 {UNTRIMMED - 49.99}u 1)")
+               + driver("hold", "dc 0"))
+    control = (f"save v(vdd) v(below)\ntran 1u {END}u\n"
+               "set wr_vecnames\nset wr_singlescale\n"
+               f"wrdata ramp_{temp}.txt v(vdd) v(below)\n")
+    name = f"ramp_{temp}".replace("-", "m")
+    spice.run(deck(header, netlist, temp, supply, drivers, control), folder, name)
+    wave = read_table(folder / f"ramp_{temp}.txt", ["time", "v(vdd)", "v(below)"])
+    time, vdd, below = wave["time"], wave["v(vdd)"], wave["v(below)"]
+    level = TARGET / 2
+    fall = measure.threshold_from_ramp(time, vdd, below, level, "rise", FALL * 1e-6)
+    rise = measure.threshold_from_ramp(time, vdd, below, level, "fall", RISE * 1e-6)
+    untrimmed = measure.threshold_from_ramp(time, vdd, below, level, "rise", UNTRIMMED * 1e-6)
+    return fall, rise, untrimmed
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    print(f"trim: corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}",
+          file=sys.stderr)
+
+    # Search at 27 C
+    code = search(header, netlist, folder)
+    print(f"code = {code}")
+    print(f"fuse_code = {code ^ MIDSCALE}")
+
+    # Ramp at each temperature with that code
+    for temp in TEMPS:
+        fall, rise, untrimmed = ramps(header, netlist, folder, temp, code)
+        print(f"trim: {temp} C: falling {fall:.4f} V, rising {rise:.4f} V, untrimmed {untrimmed:.4f} V",
+              file=sys.stderr)
+        print(f"vth_fall_v = {fall:.5f}")
+        print(f"hyst_mv = {(rise - fall) * 1e3:.3f}")
+        print(f"untrim_err_pct = {measure.ratio_error_pct(untrimmed, TARGET, 1):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, KeyError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

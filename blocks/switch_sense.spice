@@ -1,0 +1,261 @@
+* Load switch with current sense
+.subckt switch_sense VDD VSS EN VOUT ISENSE IB
+
+* power buses
+* The metal is a plain resistor with the kit's Rparasitic temperature coefficient, because signoff takes no Rparasitic subcircuit.
+* 10 mOhm feeds outside the Kelvin loop, 2 mOhm spread to each half of the array
+RRW1 VDD source_center 0.010 tc1=3.53e-3
+RRW2 source_center source_left 0.002 tc1=3.53e-3
+RRW3 source_center source_right 0.002 tc1=3.53e-3
+RRW4 drain_left drain_center 0.002 tc1=3.53e-3
+RRW5 drain_right drain_center 0.002 tc1=3.53e-3
+RRW6 drain_center VOUT 0.010 tc1=3.53e-3
+
+* Kelvin tap on the drain bus
+RRW7 drain_center sense_tap 1 tc1=3.53e-3
+XCW1 sense_tap VSS cparasitic c=10f
+
+* switch array
+* 100 instances of 16 fingers of 11.875 um at 0.45 um, 19 mm in all, 17 mV at 60 mA typical
+XS000 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS001 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS002 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS003 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS004 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS005 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS006 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS007 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS008 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS009 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS010 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS011 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS012 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS013 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS014 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS015 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS016 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS017 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS018 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS019 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS020 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS021 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS022 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS023 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS024 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS025 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS026 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS027 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS028 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS029 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS030 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS031 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS032 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS033 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS034 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS035 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS036 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS037 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS038 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS039 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS040 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS041 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS042 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS043 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS044 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS045 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS046 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS047 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS048 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS049 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS050 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS051 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS052 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS053 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS054 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS055 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS056 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS057 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS058 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS059 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS060 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS061 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS062 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS063 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS064 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS065 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS066 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS067 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS068 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS069 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS070 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS071 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS072 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS073 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS074 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS075 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS076 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS077 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS078 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS079 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS080 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS081 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS082 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS083 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS084 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS085 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS086 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS087 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS088 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS089 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS090 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS091 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS092 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS093 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS094 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS095 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS096 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS097 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS098 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+XS099 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+
+* replica
+* 16 single fingers of the switch's unit, 8 in each half, so 1:100 with identical geometry
+XR00 replica gate source_left VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR01 replica gate source_left VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR02 replica gate source_left VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR03 replica gate source_left VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR04 replica gate source_left VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR05 replica gate source_left VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR06 replica gate source_left VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR07 replica gate source_left VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR08 replica gate source_right VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR09 replica gate source_right VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR10 replica gate source_right VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR11 replica gate source_right VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR12 replica gate source_right VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR13 replica gate source_right VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR14 replica gate source_right VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XR15 replica gate source_right VDD sg13_hv_pmos w=11.875u l=0.45u ng=1
+XCW2 replica VSS cparasitic c=20f
+XCW3 gate VSS cparasitic c=50f
+
+* enable pull-down
+* about 0.3 uA at 3.3 V, three long devices in series
+XMEN1 EN VDD enable_leak_1 VSS sg13_hv_nmos w=0.3u l=100u
+XMEN2 enable_leak_1 VDD enable_leak_2 VSS sg13_hv_nmos w=0.3u l=100u
+XMEN3 enable_leak_2 VDD VSS VSS sg13_hv_nmos w=0.3u l=100u
+
+* enable inverters
+XMEI1 enable_bar EN VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMEI2 enable_bar EN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMEI3 enable enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMEI4 enable enable_bar VDD VDD sg13_hv_pmos w=1u l=0.5u
+XCW4 EN VSS cparasitic c=5f
+
+* bias input
+* 200 nA from IB, dumped to VSS while the switch is off
+XMB1 IB enable bias_n VSS sg13_hv_nmos w=2u l=0.5u
+XMB2 bias_n bias_n VSS VSS sg13_hv_nmos w=4u l=20u
+XMB3 IB enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMB9 bias_n enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u
+XCW5 bias_n VSS cparasitic c=10f
+
+* fold source bias
+* 200 nA into a PMOS diode, the resistor sets the cascode gate 0.2 V below it
+XMB4 bias_p bias_p VDD VDD sg13_hv_pmos w=10u l=40u
+XRB1 bias_p cascode_p VSS rhigh w=1u l=680u
+XMB5 cascode_p bias_n VSS VSS sg13_hv_nmos w=4u l=20u
+XMB6 bias_p enable VDD VDD sg13_hv_pmos w=1u l=0.5u
+XCW6 bias_p VSS cparasitic c=10f
+XCW7 cascode_p VSS cparasitic c=10f
+
+* fold bias start-up
+* Pull 2 uA from the fold bias until its own mirror conducts, because 0.2 uA alone takes
+* tens of microseconds to bring the fold sources' gate capacitance down from VDD.
+XMK1 start_kick bias_ready bias_p VDD sg13_hv_pmos w=1u l=1u
+XMK2 start_kick bias_n VSS VSS sg13_hv_nmos w=40u l=20u
+XMK3 bias_ready bias_p VDD VDD sg13_hv_pmos w=2u l=40u
+XMK4 bias_ready bias_n VSS VSS sg13_hv_nmos w=1u l=40u
+XCW19 start_kick VSS cparasitic c=5f
+XCW20 bias_ready VSS cparasitic c=5f
+
+* NMOS cascode bias
+* 200 nA into a mirror-type diode, 0.15 V above it for 0.3 V across the mirror
+XMB7 cascode_n bias_p VDD VDD sg13_hv_pmos w=10u l=40u
+XRB2 cascode_n cascode_n_low VSS rhigh w=1u l=551u
+XMB8 cascode_n_low cascode_n_low VSS VSS sg13_hv_nmos w=6.67u l=80u
+XCW8 cascode_n VSS cparasitic c=10f
+
+* tail
+* about 1 uA, 0.5 uA per input device
+* Mirror the tail from the PMOS-fed cascode reference, not from IB, so that it rises no
+* faster than the fold sources at enable and never drags the fold nodes below the tail.
+XMT1 tail cascode_n_low VSS VSS sg13_hv_nmos w=8.34u l=20u
+XCW9 tail VSS cparasitic c=20f
+
+* input pair
+* 5000 um2 each for 0.14 mV pair offset sigma, gates near VDD
+XMI1 fold_1 sense_tap tail VSS sg13_hv_nmos w=200u l=25u
+XMI2 fold_2 replica tail VSS sg13_hv_nmos w=200u l=25u
+
+* fold sources
+* 0.8 uA each, 1600 um2 and long for low gm, about 0.07 mV at the input
+XMF1 fold_1 bias_p VDD VDD sg13_hv_pmos w=40u l=40u
+XMF2 fold_2 bias_p VDD VDD sg13_hv_pmos w=40u l=40u
+XCW10 fold_1 VSS cparasitic c=20f
+XCW11 fold_2 VSS cparasitic c=20f
+
+* PMOS cascodes
+* 0.3 uA each, long for output resistance
+XMC1 load_gate cascode_p fold_1 VDD sg13_hv_pmos w=10u l=8u
+XMC2 amplifier_out cascode_p fold_2 VDD sg13_hv_pmos w=10u l=8u
+
+* NMOS cascodes
+XMC3 load_gate cascode_n load_1 VSS sg13_hv_nmos w=10u l=8u
+XMC4 amplifier_out cascode_n load_2 VSS sg13_hv_nmos w=10u l=8u
+XCW12 load_1 VSS cparasitic c=10f
+XCW13 load_2 VSS cparasitic c=10f
+
+* active load mirror
+* 800 um2 each for about 0.05 mV at the input, drains held equal by the cascodes
+* The output side is 0.2% narrower to set about 40 uV of offset toward cut-off.
+XMM1 load_1 load_gate VSS VSS sg13_hv_nmos w=10u l=80u
+XMM2 load_2 load_gate VSS VSS sg13_hv_nmos w=9.98u l=80u
+XCW14 load_gate VSS cparasitic c=10f
+
+* sense hold until the switch is on
+* Keep the cascode off until the switch gate is below about 0.6 V, because the load
+* capacitor's inrush would otherwise pull the amplifier output down and leave sense current
+* flowing for hundreds of microseconds at no load.
+XMH1 switch_on gate VSS VSS sg13_hv_nmos w=2u l=1u
+XMH2 switch_on gate VDD VDD sg13_hv_pmos w=0.5u l=20u
+XMH3 amplifier_out switch_on VDD VDD sg13_hv_pmos w=0.5u l=5u
+XCW18 switch_on VSS cparasitic c=5f
+
+* precharge while disabled
+* Hold the tail and fold nodes at VDD while disabled, because the input pair's large gate
+* capacitance would otherwise take over 100 us to settle from the 1 uA tail current.
+XMO1 amplifier_out enable VDD VDD sg13_hv_pmos w=0.5u l=5u
+XMO2 tail enable VDD VDD sg13_hv_pmos w=0.5u l=5u
+XMO3 fold_1 enable VDD VDD sg13_hv_pmos w=0.5u l=5u
+XMO4 fold_2 enable VDD VDD sg13_hv_pmos w=0.5u l=5u
+
+* compensation
+* dominant pole at the cascode gate, 0.6 pF beside the cascode's own gate
+XCC1 amplifier_out VDD cap_cmim w=20u l=20u
+XCW15 amplifier_out VSS cparasitic c=20f
+
+* sense cascode
+* 0.6 mA at 60 mA load at about 1.25 V source-gate
+* Make it long, because its leakage at the amplifier's top swing flows into ISENSE at no load.
+XMS1 ISENSE amplifier_out replica VDD sg13_hv_pmos w=240u l=2u ng=16
+XCW16 ISENSE VSS cparasitic c=50f
+
+* gate driver
+* 2.2 uA sink slews the gate over about 50 us, a fast pull-up turns the switch off
+XMG1 gate enable gate_sink VSS sg13_hv_nmos w=2u l=0.5u
+XMG2 gate_sink bias_n VSS VSS sg13_hv_nmos w=44u l=20u
+XMG3 gate enable VDD VDD sg13_hv_pmos w=4u l=0.5u
+XCW17 gate_sink VSS cparasitic c=10f
+
+.ends switch_sense

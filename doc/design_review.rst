@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second set of cases was read against it later. Each row gives the failing case, its severity, the fix (or the reason for none) and the run that covers it. Runs named here are benches of ``signoff/spillway.toml`` or block benches under ``benches/blocks``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - VDD stops at 2.93 V between the thresholds at ss_cold while VBG is still settling. With the tap chosen by BELOW, the comparator moves to the falling tap and reset is released below the rising threshold.
+     - blocking
+     - The tap follows the reset state, not BELOW. bor_core selects the rising tap while RSTN and HOLD are low, so the delay runs against the rising threshold and any fall of START discharges it.
+     - top bench, checkpoint ``reset_low_in_pause`` (400 us at 2.92 V); reset bench ``delay_us``
+   * - 2
+     - Sense ratio at ff_cold with mismatch: too small a drop and one switch instance against one replica instance give 10 to 12% against 10%.
+     - blocking
+     - Switch of about 19 mm; switch and replica from separate unit instances of identical fingers, replica of 16; amplifier input pair near 2500 um2 per device.
+     - sense bench, rows ``sense_ratio``, ``sense_ratio_mismatch``, ``switch_drop``
+   * - 3
+     - tt, no load: an offset toward conduction passes about 4 uA per 0.1 mV into ISENSE and breaks the 12 uA row.
+     - major
+     - Mirror balanced at the cascode gate level, residual offset toward cut-off. The drop detector that holds the cascode off below 1.5 mV is not built yet and stands in the pending list.
+     - iq bench (prints ``isense_ua``), row ``quiescent``
+   * - 4
+     - The search ran on the fuse encoding while the DAC saw the MSB inverted, so it searched half the range.
+     - minor
+     - The search register holds the DAC code; CODE is that register with its MSB inverted, and trim_interface inverts the MSB after the FUSE/CODE mux.
+     - top bench checkpoints ``code_inside_range`` and ``fused_threshold``; trim_interface block bench
+   * - 5
+     - The LSB is I_LSB times the resistance above the injection node, so 1.5 nA gave only 4.5 mV and too small a range.
+     - minor
+     - I_LSB of about 2.4 nA from IB_DAC, which is VBG over an rhigh resistance, injected at the falling tap.
+     - trim bench ``untrim_err_pct``; row ``trim_coverage`` waits for the model
+   * - 6
+     - A settle time counted from the end of a 1 ms ramp can be negative, and so can a signed model error.
+     - minor
+     - The start-up bench is to print 0 when VBG is already in its band and the model its error's magnitude. Neither bench is built yet.
+     - pending list
+   * - 7
+     - The drawn core's configuration of kind analog has no locked limits file.
+     - not a fault
+     - None needed.
+     - not yet run: bor_core is not drawn
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - During the trim search at 2.896 V the comparator on the held falling tap reports "above" for several steps, the delay expires and RESET_N rises below the rising threshold.
+     - major
+     - por_logic takes NOT HOLD into START, so the delay capacitor stays discharged and RESET_N low while the TRIM-gated HOLD is active.
+     - top bench checkpoint ``reset_low_in_search``
+   * - 9
+     - A bandgap stuck in a wrong stable state is already within 1% of its own final value, so the start-up bench would print 0 and pass.
+     - major
+     - The start-up bench is to require the final VBG inside an absolute window around its designed value and READY high before it prints a settle time. The bench is not built yet; the rule is in its pending row.
+     - pending list
+   * - 10
+     - No bench covered the shipped state (TRIM low, fuses burnt), so an MSB inverter on the CODE path only, or swapped FUSE bits, would escape.
+     - major
+     - The MSB inverter sits after the mux. The top bench latches CODE into the FUSE inputs when DONE rises, lowers TRIM and measures the falling threshold in the dip against 2.90 V within 15 mV. The trim_interface block bench drives each FUSE bit alone to its DAC input.
+     - top bench checkpoint ``fused_threshold``; trim_interface block bench

@@ -1,0 +1,1 @@
+"""spillway-guard measurement and bench support"""
