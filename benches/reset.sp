@@ -5,12 +5,13 @@ spillway-guard power-on reset
 .param vhigh=3.3
 
 * supply: slow rise through the rising threshold, power down, then a 0 to 3.3 V ramp of tramp
-Vsupply supply 0 pwl(0 0 20u 2.85 170u 2.85 470u 3.15 700u 3.15 720u 0 1000u 0 {1000u + tramp} {vhigh})
+Vsupply supply 0 pwl(0 0 20u 2.85 170u 2.85 470u 3.15 700u 3.15 800u 0 1000u 0 {1000u + tramp} {vhigh})
 Rsupply supply vdd 0.1
 Vlogic vddd 0 {vddd}
 
-* 10 uA sunk by RESET_N, fading out within 0.1 V of VDD
-Bload vdd reset_n i=10u*min(1, max(0, (v(vdd) - v(reset_n))/0.1))
+* 10 uA sunk by RESET_N, fading out within about 0.1 V of VDD
+* A smooth fade keeps Newton's method away from the corners of a clipped source.
+Bload vdd reset_n i=10u*tanh((v(vdd) - v(reset_n))/0.05)
 
 * trim logic idle, fuses unburnt, switch off
 Rtrim trim 0 10k

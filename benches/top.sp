@@ -30,7 +30,7 @@ Ren en_source en 10k
 
 * tester: burn CODE into the fuses when DONE rises
 .model fuse_latch d_dff
-.model to_unit dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+.model to_unit dac_bridge(out_low=0 out_high=1 t_rise=20n t_fall=20n)
 Afuse0 code_digital0 done_digital null null fuse_bit0 null fuse_latch
 Afuse1 code_digital1 done_digital null null fuse_bit1 null fuse_latch
 Afuse2 code_digital2 done_digital null null fuse_bit2 null fuse_latch
@@ -54,9 +54,10 @@ Rfuse5 fuse_source5 fuse5 10k
 
 * trim logic in Verilator
 * d_cosim lists each vector MSB first.
+* The bridges ramp in 20 ns, because 1 ns steps stopped the fast corners with 'timestep too small'.
 .model trim_logic d_cosim simulation="$ROOT/build/trim_fsm_cosim.so"
 .model to_digital adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd})
-.model to_logic dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+.model to_logic dac_bridge(out_low=0 out_high={vddd} t_rise=20n t_fall=20n)
 Alogic_in [below_l trim_l] [below_digital reset_digital] to_digital
 Alogic [below_digital reset_digital clock_digital]
 + [done_digital hold_digital code_digital5 code_digital4 code_digital3 code_digital2 code_digital1 code_digital0]
@@ -77,10 +78,10 @@ Xhold hold_l hold_raw vddd 0 sg13g2_buf_1
 Xdut vdd 0 vout en isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 + vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l spillway
 
-* loads: 60 mA from 1500 us, ISENSE held at vpin
+* loads: 60 mA from 1500 us, ISENSE held at vpin once VDD is up
 Cout vout 0 100n
 Iload vout 0 pwl(0 0 1500u 0 1510u 60m)
-Vpin isense 0 {vpin}
+Vpin isense 0 pwl(0 0 20u {vpin})
 
 .control
 save v(vdd) v(reset_n) v(bor) v(vout) i(vpin) v(done) v(trim) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -19,14 +19,15 @@ TEMPS = [-20, 27, 85]
 MIDSCALE = 32
 
 # Supply corners of the ramps: (time in us, VDD)
-# Each threshold is crossed at 0.2 mV/us near where it is expected; the untrimmed one can lie anywhere in the range.
+# Each trimmed threshold is crossed at 0.2 mV/us near where it is expected. The untrimmed one, at
+# the trim temperature only, is swept at 0.6 mV/us from +21% to -12% of the target, because mismatch
+# spreads it that far.
 SUPPLY = [(0, 0), (20, 3.2), (150, 3.2), (170, 2.96), (770, 2.84), (790, 2.75),
-          (840, 2.75), (860, 2.92), (1510, 3.05), (1530, 3.2),
-          (1600, 3.2), (2500, 2.75)]
+          (840, 2.75), (860, 2.92), (1510, 3.05), (1530, 3.2)]
+UNTRIMMED_SUPPLY = [(1600, 3.5), (3200, 2.55)]
 FALL = 150
 RISE = 840
 UNTRIMMED = 1600
-END = 2500
 
 BENCH = """
 * bandgap and threshold core
@@ -97,14 +98,15 @@ def search(header, netlist, folder):
     return code
 
 
-def ramps(header, netlist, folder, temp, code):
-    """Return the falling and rising thresholds at code and the falling threshold at mid-scale."""
-    supply = "pwl(" + " ".join(f"{moment}u {level}" for moment, level in SUPPLY) + ")"
+def ramps(header, netlist, folder, temp, code, untrimmed=False):
+    """Return the falling and rising thresholds at code, and the falling threshold at mid-scale when asked."""
+    corners = SUPPLY + (UNTRIMMED_SUPPLY if untrimmed else [])
+    supply = "pwl(" + " ".join(f"{moment}u {level}" for moment, level in corners) + ")"
     drivers = (code_drivers(code, MIDSCALE, UNTRIMMED - 50)
                + driver("rstn", f"pwl(0 1 {RISE - 30}u 1 {RISE - 29.99}u 0 "
                                 f"{UNTRIMMED - 50}u 0 {UNTRIMMED - 49.99}u 1)")
                + driver("hold", "dc 0"))
-    control = (f"save v(vdd) v(below)\ntran 1u {END}u\n"
+    control = (f"save v(vdd) v(below)\ntran 1u {corners[-1][0]}u\n"
                "set wr_vecnames\nset wr_singlescale\n"
                f"wrdata ramp_{temp}.txt v(vdd) v(below)\n")
     name = f"ramp_{temp}".replace("-", "m")
@@ -114,8 +116,9 @@ def ramps(header, netlist, folder, temp, code):
     level = TARGET / 2
     fall = measure.threshold_from_ramp(time, vdd, below, level, "rise", FALL * 1e-6)
     rise = measure.threshold_from_ramp(time, vdd, below, level, "fall", RISE * 1e-6)
-    untrimmed = measure.threshold_from_ramp(time, vdd, below, level, "rise", UNTRIMMED * 1e-6)
-    return fall, rise, untrimmed
+    if not untrimmed:
+        return fall, rise, None
+    return fall, rise, measure.threshold_from_ramp(time, vdd, below, level, "rise", UNTRIMMED * 1e-6)
 
 
 def main():
@@ -132,12 +135,15 @@ def main():
 
     # Ramp at each temperature with that code
     for temp in TEMPS:
-        fall, rise, untrimmed = ramps(header, netlist, folder, temp, code)
-        print(f"trim: {temp} C: falling {fall:.4f} V, rising {rise:.4f} V, untrimmed {untrimmed:.4f} V",
-              file=sys.stderr)
+        fall, rise, untrimmed = ramps(header, netlist, folder, temp, code, temp == TRIM_TEMP)
+        print(f"trim: {temp} C: falling {fall:.4f} V, rising {rise:.4f} V", file=sys.stderr)
         print(f"vth_fall_v = {fall:.5f}")
         print(f"hyst_mv = {(rise - fall) * 1e3:.3f}")
-        print(f"untrim_err_pct = {measure.ratio_error_pct(untrimmed, TARGET, 1):.4f}")
+
+        # Give the untrimmed error once a die, at the trim temperature
+        if untrimmed is not None:
+            print(f"trim: untrimmed {untrimmed:.4f} V", file=sys.stderr)
+            print(f"untrim_err_pct = {measure.ratio_error_pct(untrimmed, TARGET, 1):.4f}")
     return 0
 
 

@@ -35,6 +35,95 @@ switch_sense
      - The first cut cut the bias branch off.
      - IB is diverted to VSS while EN is low.
 
+bandgap
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - VBG rose 47 mV from -20 to 85 C (tt).
+     - R1 was too small, so the PTAT share of the current was too large.
+     - R1 was raised 1.25 times and the output resistor rescaled: 3.4 mV over the range.
+   * - VBG overshot to 2.1 V at power-up, and READY rose about 9 us before VBG was within 1%.
+     - A 150 fF filter on the 4.8 MOhm output, and READY taken straight from the start-up sense node.
+     - The filter was removed, READY is delayed by a 4 nA current into a small capacitor, and the sense pull-up was raised to 40 nA.
+   * - A threshold ramp at -20 C stopped with "timestep too small" at the core's gate node (tt, 2 us steps).
+     - The self-biased core does not tolerate 2 us steps while VDD changes slope.
+     - The trim bench ramps with 1 us steps. The core's robustness is still open; see the pending list.
+
+reset_delay and por_logic
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A CMOS Schmitt trigger at the timing capacitor would draw microamps for most of the delay.
+     - The capacitor voltage crosses the trigger's conducting region slowly.
+     - The trip detector is a PMOS with its gate on the ramp against a 6 nA footed sink, tripping about 0.36 V below VDD, so the capacitor is 1.35 pF charged with 28 nA rather than 3.5 pF with 50 nA. It draws 43 nA during the delay.
+   * - The first delay was 207 us (tt).
+     - The charge mirror gave about 19 nA instead of 25 nA.
+     - The mirror output was widened from 2 to 3 um: 144 us at 3.3 V.
+   * - The low-voltage detector oscillated when its hysteresis shorted part of its divider.
+     - The pull-up reacts at once, but the tap follows VDD only through the divider's RC.
+     - The hysteresis acts on the sense side instead.
+   * - por_logic runs stop with "timestep too small" at ff_cold and ff_hot in its block bench.
+     - Not found. The stops come near the low-voltage detector's trip.
+     - Open; see the pending list.
+
+bor_core
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The comparator needed over 200 us for a 1 mV decision (tt).
+     - The first stage swung down to the tail, and 3 nA of signal current had to slew it back across about 0.5 pF of second-stage gate.
+     - A 9 um2 second stage and an NMOS follower that clamps the first stage: 23 us rising, 12 us falling.
+   * - The DAC reference mirror moved 1.56% per mV of offset at 3 by 24 um.
+     - Weak inversion gives the largest current error per mV.
+     - 1.5 by 48 um in moderate inversion: 0.96% per mV, about 1.1% sigma against the 2.2% allowed.
+   * - The trimmed falling threshold read 5 to 10 mV low on 0.64 mV/us ramps (tt).
+     - The comparator lags a ramp by a few microseconds.
+     - The trim bench crosses each expected threshold at 0.2 mV/us, and the whole-circuit dip at 0.4 mV/us.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The whole-circuit bench took 3.7 minutes for the first 100 us.
+     - A 1 MHz analog clock with 5 ns edges forced about 100 time points per microsecond, each costing 20 ms with the 116 switch instances.
+     - The clock reaches only the logic model, so it is a digital oscillator that adds no analog time points: 2.4 ms in about 3 minutes.
+   * - The fast-corner whole-circuit runs and 9 of 30 mismatch threshold runs stopped with "timestep too small" at the bandgap's 1x transistor.
+     - Digital steps of 1 ns from the bench's bridges, met with a 1 us time step on nanoamp nodes, and the default charge tolerance of 1e-14 C, which is coarse against femtofarad nodes charged with nanoamps.
+     - The bridges ramp in 20 ns and every run uses chgtol=1e-16. A mismatch sample that failed at -20 C then completed, and so did ff_cold and ff_hot.
+   * - The Icarus reset test reported unknown outputs while every output bit printed as 0 or 1.
+     - ``$isunknown`` on a concatenation misbehaved in Icarus 13.
+     - The test checks the XOR reduction of the outputs against x with ``===``.
+   * - ``if $tap = fall`` in a control section took the else branch.
+     - ngspice compares such strings unreliably.
+     - The loop uses a numeric variable.
+   * - ``{vdd}`` inside a control section was taken as the vector of node vdd.
+     - Parameters are not expanded in control lines.
+     - Control lines use measured vectors only.
+
 Tools
 -----
 
