@@ -2,64 +2,156 @@
 .subckt bandgap VDD VSS VBG READY IB_CMP IB_DAC IB_DLY IB_SNS
 
 * core mirror
-* 230 nA per branch, 80 um2 for 0.5 mV sigma, long for low output conductance
-XM3 gate_n gate_p VDD VDD sg13_hv_pmos w=10u l=8u
-XM4 gate_p gate_p VDD VDD sg13_hv_pmos w=10u l=8u
+* 1:4 so that the 1x side runs at 4 times the current density
+* 1u/20u units, gm/Id near 3 in strong inversion
+XM3a gate_n gate_p VDD VDD sg13_hv_pmos w=1u l=20u
+XM3b gate_n gate_p VDD VDD sg13_hv_pmos w=1u l=20u
+XM3c gate_n gate_p VDD VDD sg13_hv_pmos w=1u l=20u
+XM3d gate_n gate_p VDD VDD sg13_hv_pmos w=1u l=20u
+* 80 um2 at the same density, since XM4 and XM5 set VBG one to one
+XM4 gate_p gate_p VDD VDD sg13_hv_pmos w=2u l=40u
 
 * common-gate pair
 * The diode sits on the 1x side so that the loop gain through the pair stays below one at the operating point.
-* weak inversion, 80 um2 for 0.8 mV sigma
-XM1 gate_n gate_n diode_a VSS sg13_hv_nmos w=20u l=4u
-XM2 gate_p gate_n node_b VSS sg13_hv_nmos w=20u l=4u
+* weak inversion, 320 um2 units for 0.4 mV sigma
+XM1a gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
+XM1b gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
+XM1c gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
+XM1d gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
+XM2 gate_p gate_n node_b VSS sg13_hv_nmos w=40u l=8u
 
-* 1:8 array, 1x unit at the centre of the 3x3 array
-XQ1 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
-XQ2 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
-XQ3 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
-XQ4 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
-XQ5 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
-XQ6 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
-XQ7 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
-XQ8 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
-XQ9 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+* 1:8 array
+* The kit draws 10% emitter area mismatch per instance whatever Nx, so 10 and 80 separate units average it out.
+XQA1 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQA2 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQA3 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQA4 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQA5 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQA6 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQA7 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQA8 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQA9 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQA10 diode_a diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQB1 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB2 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB3 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB4 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB5 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB6 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB7 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB8 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB9 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB10 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB11 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB12 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB13 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB14 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB15 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB16 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB17 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB18 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB19 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB20 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB21 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB22 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB23 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB24 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB25 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB26 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB27 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB28 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB29 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB30 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB31 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB32 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB33 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB34 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB35 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB36 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB37 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB38 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB39 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB40 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB41 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB42 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB43 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB44 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB45 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB46 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB47 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB48 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB49 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB50 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB51 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB52 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB53 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB54 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB55 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB56 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB57 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB58 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB59 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB60 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB61 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB62 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB63 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB64 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB65 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB66 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB67 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB68 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB69 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB70 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB71 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB72 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB73 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB74 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB75 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB76 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB77 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB78 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB79 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
+XQB80 diode_b diode_b VSS VSS npn13G2 Nx=1 selft=0
 
 * PTAT and CTAT resistors
-* 54 mV over 580 kOhm gives 93 nA PTAT, sized for a flat VBG from -20 to 85 C
-XR1 node_b diode_b VSS rhigh w=0.5u l=196u
-* VBE over 4.5 MOhm gives 135 nA CTAT
-XR2A diode_a VSS VSS rhigh w=0.5u l=1520u
-XR2B node_b VSS VSS rhigh w=0.5u l=1520u
+* 90 mV (UT ln 32) over 870 kOhm gives about 100 nA PTAT, 1u wide for matching
+XR1 node_b diode_b VSS rhigh w=1u l=612u
+* VBE over 4.5 and 1.1 MOhm gives the CTAT share in the ratio of the mirror
+XR2A diode_a VSS VSS rhigh w=1u l=793u
+XR2B node_b VSS VSS rhigh w=1u l=3172u
 
 * output branch
-XM5 VBG gate_p VDD VDD sg13_hv_pmos w=10u l=8u
-* 5.2 MOhm sets VBG at 1.2 V
-XR3 VBG VSS VSS rhigh w=0.5u l=1750u
+* 4.9 MOhm sets VBG at 1.2 V
+XM5 VBG gate_p VDD VDD sg13_hv_pmos w=2u l=40u
+XR3 VBG VSS VSS rhigh w=1u l=3490u
 
 * bias outputs
-* Each output is a ratio of the branch current, so IB_DAC is VBG over the output resistor.
-XM7 IB_CMP gate_p VDD VDD sg13_hv_pmos w=4.7u l=8u
-XM8 IB_SNS gate_p VDD VDD sg13_hv_pmos w=9.4u l=8u
-XM9 IB_DAC gate_p VDD VDD sg13_hv_pmos w=1.7u l=8u
+* Each output is a ratio of XM4's current, so IB_DAC is VBG over the output resistor.
+* long XM9 for about 0.7% sigma on the DAC pedestal
+XM7 IB_CMP gate_p VDD VDD sg13_hv_pmos w=0.5u l=26u
+XM8 IB_SNS gate_p VDD VDD sg13_hv_pmos w=1u l=24u
+XM9 IB_DAC gate_p VDD VDD sg13_hv_pmos w=0.5u l=68u
 
 * delay current
-* source follower at the density of XM1 copies VBE onto an 11 MOhm resistor
+* source follower copies VBE onto an 11 MOhm resistor
 XM6 delay_p gate_n delay_s VSS sg13_hv_nmos w=4u l=4u
 XR4 delay_s VSS VSS rhigh w=0.5u l=3710u
 XM10 delay_p delay_p VDD VDD sg13_hv_pmos w=2u l=8u
 XM11 IB_DLY delay_p VDD VDD sg13_hv_pmos w=2u l=8u
 
 * start-up and ready
-* A spare unit senses the 1x current, pulled against a 40 nA copy of the branch current.
-XQ10 sense diode_a VSS VSS npn13G2 Nx=1 selft=0
-XM12 sense gate_p VDD VDD sg13_hv_pmos w=1u l=5u
+* Two spare units sense the 1x current, pulled against a 40 nA copy of the branch current.
+XQ10A sense diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQ10B sense diode_a VSS VSS npn13G2 Nx=1 selft=0
+XM12 sense gate_p VDD VDD sg13_hv_pmos w=0.5u l=57u
 * Couple the sense node to VDD so that it rises with the supply while no current flows.
 XC2 VDD sense cap_cmim w=4u l=4u
-* weak pull-down of the mirror gates while the 1x unit is off
+* weak pull-down of the mirror gates while the 1x units are off
 XM13 gate_p sense VSS VSS sg13_hv_nmos w=0.5u l=10u
 
 * ready delay
-* A 4 nA copy of the branch current charges the delay node, so READY rises some us after the sense node falls and the reference has settled.
-XM14 ready_supply gate_p VDD VDD sg13_hv_pmos w=0.5u l=20u
+* A 5 nA copy of the delay current charges the delay node, so READY rises some us after the sense node falls.
+XM14 ready_supply delay_p VDD VDD sg13_hv_pmos w=0.5u l=20u
 XM15 ready_delay sense ready_supply VDD sg13_hv_pmos w=0.5u l=2u
 XM16 ready_delay sense VSS VSS sg13_hv_nmos w=0.5u l=2u
 XC3 ready_delay VSS cap_cmim w=5u l=5u

@@ -3,6 +3,66 @@ Design notes
 
 Each design failure met while building spillway-guard, with its cause and fix. Figures are from schematic simulations at the corner named.
 
+Departures from the plan
+------------------------
+
+The pins of the architecture are unchanged. These blocks differ from its Blocks table or its text, and the architecture's meaning is changed nowhere else.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Plan
+     - As built, and why
+   * - bandgap
+     - npn13G2 at 1:8 in a 3 by 3 common-centroid array
+     - 1:8 area as 10 and 80 separate units, with the 1x side at four times the current, because the kit's per-instance emitter mismatch made a single 1x unit dominate VBG's spread.
+   * - reset_delay
+     - About 3.5 pF charged by about 50 nA into a Schmitt trigger
+     - 1.35 pF charged by about 28 nA into a PMOS trip detector with a 6 nA footed sink, tripping about 0.36 V below VDD, because a Schmitt trigger on a slow ramp draws microamps through most of the delay.
+   * - por_logic
+     - READY, the low-voltage POR and BELOW start the delay
+     - HOLD also holds the delay discharged and RESET_N low, so reset stays asserted through the trim search.
+   * - switch_sense
+     - Input pair near 2500 um2 per device; drop detector
+     - 5000 um2 per device, because the kit's coefficient applies to each device of the pair. The drop detector is not built yet.
+   * - divider
+     - Rising tap about 2.4% lower
+     - 120 equal units, falling tap 46 units up (k_F = 0.383), rising tap one unit lower (2.2%).
+
+Block ports
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Block
+     - Ports, in order
+   * - bandgap
+     - VDD VSS VBG READY IB_CMP IB_DAC IB_DLY IB_SNS
+   * - bor_core
+     - VDD VSS VBG IB_CMP IB_DAC D0 D1 D2 D3 D4 D5 RSTN HOLD BELOW
+   * - comparator
+     - VDD VSS INP INN IB OUT
+   * - divider
+     - VDD VSS FALL RISE
+   * - trim_dac
+     - VDD VSS IREF D0 D1 D2 D3 D4 D5 OUT
+   * - reset_delay
+     - VDD VSS IB START DONE
+   * - por_logic
+     - VDD VSS READY BELOW DONE HOLD START RESET_N BOR RSTN
+   * - trim_interface
+     - VDD VSS VDDD TRIM FUSE0..5 CODE0..5 HOLD_L BELOW D0..5 HOLD BELOW_L TRIM_L
+   * - switch_sense
+     - VDD VSS EN VOUT ISENSE IB
+   * - spillway (analog top)
+     - VDD VSS VOUT EN ISENSE RESET_N BOR FUSE0..5 TRIM VDDD CODE0..5 HOLD_L BELOW_L TRIM_L
+
+Each IB port of the bandgap is a PMOS source from VDD into a diode-connected NMOS of the block it biases (IB_CMP 100 nA, IB_DAC 38 nA, IB_DLY about 50 nA, IB_SNS 200 nA at 3.3 V, 27 C). The trim logic sits outside the analog top; HOLD_L, BELOW_L and TRIM_L are its VDDD-domain nets.
+
 switch_sense
 ------------
 
@@ -51,6 +111,15 @@ bandgap
    * - VBG overshot to 2.1 V at power-up, and READY rose about 9 us before VBG was within 1%.
      - A 150 fF filter on the 4.8 MOhm output, and READY taken straight from the start-up sense node.
      - The filter was removed, READY is delayed by a 4 nA current into a small capacitor, and the sense pull-up was raised to 40 nA.
+   * - The untrimmed threshold of 30 mismatch dies spread from trim code 5 to 63 (tt, trim bench), and one die (seed 29) ran out of trim range with VBG 12.8% high.
+     - The kit draws 10% emitter-area mismatch on every npn13G2 instance whatever its Nx, and the 1x side was one unit; the core mirror sat in moderate inversion. Per device group over 30 seeds, the npn array gave 28.8 mV of VBG sigma, the PMOS mirror 20.0 mV, the NMOS pair 9.3 mV.
+     - The array is 10 and 80 separate units instead of a 3 by 3 array, the 1x side runs at four times the current for a larger ΔVBE, and the mirror is long and in strong inversion. VBG sigma went from 48.0 to 9.0 mV (0.76%) over 30 seeds at tt, 27 C. The 1.5% three-sigma aim is not reached (2.26%).
+   * - READY rises while VBG still overshoots after a 10 us ramp (1.25 V at tt, 1.34 V at ff_cold), since the mismatch rework.
+     - The 5 nA that times READY now comes from the delay mirror, and the larger core overshoots longer.
+     - Open. A longer READY delay or less overshoot is needed; a high VBG only raises the threshold while it lasts, so reset is not released early.
+   * - Start-up settling of 22.5 us at ss_cold after a 10 us ramp, with a 3 by 60 um mirror diode.
+     - The gate capacitance of the mirror against a transconductance of about 0.7 uS set a slow pole.
+     - A 2 by 40 um diode and 1 by 20 um mirror units: 17.5 us at ss_cold.
    * - A threshold ramp at -20 C stopped with "timestep too small" at the core's gate node (tt, 2 us steps).
      - The self-biased core does not tolerate 2 us steps while VDD changes slope.
      - The trim bench ramps with 1 us steps. The core's robustness is still open; see the pending list.

@@ -34,7 +34,7 @@ Review of the plan
      - The search ran on the fuse encoding while the DAC saw the MSB inverted, so it searched half the range.
      - minor
      - The search register holds the DAC code; CODE is that register with its MSB inverted, and trim_interface inverts the MSB after the FUSE/CODE mux.
-     - top bench checkpoints ``code_inside_range`` and ``fused_threshold``; trim_interface block bench
+     - logic bench (85 dies across and beyond the range, comparator taking CODE through the MSB inversion) and its planted fault ``search_in_fuse_encoding``; top bench checkpoints ``code_inside_range`` and ``fused_threshold``
    * - 5
      - The LSB is I_LSB times the resistance above the injection node, so 1.5 nA gave only 4.5 mV and too small a range.
      - minor

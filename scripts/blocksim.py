@@ -21,18 +21,19 @@ def corner_table():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def corner_header(corner, seed=1, options="method=gear reltol=1e-4"):
-    """Return the model and parameter lines of one corner."""
+def corner_header(corner, seed=1, options="method=gear reltol=1e-4 chgtol=1e-16", mismatch=False):
+    """Return the model and parameter lines of one corner, with the kit's mismatch libraries when asked."""
     process = corner["process"]
     res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
     cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ")
     hbt = {"wcs": "hbt_wcs", "bcs": "hbt_bcs"}.get(corner.get("hbt"), "hbt_typ")
+    suffix = "_mismatch" if mismatch else ""
     lines = [f"* corner {corner['name']}"]
-    lines.append(f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}")
-    lines.append(f".lib {MODELS}/models/cornerMOShv.lib mos_{process}")
-    lines.append(f".lib {MODELS}/models/cornerRES.lib {res}")
-    lines.append(f".lib {MODELS}/models/cornerCAP.lib {cap}")
-    lines.append(f".lib {MODELS}/models/cornerHBT.lib {hbt}")
+    lines.append(f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}{suffix}")
+    lines.append(f".lib {MODELS}/models/cornerMOShv.lib mos_{process}{suffix}")
+    lines.append(f".lib {MODELS}/models/cornerRES.lib {res}{suffix}")
+    lines.append(f".lib {MODELS}/models/cornerCAP.lib {cap}{suffix}")
+    lines.append(f".lib {MODELS}/models/cornerHBT.lib {hbt}{suffix}")
     lines.append(f".lib {MODELS}/models/cornerDIO.lib dio_{process}")
     lines.append(f".option seed={seed} {options}")
     lines.append(f".temp {corner['temp']}")
@@ -50,6 +51,7 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--dir", help="run folder (default build/blocksim/DECK/CORNER)")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--mismatch", action="store_true", help="use the kit's mismatch libraries, drawn from --seed")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE appended as .param, as signoff does")
     parser.add_argument("--blocks", help="comma-separated blocks to include (default every file in blocks/)")
     args = parser.parse_args()
@@ -72,7 +74,7 @@ def main():
         paths = sorted((ROOT / "blocks").glob("*.spice"))
     blocks = "".join(f".include {path}\n" for path in paths)
     body = body.replace("\n.end\n", "\n" + "".join(f".param {item}\n" for item in args.param) + ".end\n")
-    (folder / "run.sp").write_text(title + "\n" + corner_header(corner, args.seed) + blocks + body)
+    (folder / "run.sp").write_text(title + "\n" + corner_header(corner, args.seed, mismatch=args.mismatch) + blocks + body)
 
     print(f"blocksim: {deck.name} at {args.corner} in {folder}", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)

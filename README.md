@@ -45,20 +45,45 @@ At 27 C, force VDD to 2.896 V (2.90 V less half an LSB), apply VDDD and a 1 MHz 
 
 ## Results
 
-The table below is the specification table of one `signoff run signoff/spillway.toml`. Every figure is from schematic transistors (no block is drawn yet). Rows without a bench stand in `signoff/pending`.
+The table below is the specification table of `signoff run signoff/spillway.toml` on this revision (2026-12-19, 8 cores, 18 minutes). Every analog figure is from schematic transistors, because no block is drawn yet; the logic rows are from Verilator, Icarus and the OpenROAD flow. Rows that are not measured have no bench yet and stand in `signoff/pending`, with the parts not built.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Quiescent current, VDD pin, switch on, no load | at most 12 | 5.3401 | uA | tt | 5.3401 | 5.3401 | met on the schematic |
+| Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8642 | V | ss_hot | 2.8642 | 2.9192 | met on the schematic |
+| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.8681 | V | tt sample 8 | 2.8681 | 2.9279 | met on the schematic |
+| Rising minus falling threshold after trim | at least 40, at most 100 | 77.948 | mV | ss_hot | 75.446 | 77.948 | met on the schematic |
+| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01622 | V | ss_hot tramp=10u | 0.00752 | 0.01622 | met on the schematic |
+| Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 97.26 | us | ff_hot tramp=1m | 97.26 | 234.11 | met on the schematic |
+| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.34718 | % | ff_hot vpin=0 | 0.031144 | 0.34718 | met on the schematic |
+| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 4.5583 | % | ff_cold vpin=0, 3sigma of 30 samples | -3.9526 | 4.5583 | met on the schematic |
+| VDD to VOUT drop at 60 mA | at most 30 | 27.057 | mV | ss_hot vdd=3.0 | 27.057 | 27.057 | met on the schematic |
+| Untrimmed threshold spread inside the code range, spare codes on the tighter side (model) | at least 1 |  | LSB |  |  |  | not measured |
+| Whole circuit with the trim logic: power-up, trim, load, brown-out and recovery | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Whole circuit with the trim logic at every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Phase margin of the bandgap loop | at least 45 |  | deg |  |  |  | not measured |
+| Phase margin of the sense loop over load | at least 45 |  | deg |  |  |  | not measured |
+| Reference within 1% of final after the supply ramp ends | at most 20 |  | us |  |  |  | not measured |
+| Model against transistors, trimmed falling threshold at the same code | at most 10 |  | mV |  |  |  | not measured |
+| Trim logic self-checking and reset benches, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim logic setup slack, slow and fast corners, 5% derate | at least 0 | 77.937 | ns | tt | 77.937 | 77.937 | met |
+| Trim logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.2218 | ns | tt | 0.2218 | 0.2218 | met |
+| Trim logic routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sense current error at 15 mA | at least -25, at most 25 | 0.76813 | % | ff_hot vpin=0 | -0.65762 | 0.76813 | met on the schematic (stretch) |
+| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | 16.841 | % | ff_cold vpin=0, 3sigma of 30 samples | -16.146 | 16.841 | met on the schematic (stretch) |
+| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.4123 | % | tt | -1.4123 | -1.1815 | met on the schematic (stretch) |
+| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.7451 | % | tt, 3sigma of 30 samples | -3.7451 | 1.2468 | missed on the schematic (stretch) |
 
 ## Building and testing
 
-The design tools of the `chip` machine (ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Python 3 with NumPy and pytest) and the sign-off command `signoff` are needed. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
+You need the design tools of the `chip` machine (ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest) and the sign-off command `signoff`, which runs every check of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
 
 ```
 make sim     # whole circuit with the trim logic at typical, with its figures
 make test    # measurement tests, then signoff run on every configuration, then the pending list
 ```
 
-`make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` run with `python3 scripts/blocksim.py DECK --corner tt --blocks NAME,...`.
+`make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` run with `python3 scripts/blocksim.py DECK --corner tt --blocks NAME,...`; add `--mismatch --seed N` for one mismatch die.
 
 ## Layout of the repository
 
@@ -66,8 +91,9 @@ make test    # measurement tests, then signoff run on every configuration, then 
 |---|---|
 | blocks/ | One SPICE subcircuit per block; `spillway.spice` is the analog top |
 | rtl/ | The trim search in SystemVerilog and its d_cosim wrapper |
-| benches/ | Sign-off benches (decks and their measurement scripts); `blocks/` holds block benches |
+| flow/ | OpenROAD flow configuration, constraints and slack script of the trim logic |
+| benches/ | Sign-off benches (decks and their measurement scripts); `blocks/` holds block benches, `logic/` the trim logic benches |
 | spillway/ | Measurement and ngspice helpers used by the benches |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Design review and design notes |
-| tests/ | pytest tests of the measurement code |
+| tests/ | pytest tests of the measurement code; `faults/` holds the planted faults |
