@@ -11,23 +11,8 @@ Ren en_source en 10k
 Vpin isense 0 0
 Cout vout 0 100n
 
-* trim logic idle, fuses unburnt
-Rtrim trim 0 10k
-Rfuse0 fuse0 0 10k
-Rfuse1 fuse1 0 10k
-Rfuse2 fuse2 0 10k
-Rfuse3 fuse3 0 10k
-Rfuse4 fuse4 0 10k
-Rfuse5 fuse5 0 10k
-Rcode0 code0 0 10k
-Rcode1 code1 0 10k
-Rcode2 code2 0 10k
-Rcode3 code3 0 10k
-Rcode4 code4 0 10k
-Rcode5 code5 0 10k
-Rhold hold_l 0 10k
-Cbelow below_l 0 10f
-Ctrim trim_l 0 10f
+* trim pins idle
+.include benches/trim_idle.spice
 
 * device under test
 Xdut vdd 0 vout en isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
