@@ -79,9 +79,9 @@ def main():
 
     # Release after the rising threshold
     try:
-        rise_at = measure.first_crossing(time, bor, level(vdd, TOP_RAMP + 20e-6) / 2, "fall", TOP_RAMP - 5e-6)
-        vth_rise = level(vdd, rise_at)
-        delay = measure.edge_delay(time, bor, vth_rise / 2, "fall", reset_n, vth_rise / 2, "rise", TOP_RAMP - 5e-6)
+        half = level(vdd, TOP_RAMP + 20e-6) / 2
+        vth_rise = measure.threshold_from_ramp(time, vdd, bor, half, "fall", TOP_RAMP - 5e-6)
+        delay = measure.edge_delay(time, bor, half, "fall", reset_n, half, "rise", TOP_RAMP - 5e-6)
         print(f"vth_rise_v = {vth_rise:.4f}")
         print(f"delay_us = {delay * 1e6:.2f}")
         check("release_delay", 50e-6 <= delay <= 300e-6, f"{delay * 1e6:.1f} us after BOR fell")

@@ -186,6 +186,12 @@ Benches
    * - The Icarus reset test reported unknown outputs while every output bit printed as 0 or 1.
      - ``$isunknown`` on a concatenation misbehaved in Icarus 13.
      - The test checks the XOR reduction of the outputs against x with ``===``.
+   * - The reset bench stopped with "timestep too small" at the power-down between its two ramps (tt and ff_cold).
+     - VDD fell 3.15 V in 20 us, and the 10 uA load on RESET_N was a clipped source whose slope jumps at its corners.
+     - VDD falls over 100 us and the load fades in and out through a tanh.
+   * - 7 of 30 mismatch dies gave no untrimmed threshold.
+     - Their untrimmed threshold lay below the end of the ramp at 2.75 V.
+     - The untrimmed ramp runs from 3.5 to 2.55 V, at 27 C only, where its figure is taken.
    * - ``if $tap = fall`` in a control section took the else branch.
      - ngspice compares such strings unreliably.
      - The loop uses a numeric variable.

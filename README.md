@@ -45,7 +45,7 @@ At 27 C, force VDD to 2.896 V (2.90 V less half an LSB), apply VDDD and a 1 MHz 
 
 ## Results
 
-The table below is the specification table of `signoff run signoff/spillway.toml` on this revision (2026-12-19, 8 cores, 18 minutes). Every analog figure is from schematic transistors, because no block is drawn yet; the logic rows are from Verilator, Icarus and the OpenROAD flow. Rows that are not measured have no bench yet and stand in `signoff/pending`, with the parts not built.
+The table below is the specification table of `signoff run signoff/spillway.toml` as `make test` ran it in a clean clone of this revision (2026-12-19, 8 cores, 15.5 minutes for the whole CI run, last line SIGNOFF OPEN). Every analog figure is from schematic transistors, because no block is drawn yet; the logic rows are from Verilator, Icarus and the OpenROAD flow. Rows that are not measured have no bench yet and stand in `signoff/pending`, with the parts not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
