@@ -43,8 +43,8 @@ Review of the plan
    * - 6
      - A settle time counted from the end of a 1 ms ramp can be negative, and so can a signed model error.
      - minor
-     - The start-up bench is to print 0 when VBG is already in its band and the model its error's magnitude. Neither bench is built yet.
-     - pending list
+     - The start-up bench prints 0 when VBG is already within 1% at the end of the ramp. The model is to print its error's magnitude; it is not built yet.
+     - startup bench (row ``bandgap_startup``, both ramps, every corner) and its tests; the model stands in the pending list
    * - 7
      - The drawn core's configuration of kind analog has no locked limits file.
      - not a fault
@@ -71,8 +71,8 @@ Second review
    * - 9
      - A bandgap stuck in a wrong stable state is already within 1% of its own final value, so the start-up bench would print 0 and pass.
      - major
-     - The start-up bench is to require the final VBG inside an absolute window around its designed value and READY high before it prints a settle time. The bench is not built yet; the rule is in its pending row.
-     - pending list
+     - The start-up bench requires the final VBG within 5% of its designed 1.20 V and READY high before it prints a settle time, and fails the run otherwise.
+     - startup bench; its tests feed it a core stuck at 0.5 V and one without READY, and both must fail
    * - 10
      - No bench covered the shipped state (TRIM low, fuses burnt), so an MSB inverter on the CODE path only, or swapped FUSE bits, would escape.
      - major

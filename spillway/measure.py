@@ -110,3 +110,19 @@ def worst(values, target):
     if not values:
         raise MeasureError("no values to choose from")
     return max(values, key=lambda value: abs(value - target))
+
+
+def settle_time(time, signal, final, band, start):
+    """Return the time after start at which signal last leaves a relative band around final, or 0."""
+    if final == 0 or band <= 0:
+        raise MeasureError("settling needs a non-zero final value and a positive band")
+    time, (signal,) = _check(time, signal)
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"{start:g} s lies outside the record")
+
+    # Find the first sample after the last one outside the band
+    outside = np.nonzero(np.abs(signal / final - 1) > band)[0]
+    if outside.size and outside[-1] + 1 >= time.size:
+        raise MeasureError("the signal is still outside its band at the end of the record")
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+    return max(0.0, float(settled - start))

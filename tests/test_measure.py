@@ -125,3 +125,25 @@ def test_table_missing_or_garbled_fails(tmp_path):
     path.write_text(" time v(vdd)\n 0 0\n 1e-6 1.5\n 2e-6 3.3\n")
     with pytest.raises(MeasureError):
         read_table(path, ["v(bor)"])
+
+
+def test_settle_time_after_a_ramp():
+    time = np.linspace(0, 100e-6, 10001)
+    vbg = 1.2 * (1 - np.exp(-time / 5e-6))
+    # 1% of final is reached at 5 us * ln(100) = 23.03 us
+    assert measure.settle_time(time, vbg, 1.2, 0.01, 10e-6) == pytest.approx(13.03e-6, abs=0.05e-6)
+    assert measure.settle_time(time, vbg, 1.2, 0.02, 10e-6) == pytest.approx(9.56e-6, abs=0.05e-6)
+
+
+def test_settle_time_is_zero_when_already_settled():
+    time = np.linspace(0, 100e-6, 1001)
+    vbg = np.where(time < 20e-6, 0.0, 1.2)
+    assert measure.settle_time(time, vbg, 1.2, 0.01, 50e-6) == 0.0
+
+
+def test_settle_time_of_a_signal_still_moving_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, 1.2 * time / time[-1] + 0.5, 1.2, 0.01, 10e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.full_like(time, 1.2), 0.0, 0.01, 10e-6)

@@ -1,0 +1,47 @@
+"""Start-up check tests"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+CHECK = pathlib.Path(__file__).resolve().parent.parent / "benches" / "startup_check.py"
+
+
+def run_check(folder, vbg_final, ready_high=True, tramp=10e-6):
+    """Write a start-up record with a known answer and run the check on it."""
+    time = np.linspace(0, tramp + 200e-6, 4001)
+    vdd = np.minimum(time / tramp, 1.0) * 3.3
+    vbg = vbg_final * (1 - np.exp(-np.maximum(time - tramp, 0) / 4e-6)) * (time > tramp)
+    ready = np.where((time > tramp + 30e-6) & ready_high, vdd, 0.0)
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(time, vdd, vbg, ready))
+    (folder / "startup.txt").write_text(" time v(vdd) v(vbg) v(ready)\n" + rows + "\n")
+    return subprocess.run([sys.executable, str(CHECK)], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def test_started_core_gives_its_settling_time(tmp_path):
+    result = run_check(tmp_path, 1.195)
+    assert result.returncode == 0
+    settle = float(result.stdout.split("settle_us = ")[1].split()[0])
+    # 4 us * ln(100) = 18.4 us after the ramp
+    assert abs(settle - 18.42) < 0.2
+
+
+def test_core_stuck_low_fails(tmp_path):
+    result = run_check(tmp_path, 0.5)
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout
+
+
+def test_missing_ready_fails(tmp_path):
+    result = run_check(tmp_path, 1.195, ready_high=False)
+    assert result.returncode != 0
+
+
+def test_missing_record_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(CHECK)], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
