@@ -45,7 +45,7 @@ At 27 C, force VDD to 2.896 V (2.90 V less half an LSB), apply VDDD and a 1 MHz 
 
 ## Results
 
-The table below is the specification table of `signoff run signoff/spillway.toml` as `make test` ran it in a clean clone of this revision (2026-12-19, 8 cores, 15.5 minutes for the whole CI run, last line SIGNOFF OPEN). Every analog figure is from schematic transistors, because no block is drawn yet; the logic rows are from Verilator, Icarus and the OpenROAD flow. Rows that are not measured have no bench yet and stand in `signoff/pending`, with the parts not built.
+The table below is the specification table of `signoff run signoff/spillway.toml` as `make test` ran it in a clean clone of this revision (2026-12-19, 8 cores, 16 minutes for the whole CI run, last line SIGNOFF OPEN). Every analog figure is from schematic transistors, because no block is drawn yet; the logic rows are from Verilator, Icarus and the OpenROAD flow. Rows that are not measured have no bench yet and stand in `signoff/pending`, with the parts not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The table below is the specification table of `signoff run signoff/spillway.toml
 | Whole circuit with the trim logic at every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Phase margin of the bandgap loop | at least 45 |  | deg |  |  |  | not measured |
 | Phase margin of the sense loop over load | at least 45 |  | deg |  |  |  | not measured |
-| Reference within 1% of final after the supply ramp ends | at most 20 |  | us |  |  |  | not measured |
+| Reference within 1% of final after the supply ramp ends | at most 20 | 16.531 | us | ss_cold tramp=10u | 0 | 16.531 | met on the schematic |
 | Model against transistors, trimmed falling threshold at the same code | at most 10 |  | mV |  |  |  | not measured |
 | Trim logic self-checking and reset benches, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic setup slack, slow and fast corners, 5% derate | at least 0 | 77.937 | ns | tt | 77.937 | 77.937 | met |
