@@ -6,6 +6,7 @@ Vsupply supply 0 pwl(0 0 {tramp} {vdd})
 Rsupply supply vdd 0.1
 
 * reference with its next-stage loads
+* Each bias output ends in a copy of the diode-connected device of the block it feeds.
 Xreference vdd 0 vbg ready ib_cmp ib_dac ib_dly ib_sns bandgap
 XMcomparator_bias ib_cmp ib_cmp 0 0 sg13_hv_nmos w=3u l=24u
 XMdac_bias ib_dac ib_dac 0 0 sg13_hv_nmos w=1.5u l=48u
