@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/trim_fsm.sv
 COSIM := build/trim_fsm_cosim.so
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all requirements sim test pytest signoff clean
 
 all: $(COSIM)
 
@@ -18,13 +18,18 @@ $(COSIM): rtl/trim_fsm_cosim.sv $(RTL)
 	test -f build/cosim/trim_fsm_cosim.so
 	cp build/cosim/trim_fsm_cosim.so $@
 
-sim: all
+# Install the Python packages that the benches and tests import.
+requirements:
+	@echo "requirements: Python packages"
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+sim: requirements all
 	signoff sim signoff/spillway.toml top --corner tt
 
-pytest:
+pytest: requirements
 	python3 -m pytest -v tests
 
-signoff: all
+signoff: requirements all
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \
