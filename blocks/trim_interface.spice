@@ -11,64 +11,78 @@ XMPD TRIM VDD VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1
 * minimum hv logic, PMOS twice the NMOS width
 XMTP1 trim_bar TRIM VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMTN1 trim_bar TRIM VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-* drives eight gates
+* drives fifteen gates
 XMTP2 trim_on trim_bar VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMTN2 trim_on trim_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * up-shifters
 * The hv pull-downs see only VDDD on their gates, so they are eight times
 * wider than the long cross-coupled PMOS to win at 1.08 V and a slow corner.
-* With VDDD at 0 V both pull-downs are off and the latch holds any state,
-* which the TRIM gating below hides.
+* Clear each latch while TRIM is low and cut its set side off, so that it has
+* a defined state with VDDD absent and no VDDD level can fight the clear.
 * CODE0
 XMcode0_lowp code0_low_bar CODE0 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMcode0_lown code0_low_bar CODE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMcode0_pull1 code0_high_bar CODE0 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode0_pull1 code0_high_bar CODE0 code0_set VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode0_set code0_set trim_on VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode0_pull2 code0_high code0_low_bar VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode0_latch1 code0_high_bar code0_high VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
 XMcode0_latch2 code0_high code0_high_bar VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+XMcode0_clear code0_high trim_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * CODE1
 XMcode1_lowp code1_low_bar CODE1 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMcode1_lown code1_low_bar CODE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMcode1_pull1 code1_high_bar CODE1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode1_pull1 code1_high_bar CODE1 code1_set VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode1_set code1_set trim_on VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode1_pull2 code1_high code1_low_bar VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode1_latch1 code1_high_bar code1_high VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
 XMcode1_latch2 code1_high code1_high_bar VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+XMcode1_clear code1_high trim_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * CODE2
 XMcode2_lowp code2_low_bar CODE2 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMcode2_lown code2_low_bar CODE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMcode2_pull1 code2_high_bar CODE2 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode2_pull1 code2_high_bar CODE2 code2_set VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode2_set code2_set trim_on VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode2_pull2 code2_high code2_low_bar VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode2_latch1 code2_high_bar code2_high VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
 XMcode2_latch2 code2_high code2_high_bar VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+XMcode2_clear code2_high trim_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * CODE3
 XMcode3_lowp code3_low_bar CODE3 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMcode3_lown code3_low_bar CODE3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMcode3_pull1 code3_high_bar CODE3 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode3_pull1 code3_high_bar CODE3 code3_set VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode3_set code3_set trim_on VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode3_pull2 code3_high code3_low_bar VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode3_latch1 code3_high_bar code3_high VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
 XMcode3_latch2 code3_high code3_high_bar VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+XMcode3_clear code3_high trim_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * CODE4
 XMcode4_lowp code4_low_bar CODE4 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMcode4_lown code4_low_bar CODE4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMcode4_pull1 code4_high_bar CODE4 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode4_pull1 code4_high_bar CODE4 code4_set VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode4_set code4_set trim_on VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode4_pull2 code4_high code4_low_bar VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode4_latch1 code4_high_bar code4_high VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
 XMcode4_latch2 code4_high code4_high_bar VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+XMcode4_clear code4_high trim_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * CODE5
 XMcode5_lowp code5_low_bar CODE5 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMcode5_lown code5_low_bar CODE5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMcode5_pull1 code5_high_bar CODE5 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode5_pull1 code5_high_bar CODE5 code5_set VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMcode5_set code5_set trim_on VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode5_pull2 code5_high code5_low_bar VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMcode5_latch1 code5_high_bar code5_high VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
 XMcode5_latch2 code5_high code5_high_bar VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+XMcode5_clear code5_high trim_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * HOLD_L
 XMhold_lowp hold_low_bar HOLD_L VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMhold_lown hold_low_bar HOLD_L VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMhold_pull1 hold_high_bar HOLD_L VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMhold_pull1 hold_high_bar HOLD_L hold_set VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMhold_set hold_set trim_on VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMhold_pull2 hold_high hold_low_bar VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMhold_latch1 hold_high_bar hold_high VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
 XMhold_latch2 hold_high hold_high_bar VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+XMhold_clear hold_high trim_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * down-shifters
 * The first inverter runs from VDDD on hv devices, whose gates stand VDD.
