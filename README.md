@@ -83,7 +83,7 @@ make sim     # whole circuit with the trim logic at typical, with its figures
 make test    # measurement tests, then signoff run on every configuration, then the pending list
 ```
 
-`make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` run with `python3 scripts/blocksim.py DECK --corner tt --blocks NAME,...`; add `--mismatch --seed N` for one mismatch die.
+`make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` have a configuration of their own, `benches/blocks/blocks.toml`, which CI does not run: use `signoff sim benches/blocks/blocks.toml BLOCK --corner tt` (add `--samples N` for mismatch dies). It also holds the six crossed corners of process, passives, supply and temperature (`x_ss_cold_hv` and the others) named in the design notes.
 
 ## Layout of the repository
 
