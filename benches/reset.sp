@@ -1,11 +1,11 @@
 spillway-guard power-on reset
-.include blocks/spillway.spice
+.include blocks/supervisor.spice
 
 .param tramp=1m
 .param vhigh=3.3
 
 * supply: slow rise through the rising threshold, power down, then a 0 to 3.3 V ramp of tramp
-Vsupply supply 0 pwl(0 0 20u 2.85 170u 2.85 470u 3.15 700u 3.15 800u 0 1000u 0 {1000u + tramp} {vhigh})
+Vsupply supply 0 pwl(0 0 20u 2.85 100u 2.85 250u 3.15 300u 3.15 400u 0 500u 0 {500u + tramp} {vhigh})
 Rsupply supply vdd 0.1
 Vlogic vddd 0 {vddd}
 
@@ -13,19 +13,16 @@ Vlogic vddd 0 {vddd}
 * A smooth fade keeps Newton's method away from the corners of a clipped source.
 Bload vdd reset_n i=10u*tanh((v(vdd) - v(reset_n))/0.05)
 
-* trim pins idle
+* trim pins idle, load switch off
 .include benches/trim_idle.spice
-
-* switch off, ISENSE at 0 V
-Ren en 0 10k
-Vpin isense 0 0
+.include benches/switch_off.spice
 
 * device under test
-Xdut vdd 0 vout en isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
-+ vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l spillway
-Cout vout 0 100n
+Xdut vdd 0 ib_sns reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
++ vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l supervisor
 
-.tran 0.2u {1500u + tramp}
+* Print every 2 us: the ramps' corners and the logic edges set the finer steps.
+.tran 2u {1100u + tramp}
 .control
 save v(vdd) v(reset_n) v(bor)
 run

@@ -12,9 +12,9 @@ from spillway.measure import MeasureError  # noqa: E402
 from spillway.waveform import read_table  # noqa: E402
 
 # Phase times of the deck's supply, in seconds
-SLOW_RAMP = 170e-6
-POWER_DOWN = 700e-6
-RAMP_START = 1000e-6
+SLOW_RAMP = 100e-6
+POWER_DOWN = 300e-6
+RAMP_START = 500e-6
 VALID_FROM = 1.2
 
 

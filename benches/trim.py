@@ -19,15 +19,15 @@ TEMPS = [-20, 27, 85]
 MIDSCALE = 32
 
 # Supply corners of the ramps: (time in us, VDD)
-# Each trimmed threshold is crossed at 0.2 mV/us near where it is expected. The untrimmed one, at
-# the trim temperature only, is swept at 0.6 mV/us from +21% to -12% of the target, because mismatch
-# spreads it that far.
-SUPPLY = [(0, 0), (20, 3.2), (150, 3.2), (170, 2.96), (770, 2.84), (790, 2.75),
-          (840, 2.75), (860, 2.92), (1510, 3.05), (1530, 3.2)]
-UNTRIMMED_SUPPLY = [(1600, 3.5), (3200, 2.55)]
-FALL = 150
-RISE = 840
-UNTRIMMED = 1600
+# Each trimmed threshold is crossed at 0.2 mV/us within 50 to 60 mV of where it is expected. The
+# untrimmed one, at the trim temperature only, is swept at 0.6 mV/us over +-10% of the target, a
+# little wider than the code range, because a die outside that range cannot be trimmed at all.
+SUPPLY = [(0, 0), (20, 3.2), (100, 3.2), (115, 2.95), (615, 2.85), (630, 2.75),
+          (670, 2.75), (685, 2.92), (1235, 3.03), (1250, 3.2)]
+UNTRIMMED_SUPPLY = [(1320, 3.19), (2287, 2.61)]
+FALL = 100
+RISE = 670
+UNTRIMMED = 1320
 
 BENCH = """
 * bandgap and threshold core
@@ -86,9 +86,9 @@ def search(header, netlist, folder):
         trial = code | (1 << bit)
         drivers = code_drivers(trial) + driver("rstn", "dc 0") + driver("hold", "dc 1")
         supply = f"pwl(0 0 20u {TRIM_VOLTAGE})"
-        control = ("save v(below) v(vdd)\ntran 1u 150u\n"
-                   "meas tran below_end find v(below) at=149u\n"
-                   "meas tran vdd_end find v(vdd) at=149u\n")
+        control = ("save v(below) v(vdd)\ntran 1u 100u\n"
+                   "meas tran below_end find v(below) at=99u\n"
+                   "meas tran vdd_end find v(vdd) at=99u\n")
         output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, control), folder, f"search_bit{bit}")
         values = spice.figures(output)
         below = values["below_end"] > values["vdd_end"] / 2
