@@ -79,22 +79,56 @@ def code_drivers(code, later=None, at_us=None):
     return text
 
 
+SEARCH = """
+* trim logic in Verilator, released from reset at {release}u and clocked at 1 MHz
+* The clock reaches only the logic model, so it adds no analog time points.
+.model tester_clock d_osc(cntl_array=[-1 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=180)
+Aclock 0 clock_digital tester_clock
+.model supply_level adc_bridge(in_low={low} in_high={high})
+.model unit_level adc_bridge(in_low=0.3 in_high=0.7)
+.model to_unit dac_bridge(out_low=0 out_high=1 t_rise=20n t_fall=20n)
+.model trim_logic d_cosim simulation="{library}"
+Vreset_control reset_control 0 pwl(0 0 {release}u 0 {release_end}u 1)
+Abelow [below] [below_digital] supply_level
+Areset [reset_control] [reset_digital] unit_level
+Alogic [below_digital reset_digital clock_digital]
++ [done_digital hold_digital code_digital5 code_digital4 code_digital3 code_digital2 code_digital1 code_digital0]
++ trim_logic
+Aout [code_digital0 code_digital1 code_digital2 code_digital3 code_digital4 code_digital5 done_digital]
++ [code0 code1 code2 code3 code4 code5 done] to_unit
+"""
+LIBRARY = pathlib.Path(__file__).resolve().parent.parent / "build" / "trim_fsm_cosim.so"
+RELEASE = 80
+SEARCH_END = 500
+
+
 def search(header, netlist, folder):
-    """Run the binary search at the trim voltage, from the MSB, as the trim logic does."""
-    code = 0
-    for bit in range(5, -1, -1):
-        trial = code | (1 << bit)
-        drivers = code_drivers(trial) + driver("rstn", "dc 0") + driver("hold", "dc 1")
-        supply = f"pwl(0 0 20u {TRIM_VOLTAGE})"
-        control = ("save v(below) v(vdd)\ntran 1u 100u\n"
-                   "meas tran below_end find v(below) at=99u\n"
-                   "meas tran vdd_end find v(vdd) at=99u\n")
-        output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, control), folder, f"search_bit{bit}")
-        values = spice.figures(output)
-        below = values["below_end"] > values["vdd_end"] / 2
-        print(f"trim: bit {bit}, code {trial:2d}: VDD {'below' if below else 'above'} threshold", file=sys.stderr)
-        if below:
-            code = trial
+    """Run the trim logic's own search at the trim voltage and return the DAC code that it finds."""
+    if not LIBRARY.exists():
+        raise spice.SimulationError(f"{LIBRARY} is missing: run make first")
+    logic = (SEARCH.replace("{release}", str(RELEASE)).replace("{release_end}", str(RELEASE + 0.01))
+             .replace("{low}", f"{0.3 * TRIM_VOLTAGE:.4f}").replace("{high}", f"{0.7 * TRIM_VOLTAGE:.4f}")
+             .replace("{library}", str(LIBRARY)))
+
+    # Drive the DAC from CODE with its MSB inverted, as trim_interface does
+    drivers = logic
+    for bit in range(6):
+        level = f"(1 - v(code{bit}))" if bit == 5 else f"v(code{bit})"
+        drivers += f"Bd{bit} d{bit}_source 0 v=v(vdd)*{level}\nRd{bit} d{bit}_source d{bit} 10k\n"
+    drivers += driver("rstn", "dc 0") + driver("hold", "dc 1")
+    supply = f"pwl(0 0 20u {TRIM_VOLTAGE})"
+    moment = SEARCH_END - 1
+    control = (f"save v(below) v(done) {' '.join(f'v(code{bit})' for bit in range(6))}\n"
+               f"tran 2u {SEARCH_END}u\n"
+               f"meas tran done_end find v(done) at={moment}u\n"
+               + "".join(f"meas tran code{bit}_end find v(code{bit}) at={moment}u\n" for bit in range(6)))
+    output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, control), folder, "search")
+    values = spice.figures(output)
+    if values["done_end"] < 0.5:
+        raise measure.MeasureError(f"the search had not finished at {SEARCH_END} us")
+    fuse_code = sum(int(values[f"code{bit}_end"] > 0.5) << bit for bit in range(6))
+    code = fuse_code ^ MIDSCALE
+    print(f"trim: search found fuse code {fuse_code}, DAC code {code}", file=sys.stderr)
     return code
 
 
@@ -106,7 +140,7 @@ def ramps(header, netlist, folder, temp, code, untrimmed=False):
                + driver("rstn", f"pwl(0 1 {RISE - 30}u 1 {RISE - 29.99}u 0 "
                                 f"{UNTRIMMED - 50}u 0 {UNTRIMMED - 49.99}u 1)")
                + driver("hold", "dc 0"))
-    control = (f"save v(vdd) v(below)\ntran 1u {corners[-1][0]}u\n"
+    control = (f"save v(vdd) v(below)\ntran 2u {corners[-1][0]}u\n"
                "set wr_vecnames\nset wr_singlescale\n"
                f"wrdata ramp_{temp}.txt v(vdd) v(below)\n")
     name = f"ramp_{temp}".replace("-", "m")
