@@ -86,8 +86,10 @@ XCW1 tap VSS cparasitic c=5f
 XCW2 low_supply VSS cparasitic c=5f
 XCW5 supply_good VSS cparasitic c=5f
 XCW6 hysteresis VSS cparasitic c=2f
-XCW18 trigger_p VSS cparasitic c=1f
-XCW19 trigger_n VSS cparasitic c=1f
+* The trigger's stack nodes join three devices each, so 5 fF. At 1 fF the detector's snap stopped
+* ngspice at the fast corners with 'timestep too small'.
+XCW18 trigger_p VSS cparasitic c=5f
+XCW19 trigger_n VSS cparasitic c=5f
 XCW7 supply_low VSS cparasitic c=5f
 XCW8 start_int VSS cparasitic c=5f
 XCW9 bor_n VSS cparasitic c=5f

@@ -143,9 +143,23 @@ reset_delay and por_logic
    * - The low-voltage detector oscillated when its hysteresis shorted part of its divider.
      - The pull-up reacts at once, but the tap follows VDD only through the divider's RC.
      - The hysteresis acts on the sense side instead.
-   * - por_logic runs stop with "timestep too small" at ff_cold and ff_hot in its block bench.
-     - Not found. The stops come near the low-voltage detector's trip.
-     - Open; see the pending list.
+   * - por_logic runs stopped with "timestep too small" at ff_hot and at the crossing x_ff_wcs_cold in its block bench, as the low-voltage detector snapped.
+     - Two causes. Newton accepted points whose nanoamp currents did not add up under the default abstol of 1 pA, and the Schmitt trigger's stack nodes carried only 1 fF, so its regenerative edge needed steps near 1e-19 s.
+     - abstol of 1 fA for every run (see Benches), and 5 fF on each stack node, which joins three devices. The block bench then completes at all five corners and all six crossings.
+
+trim_interface
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With VDDD at 0 V the up-shifter latches floated in an undefined state, and the whole circuit stopped with "timestep too small" as BELOW switched (tt, VDD falling at 0.5 mV/us).
+     - Both pull-downs of each latch are driven from VDDD, so without it neither conducts and one side of the latch is held by leakage alone.
+     - Each latch is cleared by an NMOS on trim_bar while TRIM is low, and its set side is cut off by a series NMOS on trim_on, so the latch has one defined state with VDDD absent and no VDDD level can fight the clear. The brown-out bench with VDDD absent (logic_supply) detects, resets and releases, and VDDD rising with every CODE and HOLD_L input high moves the threshold by under 1 uV (tt). The trim_interface block bench still gives every output right at ss_cold, with 10 pA from VDD.
 
 bor_core
 --------
