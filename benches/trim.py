@@ -22,12 +22,14 @@ MIDSCALE = 32
 # Each trimmed threshold is crossed at 0.2 mV/us within 50 to 60 mV of where it is expected. The
 # untrimmed one, at the trim temperature only, is swept at 0.6 mV/us over +-10% of the target, a
 # little wider than the code range, because a die outside that range cannot be trimmed at all.
-SUPPLY = [(0, 0), (20, 3.2), (100, 3.2), (115, 2.95), (615, 2.85), (630, 2.75),
-          (670, 2.75), (685, 2.92), (1235, 3.03), (1250, 3.2)]
-UNTRIMMED_SUPPLY = [(1320, 3.19), (2287, 2.61)]
-FALL = 100
-RISE = 670
-UNTRIMMED = 1320
+# The supply falls to the first window at 6 mV/us, and the falling edge is taken from 10 us into
+# the window, because a 17 mV/us fall gave BELOW a false pulse of up to 30 us at ss_cold.
+SUPPLY = [(0, 0), (20, 3.2), (100, 3.2), (140, 2.95), (640, 2.85), (655, 2.75),
+          (695, 2.75), (710, 2.92), (1260, 3.03), (1275, 3.2)]
+UNTRIMMED_SUPPLY = [(1345, 3.19), (2312, 2.61)]
+FALL = 150
+RISE = 695
+UNTRIMMED = 1345
 
 BENCH = """
 * bandgap and threshold core
