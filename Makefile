@@ -4,7 +4,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/trim_fsm.sv
 COSIM := build/trim_fsm_cosim.so
 
-.PHONY: all sim test pytest signoff clean
+PYTHON_EXE ?= python3
+
+.PHONY: all sim test pytest signoff clean layout layout-picture
 
 all: $(COSIM)
 
@@ -18,13 +20,22 @@ $(COSIM): rtl/trim_fsm_cosim.sv $(RTL)
 	test -f build/cosim/trim_fsm_cosim.so
 	cp build/cosim/trim_fsm_cosim.so $@
 
-sim: all
+# Draw the brown-out core with the kit's PCells (every time: it takes seconds,
+# and a planted layout fault must never meet an older GDS).
+layout:
+	$(PYTHON_EXE) layout/bor_core.py
+
+# Draw the committed picture of the core.
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py
+
+sim: all layout
 	signoff sim signoff/spillway.toml top --corner tt
 
 pytest:
 	python3 -m pytest -v tests
 
-signoff: all
+signoff: all layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \

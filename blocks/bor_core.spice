@@ -26,11 +26,4 @@ XMTFP tap select_rise fall VDD sg13_hv_pmos w=1u l=0.45u ng=1
 * comparator
 XCMP VDD VSS VBG tap IB_CMP BELOW comparator
 
-* wire loads
-XCWT tap VSS cparasitic c=20f
-XCWV VBG VSS cparasitic c=30f
-XCWB BELOW VSS cparasitic c=20f
-XCWS select_rise VSS cparasitic c=10f
-XCWF select_fall VSS cparasitic c=10f
-
 .ends bor_core

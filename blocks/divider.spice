@@ -131,8 +131,4 @@ XRB3 bottom3 bottom2 VSS rhigh w=1u l=28u
 XRB2 bottom2 bottom1 VSS rhigh w=1u l=28u
 XRB1 bottom1 VSS VSS rhigh w=1u l=28u
 
-* tap wire loads
-XCF FALL VSS cparasitic c=20f
-XCR RISE VSS cparasitic c=20f
-
 .ends divider

@@ -9,8 +9,6 @@ XMC gate IREF VSS VSS sg13_hv_nmos w=1.5u l=48u ng=1
 * PMOS reference diode
 * Sixteen units wide at the unit length, so that it sets 2.4 nA per unit
 XMD gate gate VDD VDD sg13_hv_pmos w=32u l=20u ng=1
-* gate line wire load
-XCG gate VSS cparasitic c=50f
 
 * bit inverters
 * minimum hv logic, PMOS twice the NMOS width
@@ -117,8 +115,5 @@ XMSO4 OUT D4_bar bit4_drain VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMSD4 VSS D4 bit4_drain VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMSO5 OUT D5_bar bit5_drain VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMSD5 VSS D5 bit5_drain VDD sg13_hv_pmos w=1u l=0.45u ng=1
-
-* output wire load
-XCO OUT VSS cparasitic c=20f
 
 .ends trim_dac
