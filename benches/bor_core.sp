@@ -1,10 +1,10 @@
 bor_core falling threshold at a fixed reference
-* VDD falls from 3.3 V at 1 mV/us with the DAC at mid-scale and RSTN high, so
-* the comparator watches the falling tap. VBG is 1.2 V through 100 kOhm. The
+* VDD falls from 3.15 to 2.75 V at 1 mV/us with the DAC at mid-scale and RSTN
+* high, so the comparator watches the falling tap. VBG is 1.2 V through 100 kOhm. The
 * bias currents come from PMOS mirrors on a bias supply at the corner's {vdd}.
 
 * supplies
-Vsupply vdd 0 pwl(0 3.3 100u 3.3 900u 2.5)
+Vsupply vdd 0 pwl(0 3.15 50u 3.15 450u 2.75)
 Vbias vbias 0 {vdd}
 
 * reference through a real impedance
@@ -39,8 +39,8 @@ XMload_n load below 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 .control
 save v(vdd) v(below)
-tran 1u 900u
-meas tran crossing when v(below)=1.4 rise=1 from=100u
+tran 1u 450u
+meas tran crossing when v(below)=1.4 rise=1 from=50u
 meas tran vth find v(vdd) at=crossing
 echo "vth_fall_v = $&vth"
 .endc

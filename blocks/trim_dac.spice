@@ -7,8 +7,25 @@ XMR IREF IREF VSS VSS sg13_hv_nmos w=1.5u l=48u ng=1
 XMC gate IREF VSS VSS sg13_hv_nmos w=1.5u l=48u ng=1
 
 * PMOS reference diode
-* Sixteen units wide at the unit length, so that it sets 2.4 nA per unit
-XMD gate gate VDD VDD sg13_hv_pmos w=32u l=20u ng=1
+* Sixteen units at the unit size, so that it sets 2.4 nA per unit. They are
+* separate instances, as drawn in the unit array: one 32 um device passes 3.9%
+* less current per um than the 2 um units (narrow-width effect).
+XMD1 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD2 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD3 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD4 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD5 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD6 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD7 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD8 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD9 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD10 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD11 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD12 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD13 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD14 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD15 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
+XMD16 gate gate VDD VDD sg13_hv_pmos w=2u l=20u ng=1
 
 * bit inverters
 * minimum hv logic, PMOS twice the NMOS width

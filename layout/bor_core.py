@@ -469,12 +469,13 @@ def main():
     nrow.tap("VSS")
     box("thick_oxide", 0.0, n_edge - 11.0, nrow.x, n_edge + 1.0)
 
-    # Channel: quiet nets low, the tap between quiet neighbours, the gate line
-    # between VDD tracks, switching nets at the top.
-    order = (["VSS", "IB_CMP", "IB_DAC", "tail", "mirror", "VBG", "tap", "rise", "fall", "first", "second",
-              "VDD", "gate", "VDD_shield"] + [f"bit{k}" for k in range(6)] + ["BELOW"]
+    # Channel: the comparator's first stage low and far from its second stage
+    # (a Miller capacitance there slows the decision), the taps between quiet
+    # neighbours, the gate line between VDD tracks, switching nets at the top.
+    order = (["VSS", "first", "tail", "mirror", "IB_CMP", "VBG", "tap", "rise", "fall", "IB_DAC",
+              "VDD", "gate", "VDD_shield"] + [f"bit{k}" for k in range(6)]
              + [f"D{k}" for k in range(6)] + [f"D{k}_bar" for k in range(6)]
-             + ["RSTN", "HOLD", "select_mid", "select_rise", "select_fall"])
+             + ["second", "BELOW", "RSTN", "HOLD", "select_mid", "select_rise", "select_fall"])
     channel = Channel(n_edge + 1.5, order)
 
     # PMOS row

@@ -15,7 +15,7 @@ PICTURE = ROOT / "doc/bor_core_layout.png"
 COLOURS = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # Hide the markers that only cover the drawing
-HIDDEN = {(44, 0), (40, 0), (51, 0), (52, 0), (63, 0), (128, 0), (111, 0), (28, 0), (7, 0), (14, 0)}
+HIDDEN = {(44, 0), (63, 0), (51, 0), (52, 0)}
 
 
 def main():
@@ -24,15 +24,16 @@ def main():
     layout.read(str(LAYOUT))
     # Flatten, so that the view shows the devices and not their frames
     layout.top_cell().flatten(-1, True)
+    # Drop the markers that only cover the drawing
+    for index in list(layout.layer_indexes()):
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in HIDDEN or info.datatype not in (0, 25):
+            layout.clear_layer(index)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.show_layout(layout, False)
     view.load_layer_props(COLOURS, 0, False)
     view.max_hier()
-    # Hide markers
-    for node in view.each_layer():
-        if (node.source_layer, node.source_datatype) in HIDDEN or node.source_datatype not in (0, 25):
-            node.visible = False
     view.zoom_fit()
     view.save_image_with_options(str(PICTURE), 1400, 600, 0, 0, 0, db.DBox(), False)
     print(f"picture: wrote {PICTURE.relative_to(ROOT)}, {PICTURE.stat().st_size // 1024} kB")
