@@ -195,10 +195,12 @@ DUMMIES = 2
 def divider(x0, y0):
     """Draw the 120 rhigh units, the taps interleaved, with two dummies at each end.
 
-    Slots (after the dummies): 37 top units, 46 units of the bottom section and the
-    hysteresis unit, 37 top units. Both top halves and the middle block share the
-    array's centre, so a linear gradient moves the falling tap not at all and the
-    rising tap by the hysteresis unit's half-slot offset over 45 units.
+    The top section (T, 74 units) and the bottom section with the hysteresis unit
+    (B and H, 46 units) alternate in segments that mirror about the centre:
+    T12 B11 T13 B11 T12 [B H] T12 B11 T13 B11 T12. T and B+H share the array's
+    centre, so a linear gradient moves the falling tap not at all; B alone sits
+    the hysteresis unit's half slot over 45 units (0.011 slot) off it, which is
+    all that a linear gradient moves the rising tap.
     Returns the points where the divider nets leave it on Metal3.
     """
     total = 120 + 2 * DUMMIES
@@ -211,25 +213,24 @@ def divider(x0, y0):
     def terminal(slot, side):
         return (x_of[slot] + 0.5, top_y if side == "top" else bottom_y)
 
-    first = DUMMIES
-    top_a = list(range(first, first + 37))
-    middle = list(range(first + 37, first + 83))
-    top_b = list(range(first + 83, first + 120))
-    hysteresis = middle[23]
-    bottom_right = [slot for slot in middle if slot > hysteresis]
-    bottom_left = [slot for slot in reversed(middle) if slot < hysteresis]
+    def run(start, stop):
+        """Return the slots of one segment, walked from start to stop."""
+        step = 1 if stop >= start else -1
+        return [DUMMIES + slot for slot in range(start, stop + step, step)]
 
-    # Chain: VDD, top A outward to in, top B outward to in, FALL, the hysteresis
-    # unit, RISE, bottom right inward to out, bottom left inward to out, VSS.
-    chain = top_a + list(reversed(top_b)) + [hysteresis] + bottom_right + bottom_left
-    assert len(chain) == 120 and len(set(chain)) == 120
+    # Chain: VDD, the top segments ending next to the hysteresis unit (FALL), the
+    # hysteresis unit, RISE, the bottom segments, VSS.
+    top_section = run(0, 11) + run(23, 35) + run(47, 58) + run(119, 108) + run(96, 84) + run(72, 61)
+    hysteresis = DUMMIES + 60
+    bottom_section = run(59, 59) + run(46, 36) + run(22, 12) + run(73, 83) + run(97, 107)
+    chain = top_section + [hysteresis] + bottom_section
+    assert len(top_section) == 74 and len(bottom_section) == 45 and len(set(chain)) == 120
     enter = "top"
     sides = []
     for slot in chain:
         leave = "bottom" if enter == "top" else "top"
         sides.append((slot, enter, leave))
         enter = leave
-    # The hysteresis unit is entered from the top (FALL), so flip what follows it.
     index = chain.index(hysteresis)
     if sides[index][1] != "top":
         raise SystemExit("divider: the falling tap must enter the hysteresis unit from the top")
@@ -248,7 +249,7 @@ def divider(x0, y0):
         horizontal("metal2", y, a[0], b[0])
         return y
 
-    exits = {}
+
     for (slot, enter_side, leave_side), following in zip(sides, sides[1:]):
         next_slot, next_enter, _ = following
         a = terminal(slot, leave_side)
@@ -256,25 +257,21 @@ def divider(x0, y0):
         if abs(next_slot - slot) == 1:
             box("metal1", min(a[0], b[0]) - 0.48, a[1] - 0.13, max(a[0], b[0]) + 0.48, a[1] + 0.13)
         else:
-            exits[(slot, next_slot)] = jump(leave_side, a, b)
+            jump(leave_side, a, b)
 
-    # Nets that leave the divider
-    vdd = terminal(chain[0], sides[0][1])
-    vss = terminal(chain[-1], sides[-1][2])
-    fall_y = exits[(top_b[0], hysteresis)]
+    # Nets that leave the divider, above or below its jumps
+    # FALL and RISE leave from the links on either side of the hysteresis unit.
+    above = top_y + 1.2 + PITCH * (len(jump_tracks["top"]) + 1)
+    below = bottom_y - 1.2 - PITCH * len(jump_tracks["bottom"])
     leaving = {}
-    for net, (x, y) in (("VDD", vdd), ("VSS", vss)):
-        vertical("metal1", x, y, y + 1.0)
-        stack(x, y + 1.0)
-        leaving[net] = (x, y + 1.0)
-    leaving["fall"] = (terminal(hysteresis, "top")[0], fall_y)
-    via2(*leaving["fall"])
-    # RISE leaves beside the link to the next unit
-    rise_x = x_of[hysteresis] + 1.5
-    rise_y = bottom_y - 1.2 - PITCH * len(jump_tracks["bottom"])
-    vertical("metal1", rise_x, bottom_y, rise_y)
-    stack(rise_x, rise_y, across=True)
-    leaving["rise"] = (rise_x, rise_y)
+    for net, (x, y) in (("VDD", terminal(chain[0], sides[0][1])),
+                        ("VSS", terminal(chain[-1], sides[-1][2])),
+                        ("fall", (x_of[hysteresis] + 1.5, top_y)),
+                        ("rise", (x_of[hysteresis] - 0.5, bottom_y))):
+        level = above if y > y0 else below
+        vertical("metal1", x, y, level)
+        stack(x, level, across=level == below)
+        leaving[net] = (x, level)
 
     # Dummies: both ends and the substrate on VSS
     rail_y = bottom_y - 1.2 - PITCH * (len(jump_tracks["bottom"]) + 2)
