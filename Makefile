@@ -6,7 +6,7 @@ COSIM := build/trim_fsm_cosim.so
 
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test pytest signoff clean layout layout-picture
+.PHONY: all sim test pytest signoff clean layout extracted layout-picture
 
 all: $(COSIM)
 
@@ -25,17 +25,22 @@ $(COSIM): rtl/trim_fsm_cosim.sv $(RTL)
 layout:
 	$(PYTHON_EXE) layout/bor_core.py
 
+# Extract the drawn core with Magic and lump its smallest couplings, for the benches.
+extracted: layout
+	signoff extract signoff/bor_core.toml bor_core -D netlist=""
+	$(PYTHON_EXE) layout/lump.py
+
 # Draw the committed picture of the core.
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py
 
-sim: all layout
+sim: all extracted
 	signoff sim signoff/spillway.toml top --corner tt
 
 pytest:
 	python3 -m pytest -v tests
 
-signoff: all layout
+signoff: all extracted
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \

@@ -167,6 +167,91 @@ bor_core
      - The comparator lags a ramp by a few microseconds.
      - The trim bench crosses each expected threshold at 0.2 mV/us, and the whole-circuit dip at 0.4 mV/us.
 
+bor_core layout
+---------------
+
+``layout/bor_core.py`` draws the core with the kit's SG13_dev PCells into ``build/layout/bor_core.gds`` (``make layout``, 2 s). ``make extracted`` runs Magic through ``signoff extract`` and lumps the smallest couplings (see the failures below), and ``make layout-picture`` draws ``doc/bor_core_layout.png``. The core is 361 by 140 um. From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - Drawing and matching
+   * - Divider
+     - 120 rhigh units of 1 by 28 um at a 2 um pitch in one row, with two dummies at each end whose ends and substrate are on VSS. The top section (T, 74 units) and the bottom section with the hysteresis unit (B and H, 46 units) alternate in segments mirrored about the centre: T12 B11 T13 B11 T12 [B H] T12 B11 T13 B11 T12. A linear gradient along the row moves the falling tap not at all; it moves the rising tap only through B's offset from the centre, 0.011 of a slot (the hysteresis unit's half slot over 45 units). The falling tap leaves from the link above the hysteresis unit, the rising tap from the link below it.
+   * - NMOS row
+     - Comparator bias and second-stage sinks (3 by 24 um, a substrate tie after each), the input pair as four 10 by 5 um halves in A B B A order with a tied-off dummy at each end, the clamp, the output inverter, the tap select, the DAC bit inverters and the 1.5 by 48 um reference mirror.
+   * - Channel
+     - 38 Metal2 tracks, one per net. The comparator's first stage runs at the bottom, far from its second stage and from the taps; VBG, tap, rise and fall lie together between bias tracks; the DAC gate line runs between two VDD tracks; switching nets run at the top. NMOS pins rise to their tracks on Metal1 and PMOS pins fall to theirs on Metal3, so the two rows never meet. Every wire is 0.3 um wide: the core carries nanoamps to about 1 uA.
+   * - PMOS row
+     - The mirror load as four 2.5 by 10 um halves in A B B A order with dummies and well ties placed symmetrically, the second stage, the output inverter, the tap select, the DAC bit inverters and the twelve steering switches.
+   * - DAC array
+     - 121 units of 2 by 20 um in 11 rows of 11: a ring of 40 dummies, all terminals on VDD, around a 9 by 9 array. Bit 0 sits at the centre; bits 1 to 5 and the reference diode's 16 units are pairs mirrored through the centre, dealt out from the centre outward in proportion to each group's size, so every group has its centroid at the centre and about the same spread (3.4 to 3.7 pitches rms); two inner dummies take opposite corners. Gates are poly ladders per column. Each drain rises to a Metal2 track of its row, which runs to a Metal3 bus at the left. The gate line is poly inside the array and a VDD-flanked track in the channel, away from the switches in the PMOS row.
+
+Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIGNOFF PASS, 25 s wall, 1.2 CPU-minutes on this machine) and ``signoff sim signoff/spillway.toml trim --corner tt --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Check or figure
+     - Result
+     - From
+   * - DRC, kit's KLayout deck, one thread
+     - 0 errors
+     - drawn layout
+   * - LVS, Magic and netgen
+     - 248 devices and 14 ports match, after parallel units and series resistors merge and shorted dummies drop
+     - drawn layout
+   * - Area
+     - 50,549 um2
+     - drawn layout
+   * - Wiring capacitance
+     - 3,687 fF (Magic's 3,657 fF, with 29 fF of couplings under 0.1 fF counted on both of their nets)
+     - extracted layout
+   * - Core falling threshold, VBG 1.2 V through 100 kOhm, mid-scale code (row core_threshold, 2.75 to 3.05 V)
+     - tt 2.8836, ss_hot 2.8615, ss_cold 2.7932, ff_cold 2.9228, ff_hot 2.9636 V
+     - extracted layout
+   * - Same, crossed corners
+     - x_ss_cold_hv 2.7929, x_ff_hot_lv 2.9638, x_ss_bcs_cold 2.9231, x_ss_bcs_hot 2.9636, x_ff_wcs_cold 2.7925, x_ff_wcs_hot 2.8608 V; the resistor corner sets the spread, which the trim takes out
+     - extracted layout
+   * - Planted fault ``divider_taps_swapped``
+     - caught by LVS
+     - drawn layout
+   * - Trimmed falling threshold at -20, 27, 85 C (tt)
+     - 2.8812, 2.8922, 2.9063 V, code 29
+     - extracted layout
+   * - Hysteresis after trim (tt)
+     - 78.3 to 78.4 mV, against 76.5 to 76.8 mV on the schematic
+     - extracted layout
+   * - Untrimmed error (tt)
+     - -1.19%, against -1.15% on the schematic
+     - extracted layout
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - DRC found 44 places more than 20 um from a tie (LU.a, LU.b): the middle rows of the DAC array, the mirror-load halves, the 24 um bias sinks.
+     - Ties only at the array's rails and at the ends of each group of devices.
+     - Well ties in three row gaps of the array, ties between the load halves placed symmetrically, a substrate tie after each bias sink.
+   * - DRC M2.d: a Metal2 area under the minimum.
+     - The VDD shield track beside the gate line held only the via of its VDD bus.
+     - The shield runs the length of the gate track.
+   * - The extracted core's threshold read 6.5 mV above the schematic's (tt, core bench).
+     - The schematic drew the DAC's reference diode as one 32 um device, which passes 3.9% less current per um than the 2 um units (narrow-width effect); the layout draws it as 16 units.
+     - The schematic now holds 16 separate unit instances, as drawn. The extracted threshold then reads 1.0 mV below the schematic's, the lag of the added wiring.
+   * - With the comparator's first-stage track beside the falling tap (14 fF), the extracted threshold read 6 mV lower than with the final track order (tt).
+     - The first stage's swing at the decision kicks the 1.2 MOhm tap through that coupling.
+     - The first stage runs at the bottom of the channel, five tracks below the tap; the tap's largest coupling to a switching net is now 1.7 fF, to the first stage.
+   * - The extracted core bench (then a 900 us ramp) took 2.5 CPU-minutes at tt, 20 times the schematic's, and the trim bench 10.0 against 2.6 CPU-minutes (tt).
+     - About 900 couplings under 0.1 fF, where pins cross other nets' tracks, filled ngspice's Sparse matrix: factoring took 21 times as long. KLU was fast but stopped with "timestep too small" at the trim bench's code step.
+     - ``layout/lump.py`` moves each coupling under 0.1 fF to VSS on both of its nets (29 fF of 3,657 fF), and the configurations simulate that netlist. The core's threshold moved by 0.02 mV; the trim bench takes 3.2 CPU-minutes at tt.
+
 Benches
 -------
 

@@ -48,8 +48,8 @@ Review of the plan
    * - 7
      - The drawn core's configuration of kind analog has no locked limits file.
      - not a fault
-     - None needed.
-     - not yet run: bor_core is not drawn
+     - None needed: it copies the corner tables of the specification, and its one row is the project's own.
+     - ``signoff run signoff/bor_core.toml`` (lock check passes with that note)
 
 Second review
 -------------

@@ -74,13 +74,22 @@ The table below is the specification table of `signoff run signoff/spillway.toml
 | Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.4123 | % | tt | -1.4123 | -1.1815 | met on the schematic (stretch) |
 | Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.7451 | % | tt, 3sigma of 30 samples | -3.7451 | 1.2468 | missed on the schematic (stretch) |
 
+## Layout
+
+bor_core, the divider, trim DAC, tap select and comparator, is drawn (below; 361 by 140 um). `signoff/bor_core.toml` signs it off alone: DRC, LVS, extraction, one row on its falling threshold and a planted layout fault. Every row of `signoff/spillway.toml` that holds bor_core simulates its extracted netlist; the other blocks are still schematics. The floorplan, the matching of each part and the results are in the design notes, under "bor_core layout".
+
+![bor_core layout](doc/bor_core_layout.png)
+
 ## Building and testing
 
 You need the design tools of the `chip` machine (ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest) and the sign-off command `signoff`, which runs every check of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
 
 ```
-make sim     # whole circuit with the trim logic at typical, with its figures
-make test    # measurement tests, then signoff run on every configuration, then the pending list
+make sim             # whole circuit with the trim logic at typical, with its figures
+make test            # measurement tests, then signoff run on every configuration, then the pending list
+make layout          # draw the brown-out core into build/layout/bor_core.gds
+make extracted       # extract it with Magic, for the benches that simulate it
+make layout-picture  # redraw doc/bor_core_layout.png
 ```
 
 `make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` run with `python3 scripts/blocksim.py DECK --corner tt --blocks NAME,...`; add `--mismatch --seed N` for one mismatch die.
@@ -90,6 +99,7 @@ make test    # measurement tests, then signoff run on every configuration, then 
 | Folder | Content |
 |---|---|
 | blocks/ | One SPICE subcircuit per block; `spillway.spice` is the analog top |
+| layout/ | The klayout.db script that draws bor_core, its picture script and the coupling lumper for its extracted netlist |
 | rtl/ | The trim search in SystemVerilog and its d_cosim wrapper |
 | flow/ | OpenROAD flow configuration, constraints and slack script of the trim logic |
 | benches/ | Sign-off benches (decks and their measurement scripts); `blocks/` holds block benches, `logic/` the trim logic benches |
