@@ -104,7 +104,7 @@ class Row:
         self.kind = kind          # "n": pins rise from the top edge; "p": pins fall from the bottom edge
         self.x = x
         self.edge = edge
-        self.pins = []            # (net, x)
+        self.pins = []            # (net, x, gate pad y or None)
         self.extent = [x, x]
 
     def mos(self, left, gate, right, w, l):
@@ -323,7 +323,7 @@ def dac_plan():
 
 
 def dac_array(x0, y0, bus_x):
-    """Draw the unit array with its origin at the lower left unit; return the bus tops."""
+    """Draw the unit array with its origin at the lower left unit; return its buses and their tops."""
     plan = dac_plan()
     size = ACTIVE + 2
     half = ACTIVE // 2
@@ -380,7 +380,6 @@ def dac_array(x0, y0, bus_x):
     nets = ["VDD", "gate"] + [f"bit{k}" for k in range(6)]
     bus = {net: bus_x - PITCH * index for index, net in enumerate(nets)}
     gate_row = 1 + half        # gate contacts in the gap above the middle row
-    lowest = {}
     for row in range(1, size - 1):
         wanted = sorted({groups[(column, row)] for column in range(1, size - 1)} - {"dummy"})
         if row == gate_row:
@@ -408,18 +407,16 @@ def dac_array(x0, y0, bus_x):
                     xs.append(x)
             horizontal("metal2", y, bus[net], max(xs))
             via2(bus[net], y)
-            lowest[net] = min(lowest.get(net, y), y)
 
     # VDD bus from the bottom rail
     stack(bus["VDD"], bottom_rail)
     horizontal("metal1", bottom_rail, bus["VDD"], ox[0])
-    lowest["VDD"] = bottom_rail
 
     # Well and thick oxide over the array and its rails
     box("nwell", ox[0] - 2.0, bottom_rail - 2.0, ox[-1] + 3.0, top_rail + 2.0)
     box("thick_oxide", ox[0] - 2.0, bottom_rail - 2.0, ox[-1] + 3.0, top_rail + 2.0)
     tops = {net: (bus[net], oy[-1]) for net in nets}
-    return bus, bottom_rail - 2.0, tops
+    return bus, tops
 
 
 # ---------------------------------------------------------------- the core
@@ -528,7 +525,7 @@ def main():
     print("layout: DAC array")
     bus_x = -8.0
     array_y = p_edge + 5.0 + 4.0
-    bus, _, tops = dac_array(-4.0, array_y + 3.6, bus_x)
+    bus, tops = dac_array(-4.0, array_y + 3.6, bus_x)
     for net, x in bus.items():
         target = "VDD_shield" if net == "VDD" else net
         vertical("metal3", x, tops[net][1], channel.y(target))
