@@ -25,7 +25,7 @@ $(COSIM): rtl/trim_fsm_cosim.sv $(RTL)
 layout:
 	$(PYTHON_EXE) layout/bor_core.py
 
-# Extract the drawn core with Magic and lump its smallest couplings, for the benches.
+# Extract the drawn core with Magic and trim its netlist for the benches.
 extracted: layout
 	signoff extract signoff/bor_core.toml bor_core -D netlist=""
 	$(PYTHON_EXE) layout/lump.py

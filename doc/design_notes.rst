@@ -170,7 +170,7 @@ bor_core
 bor_core layout
 ---------------
 
-``layout/bor_core.py`` draws the core with the kit's SG13_dev PCells into ``build/layout/bor_core.gds`` (``make layout``, 2 s). ``make extracted`` runs Magic through ``signoff extract`` and lumps the smallest couplings (see the failures below), and ``make layout-picture`` draws ``doc/bor_core_layout.png``. The core is 361 by 140 um. From the bottom up:
+``layout/bor_core.py`` draws the core with the kit's SG13_dev PCells into ``build/layout/bor_core.gds`` (``make layout``, 2 s). ``make extracted`` runs Magic through ``signoff extract``, and ``layout/lump.py`` trims its netlist for the benches (see the failures below); both configurations simulate that netlist. ``make layout-picture`` draws ``doc/bor_core_layout.png``. The core is 361 by 140 um. From the bottom up:
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ bor_core layout
    * - DAC array
      - 121 units of 2 by 20 um in 11 rows of 11: a ring of 40 dummies, all terminals on VDD, around a 9 by 9 array. Bit 0 sits at the centre; bits 1 to 5 and the reference diode's 16 units are pairs mirrored through the centre, dealt out from the centre outward in proportion to each group's size, so every group has its centroid at the centre and about the same spread (3.4 to 3.7 pitches rms); two inner dummies take opposite corners. Gates are poly ladders per column. Each drain rises to a Metal2 track of its row, which runs to a Metal3 bus at the left. The gate line is poly inside the array and a VDD-flanked track in the channel, away from the switches in the PMOS row.
 
-Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIGNOFF PASS, 25 s wall, 1.2 CPU-minutes on this machine) and ``signoff sim signoff/spillway.toml trim --corner tt --samples 0``:
+Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIGNOFF PASS, 32 s wall, 1.0 CPU-minute on this machine; the core bench takes 8 to 11 CPU-seconds a corner) and from ``signoff sim signoff/spillway.toml BENCH --corner tt``:
 
 .. list-table::
    :header-rows: 1
@@ -208,19 +208,19 @@ Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIG
      - 50,549 um2
      - drawn layout
    * - Wiring capacitance
-     - 3,687 fF (Magic's 3,657 fF, with 29 fF of couplings under 0.1 fF counted on both of their nets)
+     - 3,109 fF in the simulated netlist: Magic's 3,657 fF less 566 fF on floating nets (rhigh bodies, buried layer), with 18 fF of couplings under 0.1 fF counted on both of their nets
      - extracted layout
    * - Core falling threshold, VBG 1.2 V through 100 kOhm, mid-scale code (row core_threshold, 2.75 to 3.05 V)
      - tt 2.8836, ss_hot 2.8615, ss_cold 2.7932, ff_cold 2.9228, ff_hot 2.9636 V
      - extracted layout
    * - Same, crossed corners
-     - x_ss_cold_hv 2.7929, x_ff_hot_lv 2.9638, x_ss_bcs_cold 2.9231, x_ss_bcs_hot 2.9636, x_ff_wcs_cold 2.7925, x_ff_wcs_hot 2.8608 V; the resistor corner sets the spread, which the trim takes out
+     - x_ss_cold_hv 2.7929, x_ff_hot_lv 2.9638, x_ss_bcs_cold 2.9231, x_ss_bcs_hot 2.9636, x_ff_wcs_cold 2.7926, x_ff_wcs_hot 2.8613 V; the resistor corner sets the spread, which the trim takes out
      - extracted layout
    * - Planted fault ``divider_taps_swapped``
      - caught by LVS
      - drawn layout
    * - Trimmed falling threshold at -20, 27, 85 C (tt)
-     - 2.8812, 2.8922, 2.9063 V, code 29
+     - 2.8812, 2.8922, 2.9063 V at code 29, against 2.8818, 2.8930, 2.9072 V at code 29 on the schematic; 2.4 CPU-minutes either way
      - extracted layout
    * - Hysteresis after trim (tt)
      - 78.3 to 78.4 mV, against 76.5 to 76.8 mV on the schematic
@@ -228,6 +228,9 @@ Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIG
    * - Untrimmed error (tt)
      - -1.19%, against -1.15% on the schematic
      - extracted layout
+   * - Whole circuit at tt: top bench errors, quiescent current, reset delay (10 us and 1 ms ramps), bandgap settling (10 us ramp)
+     - 0 errors; 5.336 uA; 161.0 and 151.1 us with RESET_N at 11 mV; 12.2 us
+     - extracted core, other blocks schematic
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +253,10 @@ Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIG
      - The first stage runs at the bottom of the channel, five tracks below the tap; the tap's largest coupling to a switching net is now 1.7 fF, to the first stage.
    * - The extracted core bench (then a 900 us ramp) took 2.5 CPU-minutes at tt, 20 times the schematic's, and the trim bench 10.0 against 2.6 CPU-minutes (tt).
      - About 900 couplings under 0.1 fF, where pins cross other nets' tracks, filled ngspice's Sparse matrix: factoring took 21 times as long. KLU was fast but stopped with "timestep too small" at the trim bench's code step.
-     - ``layout/lump.py`` moves each coupling under 0.1 fF to VSS on both of its nets (29 fF of 3,657 fF), and the configurations simulate that netlist. The core's threshold moved by 0.02 mV; the trim bench takes 3.2 CPU-minutes at tt.
+     - ``layout/lump.py`` moves each coupling under 0.1 fF to VSS on both of its nets, drops the 50 dummies whose terminals share one net, and drops the 126 nets that Magic leaves floating: the rhigh bodies, whose capacitance the kit's rhigh model carries already, and the buried layer under the well ties. The core's threshold moved by 0.01 mV.
+   * - With the reference diode as 16 unit instances, the reset bench on the schematic core stopped with "timestep too small" at 712 us in the bandgap's npn13G2 (tt, 1 ms ramp). With one 32 um diode it completed (151.5 us, 7.2 CPU-minutes).
+     - Not found. The stop is in the bandgap, whose core does not tolerate every time step (see bandgap above).
+     - Open for the schematic. The benches simulate the extracted core, where the same run completes (151.1 us, 7.2 CPU-minutes).
 
 Benches
 -------

@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Extracted bor_core with its smallest couplings lumped"""
+"""Extracted bor_core for the benches"""
 
-# Magic gives the drawn core about 900 couplings under 0.1 fF, most of them where a
-# pin's stub crosses another net's track. Together they are under 1% of the core's
-# capacitance, but they fill ngspice's Sparse matrix: with them the trim bench took
-# 3.8 times its schematic CPU time. Each such coupling becomes a capacitance to VSS
-# on both of its nets, so every net keeps its total load; couplings of 0.1 fF and
-# more, devices and names stay as Magic wrote them.
+# Magic's netlist of the drawn core holds three things that cost ngspice time and
+# change no figure, which this script takes out:
+# - about 900 couplings under 0.1 fF, most where a pin's stub crosses another net's
+#   track. Under 1% of the core's capacitance, they filled the Sparse matrix: the
+#   trim bench took 3.8 times its schematic CPU time. Each becomes a capacitance to
+#   VSS on both of its nets, so every net keeps its total load.
+# - the dummies, whose terminals are all on one net (netgen drops them too).
+# - the nets that Magic leaves floating: the rhigh bodies, whose capacitance the
+#   kit's rhigh model already carries, and the buried layer under the well ties.
+# Devices, names and couplings of 0.1 fF and more stay as Magic wrote them.
 
 import collections
 import pathlib
@@ -19,28 +23,49 @@ SMALLEST = 1e-16
 GROUND = "VSS"
 
 
+def terminals(words):
+    """Return the nets of a device line: the words before its model name."""
+    for index, word in enumerate(words[1:], start=1):
+        if word.startswith(("sg13_", "rhigh", "rppd", "rsil")):
+            return words[1:index]
+    return []
+
+
 def main():
     if not SOURCE.exists():
         print(f"lump: {SOURCE.relative_to(ROOT)} is missing; run signoff extract first", file=sys.stderr)
         return 1
     lines = SOURCE.read_text().splitlines()
+    floating = {line.split()[1] for line in lines if line.startswith("Rfloat")}
     kept = []
     lumped = collections.defaultdict(float)
-    count = 0
-    total = 0.0
-    moved = 0.0
+    counts = collections.Counter()
+    total = moved = dropped = 0.0
 
-    # Move small couplings to VSS
     for line in lines:
         words = line.split()
+        # Drop the floating nets and their ties
+        if line.startswith("Rfloat"):
+            continue
+        # Drop dummies with every terminal on one net
+        if line.startswith("X"):
+            nets = terminals(words)
+            if nets and len(set(nets)) == 1:
+                counts["dummies"] += 1
+                continue
         if line.startswith("C") and len(words) == 4:
             value = float(words[3])
             total += value
+            if floating & set(words[1:3]):
+                dropped += value
+                counts["floating"] += 1
+                continue
+            # Move small couplings to VSS
             if value < SMALLEST and GROUND not in words[1:3]:
                 lumped[words[1]] += value
                 lumped[words[2]] += value
                 moved += value
-                count += 1
+                counts["small"] += 1
                 continue
         kept.append(line)
 
@@ -48,10 +73,12 @@ def main():
     end = max(index for index, line in enumerate(kept) if line.startswith(".ends"))
     added = [f"Clumped{index} {net} {GROUND} {value:.6g}" for index, (net, value) in enumerate(sorted(lumped.items()))]
     kept[end:end] = added
-    kept[0] = "* bor_core, extracted by Magic, couplings under 0.1 fF lumped to VSS"
+    kept[0] = "* bor_core, extracted by Magic; small couplings lumped, dummies and floating nets dropped"
     TARGET.write_text("\n".join(kept) + "\n")
-    print(f"lump: {count} couplings of {moved * 1e15:.1f} fF moved to VSS on {len(lumped)} nets, "
-          f"of {total * 1e15:.1f} fF in all; wrote {TARGET.relative_to(ROOT)}")
+    print(f"lump: {counts['small']} couplings of {moved * 1e15:.1f} fF moved to VSS on {len(lumped)} nets; "
+          f"{counts['dummies']} dummies and {len(floating)} floating nets with {counts['floating']} "
+          f"capacitances of {dropped * 1e15:.1f} fF dropped; {total * 1e15:.1f} fF in Magic's netlist")
+    print(f"lump: wrote {TARGET.relative_to(ROOT)}")
     return 0
 
 

@@ -99,7 +99,7 @@ make layout-picture  # redraw doc/bor_core_layout.png
 | Folder | Content |
 |---|---|
 | blocks/ | One SPICE subcircuit per block; `spillway.spice` is the analog top |
-| layout/ | The klayout.db script that draws bor_core, its picture script and the coupling lumper for its extracted netlist |
+| layout/ | The klayout.db script that draws bor_core, its picture script and the script that trims its extracted netlist for the benches |
 | rtl/ | The trim search in SystemVerilog and its d_cosim wrapper |
 | flow/ | OpenROAD flow configuration, constraints and slack script of the trim logic |
 | benches/ | Sign-off benches (decks and their measurement scripts); `blocks/` holds block benches, `logic/` the trim logic benches |
