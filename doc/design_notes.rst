@@ -183,13 +183,13 @@ bor_core layout
    * - NMOS row
      - Comparator bias and second-stage sinks (3 by 24 um, a substrate tie after each), the input pair as four 10 by 5 um halves in A B B A order with a tied-off dummy at each end, the clamp, the output inverter, the tap select, the DAC bit inverters and the 1.5 by 48 um reference mirror.
    * - Channel
-     - 38 Metal2 tracks, one per net. The comparator's first stage runs at the bottom, far from its second stage and from the taps; VBG, tap, rise and fall lie together between bias tracks; the DAC gate line runs between two VDD tracks; switching nets run at the top. NMOS pins rise to their tracks on Metal1 and PMOS pins fall to theirs on Metal3, so the two rows never meet. Every wire is 0.3 um wide: the core carries nanoamps to about 1 uA.
+     - 38 Metal2 tracks, one per net and a second VDD track. The comparator's first stage runs at the bottom, far from its second stage and from the taps; VBG, tap, rise and fall lie together between bias tracks; the DAC gate line runs between two VDD tracks; switching nets run at the top. NMOS pins rise to their tracks on Metal1 and PMOS pins fall to theirs on Metal3, so the two rows never meet. Every wire is 0.3 um wide: the core carries nanoamps to about 1 uA.
    * - PMOS row
      - The mirror load as four 2.5 by 10 um halves in A B B A order with dummies and well ties placed symmetrically, the second stage, the output inverter, the tap select, the DAC bit inverters and the twelve steering switches.
    * - DAC array
      - 121 units of 2 by 20 um in 11 rows of 11: a ring of 40 dummies, all terminals on VDD, around a 9 by 9 array. Bit 0 sits at the centre; bits 1 to 5 and the reference diode's 16 units are pairs mirrored through the centre, dealt out from the centre outward in proportion to each group's size, so every group has its centroid at the centre and about the same spread (3.4 to 3.7 pitches rms); two inner dummies take opposite corners. Gates are poly ladders per column. Each drain rises to a Metal2 track of its row, which runs to a Metal3 bus at the left. The gate line is poly inside the array and a VDD-flanked track in the channel, away from the switches in the PMOS row.
 
-Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIGNOFF PASS, 32 s wall, 1.0 CPU-minute on this machine; the core bench takes 8 to 11 CPU-seconds a corner) and from ``signoff sim signoff/spillway.toml BENCH --corner tt``:
+Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIGNOFF PASS, 22 s wall and 1.0 CPU-minute on this machine; the core bench takes 8 to 11 CPU-seconds a corner) and from ``signoff sim signoff/spillway.toml BENCH --corner tt``:
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIG
      - -1.19%, against -1.15% on the schematic
      - extracted layout
    * - Whole circuit at tt: top bench errors, quiescent current, reset delay (10 us and 1 ms ramps), bandgap settling (10 us ramp)
-     - 0 errors; 5.336 uA; 161.0 and 151.1 us with RESET_N at 11 mV; 12.2 us
+     - 0 errors; 5.336 uA; 160.7 and 150.8 us with RESET_N at 11 mV; 12.2 us
      - extracted core, other blocks schematic
 
 .. list-table::
@@ -253,10 +253,10 @@ Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIG
      - The first stage runs at the bottom of the channel, five tracks below the tap; the tap's largest coupling to a switching net is now 1.7 fF, to the first stage.
    * - The extracted core bench (then a 900 us ramp) took 2.5 CPU-minutes at tt, 20 times the schematic's, and the trim bench 10.0 against 2.6 CPU-minutes (tt).
      - About 900 couplings under 0.1 fF, where pins cross other nets' tracks, filled ngspice's Sparse matrix: factoring took 21 times as long. KLU was fast but stopped with "timestep too small" at the trim bench's code step.
-     - ``layout/lump.py`` moves each coupling under 0.1 fF to VSS on both of its nets, drops the 50 dummies whose terminals share one net, and drops the 126 nets that Magic leaves floating: the rhigh bodies, whose capacitance the kit's rhigh model carries already, and the buried layer under the well ties. The core's threshold moved by 0.01 mV.
+     - ``layout/lump.py`` moves each coupling under 0.1 fF to VSS on both of its nets, drops the 50 dummies whose terminals share one net, and drops the 126 nets that Magic leaves floating: the rhigh bodies, whose capacitance the kit's rhigh model carries already, and the buried layer under the well ties. The core's threshold moved by 0.01 mV; at tt the trim bench takes 2.4 CPU-minutes as on the schematic, and the top bench 9.8 against 7.8 CPU-minutes.
    * - With the reference diode as 16 unit instances, the reset bench on the schematic core stopped with "timestep too small" at 712 us in the bandgap's npn13G2 (tt, 1 ms ramp). With one 32 um diode it completed (151.5 us, 7.2 CPU-minutes).
      - Not found. The stop is in the bandgap, whose core does not tolerate every time step (see bandgap above).
-     - Open for the schematic. The benches simulate the extracted core, where the same run completes (151.1 us, 7.2 CPU-minutes).
+     - Open for the schematic. The benches simulate the extracted core, where the same run completes (150.8 us, 6.5 CPU-minutes).
 
 Benches
 -------
