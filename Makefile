@@ -4,7 +4,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/trim_fsm.sv
 COSIM := build/trim_fsm_cosim.so
 
-.PHONY: all requirements sim test pytest signoff clean
+PYTHON_EXE ?= python3
+
+.PHONY: all requirements sim test pytest signoff clean layout extracted layout-picture
 
 all: $(COSIM)
 
@@ -21,15 +23,29 @@ $(COSIM): rtl/trim_fsm_cosim.sv $(RTL)
 # Install the Python packages that the benches and tests import.
 requirements:
 	@echo "requirements: Python packages"
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-sim: requirements all
+# Draw the brown-out core with the kit's PCells (every time: it takes seconds,
+# and a planted layout fault must never meet an older GDS).
+layout:
+	$(PYTHON_EXE) layout/bor_core.py
+
+# Extract the drawn core with Magic and trim its netlist for the benches.
+extracted: layout
+	signoff extract signoff/bor_core.toml bor_core -D netlist=""
+	$(PYTHON_EXE) layout/lump.py
+
+# Draw the committed picture of the core.
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py
+
+sim: requirements all extracted
 	signoff sim signoff/spillway.toml top --corner tt
 
 pytest: requirements
 	python3 -m pytest -v tests
 
-signoff: requirements all
+signoff: requirements all extracted
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \
