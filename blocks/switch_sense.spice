@@ -11,9 +11,11 @@ RRW4 drain_left drain_center 0.002 tc1=3.53e-3
 RRW5 drain_right drain_center 0.002 tc1=3.53e-3
 RRW6 drain_center VOUT 0.010 tc1=3.53e-3
 
-* Kelvin tap on the drain bus
+* Kelvin taps on the drain and source buses
 RRW7 drain_center sense_tap 1 tc1=3.53e-3
 XCW1 sense_tap VSS cparasitic c=10f
+RRW8 source_center source_tap 1 tc1=3.53e-3
+XCW21 source_tap VSS cparasitic c=10f
 
 * switch array
 * 100 instances of 16 fingers of 11.875 um at 0.45 um, 19 mm in all, 17 mV at 60 mA typical
@@ -250,6 +252,53 @@ XCW15 amplifier_out VSS cparasitic c=20f
 * Make it long, because its leakage at the amplifier's top swing flows into ISENSE at no load.
 XMS1 ISENSE amplifier_out replica VDD sg13_hv_pmos w=240u l=2u ng=16
 XCW16 ISENSE VSS cparasitic c=50f
+
+* drop detector
+* A common-gate PMOS pair compares the switch drop with 40 nA across an rhigh resistor of the
+* bandgap's own type, so the 1.5 mV threshold tracks VBG over process and temperature.
+* Hold the sense cascode off below the threshold, because the amplifier's offset would
+* otherwise pass up to 25 uA into ISENSE at no load.
+* 40 nA diode reference for the sinks, mirrored from the fold bias
+XMD1 detect_n bias_p VDD VDD sg13_hv_pmos w=2u l=40u
+XMD2 detect_n detect_n VSS VSS sg13_hv_nmos w=2u l=400u
+XCW22 detect_n VSS cparasitic c=5f
+
+* threshold resistor, about 37 kOhm
+XRD1 source_tap detect_source VSS rhigh w=1u l=27u
+XCW23 detect_source VSS cparasitic c=5f
+
+* common-gate pair
+* 2500 um2 each in weak inversion for 0.13 mV pair sigma
+XMD3 detect_gate detect_gate detect_source VDD sg13_hv_pmos w=100u l=25u
+XMD4 detect_out detect_gate sense_tap VDD sg13_hv_pmos w=100u l=25u
+XCW24 detect_gate VSS cparasitic c=10f
+XCW25 detect_out VSS cparasitic c=5f
+
+* matched sinks
+* 800 um2 each with gm/Id near 4.5, so their mismatch adds about 0.06 mV at the input
+XMD5 detect_gate detect_n VSS VSS sg13_hv_nmos w=2u l=400u
+XMD6 detect_out detect_n VSS VSS sg13_hv_nmos w=2u l=400u
+
+* output stage, 10 nA while the sense is released and none while it is held
+XMD7 detect_release detect_out VDD VDD sg13_hv_pmos w=1u l=2u
+XMD8 detect_release detect_n VSS VSS sg13_hv_nmos w=0.5u l=400u
+XCW26 detect_release VSS cparasitic c=5f
+
+* cascode hold
+XMD9 amplifier_out detect_release VDD VDD sg13_hv_pmos w=0.5u l=5u
+
+* detector start-up
+* Pull 1 uA from the pair's gate while the switch gate slews, because 40 nA alone takes
+* hundreds of microseconds to bring 25 pF of gate down from VDD. The kick leaves the
+* detector in its hold state.
+XMD10 detect_kick switch_on detect_gate VDD sg13_hv_pmos w=1u l=1u
+XMD11 detect_kick bias_n VSS VSS sg13_hv_nmos w=20u l=20u
+XCW27 detect_kick VSS cparasitic c=5f
+* Push 1 uA into the sinks' diode in the same window, because 40 nA takes hundreds of
+* microseconds to charge their 10 pF. Both kicks decay toward the hold state.
+XMD12 detect_charge bias_p VDD VDD sg13_hv_pmos w=50u l=40u
+XMD13 detect_n switch_on detect_charge VDD sg13_hv_pmos w=1u l=1u
+XCW28 detect_charge VSS cparasitic c=5f
 
 * gate driver
 * 2.2 uA sink slews the gate over about 50 us, a fast pull-up turns the switch off
