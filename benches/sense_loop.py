@@ -167,10 +167,23 @@ def main():
     print(f"sense_loop: corner {os.environ.get('SIGNOFF_CORNER')}, {supply} V, seed "
           f"{os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
 
-    # Break the loop and run every load and pin case in one deck
+    # Find the operating point at the highest load
+    # Set it as a nodeset for the loop deck, because every AC run solves its own operating
+    # point, and from scratch Newton fails at the cold corners and gmin stepping lands the
+    # bandgap in a wrong state.
     broken = broken_netlist(netlist)
-    control = loop_control(supply).replace("i(Vpin_meter)", "i(Vpin_meter)")
-    output = spice.run(deck(header, broken, "sense loop gain", loop_body(supply), control), folder, "loop")
+    start = "\n".join([f"alter Iload dc = {LOADS_MA[-1]}m", "op", "print all"])
+    output = spice.run(deck(header, broken, "sense loop operating point", loop_body(supply), start), folder, "start")
+    nodes = {name: value for name, value in spice.figures(output).items()
+             if re.fullmatch(r"((xreference|xdut)\.)?[a-z_0-9]+", name)}
+    if not (len(nodes) > 20 and 1.1 < nodes.get("vbg", 0) < 1.3):
+        raise SystemExit("sense_loop: no operating point with the reference near 1.2 V at the highest load")
+    nodeset = ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(nodes.items()))
+
+    # Break the loop and run every load and pin case in one deck
+    control = loop_control(supply)
+    output = spice.run(deck(header, broken, "sense loop gain", loop_body(supply) + nodeset + "\n", control),
+                       folder, "loop")
     values = spice.figures(output)
 
     # Check the reference and the hold at the lowest load

@@ -254,11 +254,12 @@ XMS1 ISENSE amplifier_out replica VDD sg13_hv_pmos w=240u l=2u ng=16
 XCW16 ISENSE VSS cparasitic c=50f
 
 * drop detector
-* A common-gate PMOS pair compares the switch drop with 40 nA across an rhigh resistor of the
-* bandgap's own type, so the 1.5 mV threshold tracks VBG over process and temperature.
-* Hold the sense cascode off below the threshold, because the amplifier's offset would
-* otherwise pass up to 25 uA into ISENSE at no load.
-* 40 nA diode reference for the sinks, mirrored from the fold bias
+* Hold the sense cascode off while the switch drops less than about 1.6 mV, because the
+* amplifier's offset would otherwise pass up to 25 uA into ISENSE at no load. A common-gate
+* PMOS pair compares the drop with 40 nA across an rhigh resistor of the bandgap's own type,
+* so the threshold follows VBG rather than the resistor corner.
+
+* sink reference, 40 nA from the fold bias
 XMD1 detect_n bias_p VDD VDD sg13_hv_pmos w=2u l=40u
 XMD2 detect_n detect_n VSS VSS sg13_hv_nmos w=2u l=400u
 XCW22 detect_n VSS cparasitic c=5f

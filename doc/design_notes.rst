@@ -26,7 +26,7 @@ The pins of the architecture are unchanged. These blocks differ from its Blocks 
      - HOLD also holds the delay discharged and RESET_N low, so reset stays asserted through the trim search.
    * - switch_sense
      - Input pair near 2500 um2 per device; drop detector
-     - 5000 um2 per device, because the kit's coefficient applies to each device of the pair. The drop detector is not built yet.
+     - 5000 um2 per device, because the kit's coefficient applies to each device of the pair. The drop detector is a common-gate PMOS comparator whose 1.5 mV threshold is 40 nA across an rhigh resistor, described below.
    * - divider
      - Rising tap about 2.4% lower
      - 120 equal units, falling tap 46 units up (k_F = 0.383), rising tap one unit lower (2.2%).
@@ -90,10 +90,56 @@ switch_sense
      - Input pair of 5000 um2 per device, fold sources of 1600 um2, mirror of 800 um2: 0.98% sigma (about 0.17 mV).
    * - 116 to 600 nA of ISENSE at no load at ff_hot.
      - The sense cascode leaks with its gate at the amplifier's highest output, about 0.3 V below VDD.
-     - A 2 um long sense cascode brought it to 116 to 230 nA. The drop detector, not built yet, is the full fix.
+     - A 2 um long sense cascode brought it to 116 to 230 nA. The drop detector now holds the cascode gate at VDD at no load.
+   * - The sense rows ran with an ideal 200 nA bias, so the amplifier's current never moved with process, temperature or the bandgap's mismatch.
+     - The sense bench fed IB from a current source.
+     - The sense, sense_idle and sense_loop benches take IB_SNS from a bandgap instance whose other outputs end in copies of their next-stage diodes.
+   * - The first drop detector released the cascode 100 to 200 us after EN at no load (tt, sense_idle bench).
+     - The sinks' diode (about 10 pF of gate) and the common gate of the pair (about 25 pF) came up with 40 nA, so the pair's gate lagged the rising sink current and the output side starved. An output stage of 250 um2 slowed the output further.
+     - Two start-up kicks run while the switch gate slews: 1 uA pulled from the pair's gate and 1 uA pushed into the sinks' diode. Both decay toward the hold state. The output stage is 1 by 2 um. ISENSE at no load is 41 pA at tt.
+   * - The loop gain broken at the replica drain read -180 degrees at DC at 60 mA (tt).
+     - A second return path runs from the replica current through the shared source bus to VOUT and the Kelvin tap, and it was not broken. With the main path open it is positive feedback with a gain above one.
+     - The loop is broken at the sense cascode's gate, through which both paths run (see the next section).
+   * - An operating point near the detector threshold took about 30 s and settled with the detector output above VDD and no sense current (tt, 6 mA).
+     - The detector output is in its steep transition there, and Newton falls back on gmin stepping.
+     - The sense_loop bench places its lowest closed load at 2.5 mV of drop, scaled from the drop at 1 mA, and takes no operating point in the transition.
+   * - A DC sweep of the load, run after a transient in the same deck, failed with "timestep too small".
+     - A DC analysis evaluates each PWL source at 0 s, so the supply was 0 V.
+     - The detector threshold is swept in its own deck (benches/blocks/drop_detector_tb.sp, a load ramp of 0.1 mA/us) with DC supply and enable.
    * - IB had no path while EN was low.
      - The first cut cut the bias branch off.
      - IB is diverted to VSS while EN is low.
+
+Drop detector
+-------------
+
+The drop detector compares the switch drop between Kelvin taps on the source and drain buses with 40 nA across a 27 um rhigh resistor (about 1.6 mV at tt). The tap side is the source of a common-gate PMOS pair of 2500 um2 per device in weak inversion, whose matched NMOS sinks of 800 um2 run at a gm/Id near 4.5, so their mismatch adds about 0.06 mV at the input against 0.13 mV from the pair. The 40 nA comes from IB_SNS, which is VBG over an rhigh resistance of the bandgap, so the threshold follows VBG and not the resistor corner. While the drop is below the threshold, the output side wins, a small PMOS inverter with a 10 nA sink pulls the gate of a hold PMOS low, and the sense cascode's gate sits at VDD. The detector draws about 120 nA while it holds (40 nA diode, 40 nA in each side of the pair, the output stage off) and about 130 nA once released.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Run
+   * - Threshold, switch drop at which the hold releases
+     - 1.68 mV, at 5.95 mA
+     - sense_threshold deck, tt, schematic
+   * - ISENSE at no load, 30 mismatch dies
+     - 41.09 to 41.19 pA
+     - sense_idle bench, tt, schematic
+   * - switch_sense supply current at no load, VDD pin, IB_SNS not included
+     - 2.13 to 2.24 uA over 30 dies
+     - sense_idle bench, tt, schematic
+
+Sense loop
+----------
+
+The sense loop runs from the amplifier output through the sense cascode's gate, the cascode and the replica back to the amplifier's inputs. It has two return paths: the replica drain to the input pair, and the replica current through the shared source bus and the switch to VOUT and the Kelvin tap. The sense_loop bench breaks the loop in the wire from the amplifier output to the cascode gate, because both paths run through that wire and nothing else does. A break at the replica drain leaves the second path closed, and at 60 mA that path alone, with the first one open, is positive feedback with a gain above one, so the measured loop gain read -180 degrees at DC.
+
+The bench uses the double injection of Tian and others: a series voltage source in the wire and a current source into the amplifier output, driven one at a time in two AC runs at the same operating point. The return ratio T = (Tv Ti - 1) / (Tv + Ti + 2) is exact whatever the impedances on either side, which matters here because both the amplifier output (0.6 pF of compensation and the cascoded output) and the cascode gate (about 2.5 pF) are high-impedance nodes. The probes are put in a copy of the netlist that the bench edits for its own run, and the block itself holds no probe. The bench checks that T is above one and in phase at DC before it takes a margin, and it takes the smallest margin over every downward unity crossing.
+
+At 1 mA the drop is about 0.3 mV at tt, so the detector holds the cascode off and the loop is open. The bench then takes the loop at the lowest load that gives 2.5 mV of drop, scaled from the drop at 1 mA (8.5 mA at tt), which is above the detector's highest three-sigma threshold.
 
 bandgap
 -------

@@ -28,8 +28,8 @@ Review of the plan
    * - 3
      - tt, no load: an offset toward conduction passes about 4 uA per 0.1 mV into ISENSE and breaks the 12 uA row.
      - major
-     - Mirror balanced at the cascode gate level, residual offset toward cut-off. The drop detector that holds the cascode off below 1.5 mV is not built yet and stands in the pending list.
-     - iq bench (prints ``isense_ua``), row ``quiescent``
+     - Mirror balanced at the cascode gate level, residual offset toward cut-off, and a drop detector that holds the cascode off below about 1.6 mV of drop (row 12).
+     - iq bench (prints ``isense_ua``), row ``quiescent``; sense_idle bench, row ``sense_idle``
    * - 4
      - The search ran on the fuse encoding while the DAC saw the MSB inverted, so it searched half the range.
      - minor
@@ -78,3 +78,13 @@ Second review
      - major
      - The MSB inverter sits after the mux. The top bench latches CODE into the FUSE inputs when DONE rises, lowers TRIM and measures the falling threshold in the dip against 2.90 V within 15 mV. The trim_interface block bench drives each FUSE bit alone to its DAC input.
      - top bench checkpoint ``fused_threshold``; trim_interface block bench
+   * - 11
+     - The sense bench fed the amplifier from an ideal 200 nA source, so the sense rows at the corners and under mismatch never saw IB_SNS move with process, temperature and the bandgap's own mismatch.
+     - major
+     - The sense, sense_idle and sense_loop benches take IB_SNS from a bandgap instance, with its other outputs loaded by copies of their next-stage diodes.
+     - sense bench, rows ``sense_ratio``, ``sense_ratio_mismatch`` (30 seeds at tt and ff_cold), ``switch_drop``
+   * - 12
+     - No drop detector: at tt with no load, every die whose amplifier offset points toward conduction passes about 4 uA per 0.1 mV from VDD into ISENSE, up to 25 uA at three sigma, and breaks the 12 uA row.
+     - major
+     - A common-gate PMOS comparator holds the sense cascode's gate at VDD while the switch drops less than 40 nA times an rhigh resistor (about 1.6 mV), with about 0.14 mV of threshold sigma, so its lowest three-sigma threshold stays above the amplifier's 0.66 mV. It draws about 120 nA.
+     - sense_idle bench, row ``sense_idle`` (30 seeds at tt, every die); iq bench, row ``quiescent``; drop_detector block bench for the threshold
