@@ -103,9 +103,15 @@ switch_sense
    * - An operating point near the detector threshold took about 30 s and settled with the detector output above VDD and no sense current (tt, 6 mA).
      - The detector output is in its steep transition there, and Newton falls back on gmin stepping.
      - The sense_loop bench places its lowest closed load at 2.5 mV of drop, scaled from the drop at 1 mA, and takes no operating point in the transition.
+   * - At 3.6 V with slow resistors (crossed corners x_ff_wcs_cold and x_ff_wcs_hot) the sense bench read -100% at 60 and 15 mA.
+     - IB_SNS is about 20% lower, so the switch gate slews for about 110 us instead of 55 us, and the 1 uA kick overcharges the sinks' diode to 2.1 V for all that time. The diode then decays for over 100 us, and meanwhile the sink current times the 37 kOhm resistor puts the threshold tens of millivolts up, so the detector holds.
+     - Open. The kick must stop at the diode's own level, or the sinks must be smaller. Two trial copies were run at x_ff_wcs_cold only, neither over mismatch nor at the CI corners: a 0.2 uA kick released at 132 us but held again at 15 mA while the diode still settled; a 1 uA kick through an NMOS switch that a copy sink opens once it passes 36 nA kept the diode below 1.25 V, released at 130 us and read +0.31% at 15 mA.
+   * - At 3.6 V, ss, -20 C (crossed corner x_ss_cold_hv) the sense bench read -41.8% at 60 mA.
+     - The switch gate slews for about 100 us, so the 60 mA step lands before the switch is fully on and the averaging window catches the rise.
+     - None in the block. ISENSE settles at 599.9 uA (-0.02%) 49 us after the step. The CI corners keep the bench's timing.
    * - A DC sweep of the load, run after a transient in the same deck, failed with "timestep too small".
      - A DC analysis evaluates each PWL source at 0 s, so the supply was 0 V.
-     - The detector threshold is swept in its own deck (benches/blocks/drop_detector_tb.sp, a load ramp of 0.1 mA/us) with DC supply and enable.
+     - The static threshold is swept in its own deck (benches/blocks/drop_detector_dc_tb.sp) with DC supply and enable. Its spread over mismatch comes from a load ramp (benches/blocks/drop_detector_tb.sp), because the DC sweep takes about 2 minutes per die.
    * - IB had no path while EN was low.
      - The first cut cut the bias branch off.
      - IB is diverted to VSS while EN is low.
@@ -113,7 +119,7 @@ switch_sense
 Drop detector
 -------------
 
-The drop detector compares the switch drop between Kelvin taps on the source and drain buses with 40 nA across a 27 um rhigh resistor (about 1.6 mV at tt). The tap side is the source of a common-gate PMOS pair of 2500 um2 per device in weak inversion, whose matched NMOS sinks of 800 um2 run at a gm/Id near 4.5, so their mismatch adds about 0.06 mV at the input against 0.13 mV from the pair. The 40 nA comes from IB_SNS, which is VBG over an rhigh resistance of the bandgap, so the threshold follows VBG and not the resistor corner. While the drop is below the threshold, the output side wins, a small PMOS inverter with a 10 nA sink pulls the gate of a hold PMOS low, and the sense cascode's gate sits at VDD. The detector draws about 120 nA while it holds (40 nA diode, 40 nA in each side of the pair, the output stage off) and about 130 nA once released.
+The drop detector compares the switch drop between Kelvin taps on the source and drain buses with 40 nA across a 27 um rhigh resistor (about 1.6 mV at tt). The tap side is the source of a common-gate PMOS pair of 2500 um2 per device in weak inversion, whose matched NMOS sinks of 800 um2 run at a gm/Id near 4.5, so their mismatch adds about 0.06 mV at the input against 0.13 mV from the pair. The 40 nA comes from IB_SNS, which is VBG over an rhigh resistance of the bandgap, so the threshold follows VBG and not the resistor corner. While the drop is below the threshold, the output side wins, a small PMOS inverter with a 10 nA sink pulls the gate of a hold PMOS low, and the sense cascode's gate sits at VDD. The detector draws about 120 nA while it holds (40 nA diode, 40 nA in each side of the pair, the output stage off) and about 130 nA once released. The whole circuit's quiescent current rose from 5.34 to 5.46 uA with it (iq bench, tt, schematic), and ISENSE at no load is 41 pA there.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +128,18 @@ The drop detector compares the switch drop between Kelvin taps on the source and
    * - Figure
      - Value
      - Run
-   * - Threshold, switch drop at which the hold releases
+   * - Static threshold, switch drop of the last held point of a DC load sweep
      - 1.68 mV, at 5.95 mA
-     - sense_threshold deck, tt, schematic
+     - drop_detector_dc block bench (benches/blocks/drop_detector_dc_tb.sp), tt, schematic
+   * - Threshold sigma over 30 mismatch dies, from the release point on a 0.1 mA/us load ramp
+     - 0.134 mV (three sigma 0.40 mV)
+     - drop_detector block bench, tt, schematic
+   * - Release point on that ramp, nominal die
+     - 2.90 mV (lags the static threshold because the output node slews on nanoamps)
+     - drop_detector block bench, tt, schematic
+   * - Lowest static threshold at three sigma, against the amplifier's 0.66 mV
+     - about 1.28 mV
+     - the two rows above
    * - ISENSE at no load, 30 mismatch dies
      - 41.09 to 41.19 pA
      - sense_idle bench, tt, schematic
@@ -139,7 +154,113 @@ The sense loop runs from the amplifier output through the sense cascode's gate, 
 
 The bench uses the double injection of Tian and others: a series voltage source in the wire and a current source into the amplifier output, driven one at a time in two AC runs at the same operating point. The return ratio T = (Tv Ti - 1) / (Tv + Ti + 2) is exact whatever the impedances on either side, which matters here because both the amplifier output (0.6 pF of compensation and the cascoded output) and the cascode gate (about 2.5 pF) are high-impedance nodes. The probes are put in a copy of the netlist that the bench edits for its own run, and the block itself holds no probe. The bench checks that T is above one and in phase at DC before it takes a margin, and it takes the smallest margin over every downward unity crossing.
 
-At 1 mA the drop is about 0.3 mV at tt, so the detector holds the cascode off and the loop is open. The bench then takes the loop at the lowest load that gives 2.5 mV of drop, scaled from the drop at 1 mA (8.5 mA at tt), which is above the detector's highest three-sigma threshold.
+At 1 mA the drop is about 0.3 mV at tt, so the detector holds the cascode off and the loop is open. The bench then takes the loop at the lowest load that gives 2.5 mV of drop, scaled from the drop at 1 mA (8.5 mA at tt), which is above the detector's static threshold and its transition. Every AC run solves its own operating point, and from scratch Newton fails at the cold corners, where gmin stepping left the bandgap at 1.5 V. The bench therefore solves the full-load point once and gives it to the loop deck as a nodeset, which also brings each operating point down from about 5 s to 0.3 s.
+
+The table gives the worst case over the loads (lowest closed, 15 and 60 mA) and the pin cases (held at 0 and 1.5 V, and 2.5 kOhm with 10 pF) of the sense_loop bench, schematic. In every corner the worst margin is at 60 mA. The load step goes from 1 to 60 mA and back, with the pin into 2.5 kOhm and 10 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 20 20
+
+   * - Corner
+     - Phase margin (deg)
+     - Crossover (kHz)
+     - Lowest closed load (mA)
+     - Step overshoot (% of 600 uA)
+     - Turning points beyond 1%
+   * - tt
+     - 71.6
+     - 43.3
+     - 8.5
+     - 1.0
+     - 0
+   * - ss_hot
+     - 69.2
+     - 43.7
+     - 5.5
+     - 2.4
+     - 1
+   * - ss_cold
+     - 67.8
+     - 49.0
+     - 6.5
+     - 3.0
+     - 1
+   * - ff_cold
+     - 72.6
+     - 47.5
+     - 12
+     - 0.7
+     - 0
+   * - ff_hot
+     - 73.3
+     - 42.4
+     - 9.5
+     - 0.6
+     - 0
+
+After the load falls back to 1 mA, ISENSE decays slowly (12 to 15 uA are left 48 us later), because the loop runs at the replica's small current until the detector holds the cascode again.
+
+Crossed corners
+---------------
+
+The sense and sense_loop benches were run once at each crossing of process with supply and passives (schematic, nominal die, configuration build/wip/crossed.toml of kind models, not part of CI). The ratio columns are the sense bench's errors at 60 and 15 mA with the pin at 0 V and at 1.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 10 10 10 18
+
+   * - Crossing
+     - Ratio at 60 mA, 0 / 1.5 V (%)
+     - Ratio at 15 mA, 0 / 1.5 V (%)
+     - Drop at 60 mA (mV)
+     - Phase margin (deg)
+     - Crossover (kHz)
+     - Step overshoot (%), turning points
+   * - x_ss_cold_hv
+     - -41.8 / -41.6
+     - -0.10 / -0.32
+     - 20.97
+     - 69.2
+     - 45.5
+     - 1.9, 1
+   * - x_ff_hot_lv
+     - 0.14 / 0.14
+     - -0.79 / -0.79
+     - 20.15
+     - 70.3
+     - 50.9
+     - 1.7, 1
+   * - x_ss_bcs_cold
+     - 0.05 / 0.05
+     - -0.57 / -0.57
+     - 23.49
+     - 64.6
+     - 74.7
+     - 6.5, 1
+   * - x_ss_bcs_hot
+     - 0.08 / 0.08
+     - -0.59 / -0.59
+     - 28.56
+     - 65.6
+     - 65.6
+     - 5.6, 1
+   * - x_ff_wcs_cold
+     - -100 / -100
+     - -100 / -100
+     - 12.95
+     - 75.3
+     - 30.6
+     - 3.8, 0
+   * - x_ff_wcs_hot
+     - -99.7 / -99.7
+     - -100 / -100
+     - 16.15
+     - 76.2
+     - 27.7
+     - 0.1, 0
+
+The loop is stable with at least 64.6 degrees at every crossing. The three failing ratios are start-up faults, not sense errors, and are listed in the switch_sense table: at x_ss_cold_hv the switch gate is still slewing when the bench steps the load, and at x_ff_wcs_cold and x_ff_wcs_hot the detector holds the cascode for over 100 us after the switch is on.
 
 bandgap
 -------
