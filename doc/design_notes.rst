@@ -26,7 +26,7 @@ The pins of the architecture are unchanged. These blocks differ from its Blocks 
      - HOLD also holds the delay discharged and RESET_N low, so reset stays asserted through the trim search.
    * - switch_sense
      - Input pair near 2500 um2 per device; drop detector
-     - 5000 um2 per device, because the kit's coefficient applies to each device of the pair. The drop detector is not built yet.
+     - 5000 um2 per device, because the kit's coefficient applies to each device of the pair. The drop detector is a common-gate PMOS comparator whose 1.5 mV threshold is 40 nA across an rhigh resistor, described below.
    * - divider
      - Rising tap about 2.4% lower
      - 120 equal units, falling tap 46 units up (k_F = 0.383), rising tap one unit lower (2.2%).
@@ -90,10 +90,177 @@ switch_sense
      - Input pair of 5000 um2 per device, fold sources of 1600 um2, mirror of 800 um2: 0.98% sigma (about 0.17 mV).
    * - 116 to 600 nA of ISENSE at no load at ff_hot.
      - The sense cascode leaks with its gate at the amplifier's highest output, about 0.3 V below VDD.
-     - A 2 um long sense cascode brought it to 116 to 230 nA. The drop detector, not built yet, is the full fix.
+     - A 2 um long sense cascode brought it to 116 to 230 nA. The drop detector now holds the cascode gate at VDD at no load.
+   * - The sense rows ran with an ideal 200 nA bias, so the amplifier's current never moved with process, temperature or the bandgap's mismatch.
+     - The sense bench fed IB from a current source.
+     - The sense, sense_idle and sense_loop benches take IB_SNS from a bandgap instance whose other outputs end in copies of their next-stage diodes.
+   * - The first drop detector released the cascode 100 to 200 us after EN at no load (tt, sense_idle bench).
+     - The sinks' diode (about 10 pF of gate) and the common gate of the pair (about 25 pF) came up with 40 nA, so the pair's gate lagged the rising sink current and the output side starved. An output stage of 250 um2 slowed the output further.
+     - Two start-up kicks run while the switch gate slews: 1 uA pulled from the pair's gate and 1 uA pushed into the sinks' diode. Both decay toward the hold state. The output stage is 1 by 2 um. ISENSE at no load is 41 pA at tt.
+   * - The loop gain broken at the replica drain read -180 degrees at DC at 60 mA (tt).
+     - A second return path runs from the replica current through the shared source bus to VOUT and the Kelvin tap, and it was not broken. With the main path open it is positive feedback with a gain above one.
+     - The loop is broken at the sense cascode's gate, through which both paths run (see the next section).
+   * - An operating point near the detector threshold took about 30 s and settled with the detector output above VDD and no sense current (tt, 6 mA).
+     - The detector output is in its steep transition there, and Newton falls back on gmin stepping.
+     - The sense_loop bench places its lowest closed load at 2.5 mV of drop, scaled from the drop at 1 mA, and takes no operating point in the transition.
+   * - At 3.6 V with slow resistors (crossed corners x_ff_wcs_cold and x_ff_wcs_hot) the sense bench read -100% at 60 and 15 mA.
+     - IB_SNS is about 20% lower, so the switch gate slews for about 110 us instead of 55 us, and the 1 uA kick overcharges the sinks' diode to 2.1 V for all that time. The diode then decays for over 100 us, and meanwhile the sink current times the 37 kOhm resistor puts the threshold tens of millivolts up, so the detector holds.
+     - Open. The kick must stop at the diode's own level, or the sinks must be smaller. Two trial copies were run at x_ff_wcs_cold only, neither over mismatch nor at the CI corners: a 0.2 uA kick released at 132 us but held again at 15 mA while the diode still settled; a 1 uA kick through an NMOS switch that a copy sink opens once it passes 36 nA kept the diode below 1.25 V, released at 130 us and read +0.31% at 15 mA.
+   * - At 3.6 V, ss, -20 C (crossed corner x_ss_cold_hv) the sense bench read -41.8% at 60 mA.
+     - The switch gate slews for about 100 us, so the 60 mA step lands before the switch is fully on and the averaging window catches the rise.
+     - None in the block. ISENSE settles at 599.9 uA (-0.02%) 49 us after the step. The CI corners keep the bench's timing.
+   * - A DC sweep of the load, run after a transient in the same deck, failed with "timestep too small".
+     - A DC analysis evaluates each PWL source at 0 s, so the supply was 0 V.
+     - The static threshold is swept in its own deck (benches/blocks/drop_detector_dc_tb.sp) with DC supply and enable. Its spread over mismatch comes from a load ramp (benches/blocks/drop_detector_tb.sp), because the DC sweep takes about 2 minutes per die.
    * - IB had no path while EN was low.
      - The first cut cut the bias branch off.
      - IB is diverted to VSS while EN is low.
+
+Drop detector
+-------------
+
+The drop detector compares the switch drop between Kelvin taps on the source and drain buses with 40 nA across a 27 um rhigh resistor (about 1.6 mV at tt). The tap side is the source of a common-gate PMOS pair of 2500 um2 per device in weak inversion, whose matched NMOS sinks of 800 um2 run at a gm/Id near 4.5, so their mismatch adds about 0.06 mV at the input against 0.13 mV from the pair. The 40 nA comes from IB_SNS, which is VBG over an rhigh resistance of the bandgap, so the threshold follows VBG and not the resistor corner. While the drop is below the threshold, the output side wins, a small PMOS inverter with a 10 nA sink pulls the gate of a hold PMOS low, and the sense cascode's gate sits at VDD. The detector draws about 120 nA while it holds (40 nA diode, 40 nA in each side of the pair, the output stage off) and about 130 nA once released. The whole circuit's quiescent current rose from 5.34 to 5.46 uA with it (iq bench, tt, schematic), and ISENSE at no load is 41 pA there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Run
+   * - Static threshold, switch drop of the last held point of a DC load sweep
+     - 1.68 mV, at 5.95 mA
+     - drop_detector_dc block bench (benches/blocks/drop_detector_dc_tb.sp), tt, schematic
+   * - Threshold sigma over 30 mismatch dies, from the release point on a 0.1 mA/us load ramp
+     - 0.134 mV (three sigma 0.40 mV)
+     - drop_detector block bench, tt, schematic
+   * - Release point on that ramp, nominal die
+     - 2.90 mV (lags the static threshold because the output node slews on nanoamps)
+     - drop_detector block bench, tt, schematic
+   * - Lowest static threshold at three sigma, against the amplifier's 0.66 mV
+     - about 1.28 mV
+     - the two rows above
+   * - ISENSE at no load, 30 mismatch dies
+     - 41.09 to 41.19 pA
+     - sense_idle bench, tt, schematic
+   * - switch_sense supply current at no load, VDD pin, IB_SNS not included
+     - 2.13 to 2.24 uA over 30 dies
+     - sense_idle bench, tt, schematic
+
+Sense loop
+----------
+
+The sense loop runs from the amplifier output through the sense cascode's gate, the cascode and the replica back to the amplifier's inputs. It has two return paths: the replica drain to the input pair, and the replica current through the shared source bus and the switch to VOUT and the Kelvin tap. The sense_loop bench breaks the loop in the wire from the amplifier output to the cascode gate, because both paths run through that wire and nothing else does. A break at the replica drain leaves the second path closed, and at 60 mA that path alone, with the first one open, is positive feedback with a gain above one, so the measured loop gain read -180 degrees at DC.
+
+The bench uses the double injection of Tian and others: a series voltage source in the wire and a current source into the amplifier output, driven one at a time in two AC runs at the same operating point. The return ratio T = (Tv Ti - 1) / (Tv + Ti + 2) is exact whatever the impedances on either side, which matters here because both the amplifier output (0.6 pF of compensation and the cascoded output) and the cascode gate (about 2.5 pF) are high-impedance nodes. The probes are put in a copy of the netlist that the bench edits for its own run, and the block itself holds no probe. The bench checks that T is above one and in phase at DC before it takes a margin, and it takes the smallest margin over every downward unity crossing.
+
+At 1 mA the drop is about 0.3 mV at tt, so the detector holds the cascode off and the loop is open. The bench then takes the loop at the lowest load that gives 2.5 mV of drop, scaled from the drop at 1 mA (8.5 mA at tt), which is above the detector's static threshold and its transition. Every AC run solves its own operating point, and from scratch Newton fails at the cold corners, where gmin stepping left the bandgap at 1.5 V. The bench therefore solves the full-load point once and gives it to the loop deck as a nodeset, which also brings each operating point down from about 5 s to 0.3 s.
+
+The table gives the worst case over the loads (lowest closed, 15 and 60 mA) and the pin cases (held at 0 and 1.5 V, and 2.5 kOhm with 10 pF) of the sense_loop bench, schematic. In every corner the worst margin is at 60 mA. The load step goes from 1 to 60 mA and back, with the pin into 2.5 kOhm and 10 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 20 20
+
+   * - Corner
+     - Phase margin (deg)
+     - Crossover (kHz)
+     - Lowest closed load (mA)
+     - Step overshoot (% of 600 uA)
+     - Turning points beyond 1%
+   * - tt
+     - 71.6
+     - 43.3
+     - 8.5
+     - 1.0
+     - 0
+   * - ss_hot
+     - 69.2
+     - 43.7
+     - 5.5
+     - 2.4
+     - 1
+   * - ss_cold
+     - 67.8
+     - 49.0
+     - 6.5
+     - 3.0
+     - 1
+   * - ff_cold
+     - 72.6
+     - 47.5
+     - 12
+     - 0.7
+     - 0
+   * - ff_hot
+     - 73.3
+     - 42.4
+     - 9.5
+     - 0.6
+     - 0
+
+After the load falls back to 1 mA, ISENSE decays slowly (12 to 15 uA are left 48 us later), because the loop runs at the replica's small current until the detector holds the cascode again.
+
+Crossed corners
+---------------
+
+The sense and sense_loop benches were run once at each crossing of process with supply and passives (schematic, nominal die, configuration build/wip/crossed.toml of kind models, not part of CI). The ratio columns are the sense bench's errors at 60 and 15 mA with the pin at 0 V and at 1.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 10 10 10 18
+
+   * - Crossing
+     - Ratio at 60 mA, 0 / 1.5 V (%)
+     - Ratio at 15 mA, 0 / 1.5 V (%)
+     - Drop at 60 mA (mV)
+     - Phase margin (deg)
+     - Crossover (kHz)
+     - Step overshoot (%), turning points
+   * - x_ss_cold_hv
+     - -41.8 / -41.6
+     - -0.10 / -0.32
+     - 20.97
+     - 69.2
+     - 45.5
+     - 1.9, 1
+   * - x_ff_hot_lv
+     - 0.14 / 0.14
+     - -0.79 / -0.79
+     - 20.15
+     - 70.3
+     - 50.9
+     - 1.7, 1
+   * - x_ss_bcs_cold
+     - 0.05 / 0.05
+     - -0.57 / -0.57
+     - 23.49
+     - 64.6
+     - 74.7
+     - 6.5, 1
+   * - x_ss_bcs_hot
+     - 0.08 / 0.08
+     - -0.59 / -0.59
+     - 28.56
+     - 65.6
+     - 65.6
+     - 5.6, 1
+   * - x_ff_wcs_cold
+     - -100 / -100
+     - -100 / -100
+     - 12.95
+     - 75.3
+     - 30.6
+     - 3.8, 0
+   * - x_ff_wcs_hot
+     - -99.7 / -99.7
+     - -100 / -100
+     - 16.15
+     - 76.2
+     - 27.7
+     - 0.1, 0
+
+The loop is stable with at least 64.6 degrees at every crossing. The three failing ratios are start-up faults, not sense errors, and are listed in the switch_sense table: at x_ss_cold_hv the switch gate is still slewing when the bench steps the load, and at x_ff_wcs_cold and x_ff_wcs_hot the detector holds the cascode for over 100 us after the switch is on.
 
 bandgap
 -------
