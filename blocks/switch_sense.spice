@@ -295,11 +295,16 @@ XMD9 amplifier_out detect_release VDD VDD sg13_hv_pmos w=0.5u l=5u
 XMD10 detect_kick switch_on detect_gate VDD sg13_hv_pmos w=1u l=1u
 XMD11 detect_kick bias_n VSS VSS sg13_hv_nmos w=20u l=20u
 XCW27 detect_kick VSS cparasitic c=5f
-* Push 1 uA into the sinks' diode in the same window, because 40 nA takes hundreds of
-* microseconds to charge their 10 pF. Both kicks decay toward the hold state.
+* Push 1 uA into the sinks' diode until a copy sink carries 36 nA, because 40 nA alone takes
+* hundreds of microseconds to charge their 10 pF. A kick timed by the switch gate instead
+* overcharged the diode at 3.6 V with slow resistors and held the detector for over 100 us.
 XMD12 detect_charge bias_p VDD VDD sg13_hv_pmos w=50u l=40u
-XMD13 detect_n switch_on detect_charge VDD sg13_hv_pmos w=1u l=1u
+XMD13 detect_charge detect_low detect_n VSS sg13_hv_nmos w=1u l=1u
 XCW28 detect_charge VSS cparasitic c=5f
+* copy sink against 36 nA, 10% under the reference so that the kick stays off once settled
+XMD14 detect_low bias_p VDD VDD sg13_hv_pmos w=1.8u l=40u
+XMD15 detect_low detect_n VSS VSS sg13_hv_nmos w=2u l=400u
+XCW29 detect_low VSS cparasitic c=5f
 
 * gate driver
 * 2.2 uA sink slews the gate over about 50 us, a fast pull-up turns the switch off

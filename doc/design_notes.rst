@@ -105,10 +105,10 @@ switch_sense
      - The sense_loop bench places its lowest closed load at 2.5 mV of drop, scaled from the drop at 1 mA, and takes no operating point in the transition.
    * - At 3.6 V with slow resistors (crossed corners x_ff_wcs_cold and x_ff_wcs_hot) the sense bench read -100% at 60 and 15 mA.
      - IB_SNS is about 20% lower, so the switch gate slews for about 110 us instead of 55 us, and the 1 uA kick overcharges the sinks' diode to 2.1 V for all that time. The diode then decays for over 100 us, and meanwhile the sink current times the 37 kOhm resistor puts the threshold tens of millivolts up, so the detector holds.
-     - Open. The kick must stop at the diode's own level, or the sinks must be smaller. Two trial copies were run at x_ff_wcs_cold only, neither over mismatch nor at the CI corners: a 0.2 uA kick released at 132 us but held again at 15 mA while the diode still settled; a 1 uA kick through an NMOS switch that a copy sink opens once it passes 36 nA kept the diode below 1.25 V, released at 130 us and read +0.31% at 15 mA.
+     - The kick now flows through an NMOS that a copy sink opens only while the sinks carry less than 36 nA, so it stops at the diode's own level whatever the slew time. The switch gate still slews for about 90 us there, longer than the CI sense bench waits before its 60 mA step, so the crossing was rerun with the load stepped 100 us later (a copy of the sense deck, configuration benches/blocks/blocks.toml, schematic, nominal die): 0.51 / 0.41% at 60 mA and 0.63 / 0.42% at 15 mA at x_ff_wcs_cold, 0.54 / 0.45% and 1.31 / 1.12% at x_ff_wcs_hot.
    * - At 3.6 V, ss, -20 C (crossed corner x_ss_cold_hv) the sense bench read -41.8% at 60 mA.
      - The switch gate slews for about 100 us, so the 60 mA step lands before the switch is fully on and the averaging window catches the rise.
-     - None in the block. ISENSE settles at 599.9 uA (-0.02%) 49 us after the step. The CI corners keep the bench's timing.
+     - None in the block. ISENSE settles at 599.9 uA (-0.02%) 49 us after the step, and with the load stepped 100 us later the bench reads 0.27 / 0.17% at 60 mA and -0.07 / -0.29% at 15 mA. The CI corners keep the bench's timing.
    * - A DC sweep of the load, run after a transient in the same deck, failed with "timestep too small".
      - A DC analysis evaluates each PWL source at 0 s, so the supply was 0 V.
      - The static threshold is swept in its own deck (benches/blocks/drop_detector_dc_tb.sp) with DC supply and enable. Its spread over mismatch comes from a load ramp (benches/blocks/drop_detector_tb.sp), because the DC sweep takes about 2 minutes per die.
@@ -204,7 +204,7 @@ After the load falls back to 1 mA, ISENSE decays slowly (12 to 15 uA are left 48
 Crossed corners
 ---------------
 
-The sense and sense_loop benches were run once at each crossing of process with supply and passives (schematic, nominal die, configuration build/wip/crossed.toml of kind models, not part of CI). The ratio columns are the sense bench's errors at 60 and 15 mA with the pin at 0 V and at 1.5 V.
+The sense and sense_loop benches were run once at each crossing of process with supply and passives (schematic, nominal die, configuration benches/blocks/blocks.toml, not part of CI). The ratio columns are the sense bench's errors at 60 and 15 mA with the pin at 0 V and at 1.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -246,21 +246,21 @@ The sense and sense_loop benches were run once at each crossing of process with 
      - 65.6
      - 5.6, 1
    * - x_ff_wcs_cold
-     - -100 / -100
-     - -100 / -100
+     - -98.4 / -98.4
+     - 0.35 / 0.13
      - 12.95
      - 75.3
      - 30.6
      - 3.8, 0
    * - x_ff_wcs_hot
-     - -99.7 / -99.7
-     - -100 / -100
+     - -19.2 / -19.5
+     - 1.36 / 1.16
      - 16.15
      - 76.2
      - 27.7
      - 0.1, 0
 
-The loop is stable with at least 64.6 degrees at every crossing. The three failing ratios are start-up faults, not sense errors, and are listed in the switch_sense table: at x_ss_cold_hv the switch gate is still slewing when the bench steps the load, and at x_ff_wcs_cold and x_ff_wcs_hot the detector holds the cascode for over 100 us after the switch is on.
+The loop is stable with at least 64.6 degrees at every crossing. The three failing ratios in the table were start-up faults, not sense errors (see the switch_sense table): at x_ss_cold_hv the switch gate is still slewing when the bench steps the load, and at x_ff_wcs_cold and x_ff_wcs_hot the first detector kick held the cascode for over 100 us. With the kick stopped by its copy sink and the load stepped 100 us later, all three read within 0.6% at 60 mA and 1.4% at 15 mA.
 
 bandgap
 -------
