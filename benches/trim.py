@@ -20,13 +20,13 @@ MIDSCALE = 32
 
 # Supply corners of the ramps: (time in us, VDD)
 # Each trimmed threshold is crossed at 0.2 mV/us within 50 to 60 mV of where it is expected. The
-# untrimmed one, at the trim temperature only, is swept at 0.6 mV/us over +-10% of the target, a
-# little wider than the code range, because a die outside that range cannot be trimmed at all.
+# untrimmed one, at the trim temperature only, is crossed at 0.6 mV/us within 60 mV of where the
+# found code puts it, and the sweep then goes on faster to -10% of the target.
 # The supply falls to the first window at 6 mV/us, and the falling edge is taken from 10 us into
 # the window, because a 17 mV/us fall gave BELOW a false pulse of up to 30 us at ss_cold.
 SUPPLY = [(0, 0), (20, 3.2), (100, 3.2), (140, 2.95), (640, 2.85), (655, 2.75),
           (695, 2.75), (710, 2.92), (1260, 3.03), (1275, 3.2)]
-UNTRIMMED_SUPPLY = [(1345, 3.19), (2312, 2.61)]
+UNTRIMMED_WINDOW = 0.06
 FALL = 150
 RISE = 695
 UNTRIMMED = 1345
@@ -134,9 +134,17 @@ def search(header, netlist, folder):
     return code
 
 
+def untrimmed_supply(code):
+    """Return the supply corners of the mid-scale sweep, centred where code puts the mid-scale threshold."""
+    expected = TARGET - (MIDSCALE - code) * LSB
+    slow_end = UNTRIMMED + round(2 * UNTRIMMED_WINDOW / 0.6e-3)
+    return [(UNTRIMMED, round(expected + UNTRIMMED_WINDOW, 4)), (slow_end, round(expected - UNTRIMMED_WINDOW, 4)),
+            (slow_end + 100, round(0.9 * TARGET, 4))]
+
+
 def ramps(header, netlist, folder, temp, code, untrimmed=False):
     """Return the falling and rising thresholds at code, and the falling threshold at mid-scale when asked."""
-    corners = SUPPLY + (UNTRIMMED_SUPPLY if untrimmed else [])
+    corners = SUPPLY + (untrimmed_supply(code) if untrimmed else [])
     supply = "pwl(" + " ".join(f"{moment}u {level}" for moment, level in corners) + ")"
     drivers = (code_drivers(code, MIDSCALE, UNTRIMMED - 50)
                + driver("rstn", f"pwl(0 1 {RISE - 30}u 1 {RISE - 29.99}u 0 "
@@ -154,7 +162,7 @@ def ramps(header, netlist, folder, temp, code, untrimmed=False):
     rise = measure.threshold_from_ramp(time, vdd, below, level, "fall", RISE * 1e-6)
     if not untrimmed:
         return fall, rise, None
-    return fall, rise, measure.threshold_from_ramp(time, vdd, below, level, "rise", UNTRIMMED * 1e-6)
+    return fall, rise, measure.threshold_from_ramp(time, vdd, below, level, "rise", (UNTRIMMED + 10) * 1e-6)
 
 
 def main():
