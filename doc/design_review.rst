@@ -88,3 +88,33 @@ Second review
      - major
      - A common-gate PMOS comparator holds the sense cascode's gate at VDD while the switch drops less than 40 nA times an rhigh resistor (about 1.6 mV), with about 0.14 mV of threshold sigma, so its lowest three-sigma threshold stays above the amplifier's 0.66 mV. It draws about 120 nA.
      - sense_idle bench, row ``sense_idle`` (30 seeds at tt, every die); iq bench, row ``quiescent``; drop_detector block bench for the threshold
+   * - 13
+     - With VDDD at 0 V and VDD lowered through the falling threshold at 0.5 mV/us (tt), the whole circuit stopped as BELOW switched, and the up-shifter latches were left in an undefined state, since both of their pull-downs run from VDDD.
+     - major
+     - Each up-shifter latch is cleared while TRIM is low and its set side is cut off, so it has one state without VDDD and no VDDD level reaches the VDD domain. abstol of 1 fA for every run resolved the stop (see row 16).
+     - logic_supply bench at every corner: rows ``logic_supply_absent`` (power-up, brown-out, reset and release with VDDD at 0 V, then VDDD rising with every CODE and HOLD_L input high, no glitch on RESET_N or BOR) and ``logic_supply_threshold`` (threshold with VDDD against without, at most 1 mV)
+   * - 14
+     - The block benches were run outside CI by a runner that rebuilt signoff's corner headers and mismatch libraries by hand, and the por_logic bench stopped with "timestep too small" at ff_cold and ff_hot.
+     - minor
+     - The runner is retired. The block benches and the six crossed corners have a configuration of their own, ``benches/blocks/blocks.toml``, run with ``signoff sim`` outside CI. The por_logic stop came from the default abstol and from 1 fF on the Schmitt trigger's stack nodes (now 5 fF).
+     - ``signoff sim benches/blocks/blocks.toml por_logic --corner X``: completes at all five corners and six crossings
+   * - 15
+     - On a fresh machine ``make test`` stopped at once, because pytest was installed only by .ci/run.
+     - minor
+     - ``make test``, ``make sim`` and .ci/run install the Python packages from one file, requirements.txt.
+     - .ci/run in a clean clone
+   * - 16
+     - The whole circuit stopped ngspice on plain ramps ('timestep too small' at the bandgap's HBT units in 25 of 64 fuse codes at tt); the failure moved with any option.
+     - blocking
+     - Newton's default abstol of 1 pA is of the order of the HBT base currents (about 85 pA a unit) and of the subthreshold currents at the bandgap's switching nodes, so points were accepted whose currents did not add up. Every run uses abstol=1e-15. With it, ngspice's default reltol of 1e-3 gives the same figures as 1e-4 in half the time.
+     - every bench at every corner in CI; ``make fuse-sweep`` over all 64 codes
+   * - 17
+     - A clean clone's CI took 40 minutes on 8 cores and 249 CPU-minutes, against 30 minutes and 150.
+     - major
+     - Supervisor benches (reset, logic_supply) leave the 19 mm switch out and load IB_SNS with its next stage; the reset bench's supply profile is 1.1 ms plus the ramp instead of 2.5 ms; the trim bench runs the trim logic's own search in one transient through d_cosim and crosses each threshold slowly only near where it is expected; default reltol (row 16).
+     - the closing CI run's wall time and CPU-minutes, in the README
+   * - 18
+     - At ss_cold, a supply falling 250 mV in 15 us above the threshold (3.2 to 2.95 V) gave BELOW a false pulse of up to 30 us, about 140 mV above the falling threshold.
+     - minor
+     - Not fixed in the circuit: the trim bench falls to its measuring window at 6 mV/us and takes the edge inside it. The pulse is conservative (a brown-out flag and a restarted delay, never a missed one) and stands in the pending list.
+     - trim bench at ss_cold
