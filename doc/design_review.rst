@@ -116,5 +116,5 @@ Second review
    * - 18
      - At ss_cold, a supply falling 250 mV in 15 us above the threshold (3.2 to 2.95 V) gave BELOW a false pulse of up to 30 us, about 140 mV above the falling threshold.
      - minor
-     - Not fixed yet. The DAC's gate line is pulled down by only the 38 nA reference, so it falls at about 2.5 mV/us; the units' source-gate voltage grows by 90 mV, their current pulls the falling tap 75 mV low for about 40 us. A capacitor from the gate line to VDD is the candidate fix, which changes the drawn core. The trim bench falls to its measuring window at 6 mV/us and takes the edge inside it. The pulse errs toward reset, never away from it, and stands in the pending list.
+     - Not fixed yet. The falling tap dips about 80 mV and recovers over 40 us. Two trials on the schematic did not remove it: 1 pF from the DAC gate line to VDD, and 2 pF from the tap to VSS. The trim bench falls to its measuring window at 6 mV/us and takes the edge inside it. The pulse errs toward reset, never away from it, and stands in the pending list.
      - trim bench at ss_cold
