@@ -2,7 +2,7 @@
 
 spillway-guard is a supervisor hard macro for the 3.3 V rail of a power-management chip on IHP SG13G2. It holds a trimmed brown-out detector with power-on reset, and a load switch of up to 60 mA that reports its own current on a pin, within 12 uA of quiescent current.
 
-The switch also does the sensing. A 19 mm sg13_hv PMOS switch and a 1:100 replica of separate unit instances run in deep triode at the same drop, held there by a folded-cascode amplifier, and a PMOS cascode passes I_load/100 to ISENSE. The brown-out comparator watches VDD through an rhigh divider against a current-mode bandgap. A 6-bit current DAC, set once at 27 C by an on-chip binary search, places the falling threshold at 2.90 V. Reset is never released while VDD is below the rising threshold.
+The switch also does the sensing. A 19 mm sg13_hv PMOS switch and a 1:100 replica of separate unit instances run in deep triode at the same drop, held there by a folded-cascode amplifier, and a PMOS cascode passes I_load/100 to ISENSE. A drop detector holds the cascode off while the switch drops less than about 1.7 mV, so no amplifier offset can pass sense current at no load; ISENSE reads from a few milliamps up and is specified from 15 mA. The brown-out comparator watches VDD through an rhigh divider against a current-mode bandgap, which starts from any supply ramp through a DC start-up path and reports READY only once its output has settled. A 6-bit current DAC, set once at 27 C by an on-chip binary search, places the falling threshold at 2.90 V. Reset is never released while VDD is below the rising threshold, and the brown-out detector, reset and switch work with VDDD absent. The comparator, divider and DAC form the drawn core (bor_core), which every threshold bench simulates as extracted from its layout.
 
 ```
             +-----------+  VBG, bias   +--------------------------------+
@@ -98,7 +98,7 @@ make layout-picture  # redraw doc/bor_core_layout.png
 
 | Folder | Content |
 |---|---|
-| blocks/ | One SPICE subcircuit per block; `spillway.spice` is the analog top |
+| blocks/ | One SPICE subcircuit per block; `spillway.spice` is the analog top and `supervisor.spice` the same without the load switch |
 | layout/ | The klayout.db script that draws bor_core, its picture script and the script that trims its extracted netlist for the benches |
 | rtl/ | The trim search in SystemVerilog and its d_cosim wrapper |
 | flow/ | OpenROAD flow configuration, constraints and slack script of the trim logic |
