@@ -100,8 +100,8 @@ Aout [code_digital0 code_digital1 code_digital2 code_digital3 code_digital4 code
 + [code0 code1 code2 code3 code4 code5 done] to_unit
 """
 LIBRARY = pathlib.Path(__file__).resolve().parent.parent / "build" / "trim_fsm_cosim.so"
-RELEASE = 80
-SEARCH_END = 500
+RELEASE = 250
+SEARCH_END = 670
 
 
 def search(header, netlist, folder):
