@@ -15,7 +15,8 @@ XMsense_bias ib_sns ib_sns 0 0 sg13_hv_nmos w=1u l=4u
 Cvbg vbg 0 50f
 Cready ready 0 20f
 
-.tran 0.1u {tramp + 200u}
+* Scale the print step with the ramp, because it also caps the time step.
+.tran {max(0.1u, tramp/5000)} {tramp + 200u}
 .control
 save v(vdd) v(vbg) v(ready)
 run

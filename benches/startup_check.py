@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from spillway import measure  # noqa: E402
@@ -16,6 +18,9 @@ VBG_DESIGN = 1.20
 VBG_WINDOW = 0.05
 HOLD = 200e-6
 BAND = 0.01
+
+# READY is judged from the last time that VDD rose through this level
+READY_FROM_VDD = 1.2
 
 
 def main():
@@ -37,7 +42,24 @@ def main():
     settle = measure.settle_time(time, vbg, final, BAND, ramp_end)
     print(f"startup: settled {settle * 1e6:.2f} us after the ramp ended at {ramp_end * 1e6:.2f} us", file=sys.stderr)
     print(f"settle_us = {settle * 1e6:.3f}")
+
+    # Take the largest VBG error while READY is high on the last rise
+    error = ready_error_pct(time, vdd, vbg, ready, final)
+    print(f"startup: largest VBG error while READY is high {error:.3f}%", file=sys.stderr)
+    print(f"ready_err_pct = {error:.4f}")
     return 0
+
+
+def ready_error_pct(time, vdd, vbg, ready, final):
+    """Return the largest |VBG / final - 1| in percent while READY is high, after VDD last rose through 1.2 V."""
+    low = np.nonzero(vdd < READY_FROM_VDD)[0]
+    if low.size == 0:
+        raise MeasureError(f"VDD never lies below {READY_FROM_VDD} V, so the last rise is unknown")
+    after = np.arange(time.size) > low[-1]
+    high = after & (ready > 0.5 * vdd)
+    if not np.any(high):
+        raise MeasureError("READY is never high after the last rise")
+    return float(np.max(np.abs(vbg[high] / final - 1)) * 100)
 
 
 if __name__ == "__main__":

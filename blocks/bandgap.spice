@@ -18,7 +18,13 @@ XM1a gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
 XM1b gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
 XM1c gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
 XM1d gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
-XM2 gate_p gate_n node_b VSS sg13_hv_nmos w=40u l=8u
+XM2 loop_drive gate_n node_b VSS sg13_hv_nmos w=40u l=8u
+
+* loop probe
+* A zero-volt source and an idle current source at the drain of XM2, where the loop bench
+* breaks the loop by double injection. Both are a plain wire in the layout.
+VLOOP loop_drive gate_p dc 0
+ILOOP VSS loop_drive dc 0
 
 * 1:8 array
 * The kit draws 10% emitter area mismatch per instance whatever Nx, so 10 and 80 separate units average it out.
@@ -139,22 +145,57 @@ XR4 delay_s VSS VSS rhigh w=0.5u l=3710u
 XM10 delay_p delay_p VDD VDD sg13_hv_pmos w=2u l=8u
 XM11 IB_DLY delay_p VDD VDD sg13_hv_pmos w=2u l=8u
 
-* start-up and ready
-* Two spare units sense the 1x current, pulled against a 40 nA copy of the branch current.
+* start-up current
+* A long PMOS with a grounded gate gives 0.5 to 2 uA at any VDD, so the core starts on every ramp.
+* READY cuts it off, so no start-up current flows once the core runs.
+XMS1 start_1 VSS VDD VDD sg13_hv_pmos w=0.5u l=40u
+XMS2 start_2 READY start_1 VDD sg13_hv_pmos w=0.5u l=2u
+XMS3 start_2 start_2 VSS VSS sg13_hv_nmos w=2u l=4u
+
+* sense pull-up
+* A sixteenth of the start-up current, turned at a PMOS diode, pulls the sense node up.
+XMS4 start_p start_2 VSS VSS sg13_hv_nmos w=0.5u l=16u
+XMS5 start_p start_p VDD VDD sg13_hv_pmos w=1u l=4u
+XMS6 sense start_p VDD VDD sg13_hv_pmos w=0.5u l=4u
+
+* core detector
+* Four spare units copy the 1x current and pull the sense node down once the core runs.
 XQ10A sense diode_a VSS VSS npn13G2 Nx=1 selft=0
 XQ10B sense diode_a VSS VSS npn13G2 Nx=1 selft=0
-XM12 sense gate_p VDD VDD sg13_hv_pmos w=0.5u l=57u
-* Couple the sense node to VDD so that it rises with the supply while no current flows.
-XC2 VDD sense cap_cmim w=4u l=4u
-* weak pull-down of the mirror gates while the 1x units are off
-XM13 gate_p sense VSS VSS sg13_hv_nmos w=0.5u l=10u
+XQ10C sense diode_a VSS VSS npn13G2 Nx=1 selft=0
+XQ10D sense diode_a VSS VSS npn13G2 Nx=1 selft=0
+
+* start-up kick
+* A quarter of the start-up current pulls the PMOS gates down while the sense node is high,
+* so the kick is limited and ends as soon as the 1x units conduct.
+XMS7 gate_p sense kick VSS sg13_hv_nmos w=1u l=1u
+XMS8 kick start_2 VSS VSS sg13_hv_nmos w=0.5u l=4u
 
 * ready delay
 * A 5 nA copy of the delay current charges the delay node, so READY rises some us after the sense node falls.
 XM14 ready_supply delay_p VDD VDD sg13_hv_pmos w=0.5u l=20u
-XM15 ready_delay sense ready_supply VDD sg13_hv_pmos w=0.5u l=2u
+* The charge passes a PMOS diode and a PMOS gated by VBG, so it flows only above VBG + 2 Vtp less
+* their weak-inversion margin, 2.1 to 2.5 V, where the core has its headroom.
+* Each PMOS sits in its own well to avoid body effect.
+XM21 ready_level ready_level ready_supply ready_supply sg13_hv_pmos w=4u l=1u
+XM22 ready_headroom VBG ready_level ready_level sg13_hv_pmos w=4u l=1u
+XM28 ready_gate headroom_n ready_headroom VDD sg13_hv_pmos w=0.5u l=2u
+XM15 ready_delay sense ready_gate VDD sg13_hv_pmos w=0.5u l=2u
 XM16 ready_delay sense VSS VSS sg13_hv_nmos w=0.5u l=2u
 XC3 ready_delay VSS cap_cmim w=5u l=5u
+* Half the charge current is taken back out, so a subthreshold trickle through the headroom devices
+* never charges the node on a slow ramp.
+XM23 ready_sink delay_p VDD VDD sg13_hv_pmos w=0.5u l=40u
+XM24 ready_sink ready_sink VSS VSS sg13_hv_nmos w=0.5u l=10u
+XM25 ready_delay ready_sink VSS VSS sg13_hv_nmos w=0.5u l=10u
+
+* headroom detector
+* A PMOS copy pulls the flag up, and an NMOS from the PMOS gates to a spare unit pulls it down once the
+* PMOS gates stand a VBE and a Vtn above VSS, which needs VDD of 1.9 to 2.5 V. The flag stays high while
+* a starved core drags the PMOS gates down, where the VBG-gated path alone would pass.
+XM26 headroom_n delay_p VDD VDD sg13_hv_pmos w=0.5u l=40u
+XM27 headroom_n gate_p headroom_e VSS sg13_hv_nmos w=2u l=1u
+XQ11 headroom_e headroom_e VSS VSS npn13G2 Nx=1 selft=0
 
 * ready buffer
 * long devices to limit the crossover current on the slow edge

@@ -21,7 +21,7 @@ def corner_table():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def corner_header(corner, seed=1, options="method=gear reltol=1e-4 chgtol=1e-16", mismatch=False):
+def corner_header(corner, seed=1, options="method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15", mismatch=False):
     """Return the model and parameter lines of one corner, with the kit's mismatch libraries when asked."""
     process = corner["process"]
     res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")

@@ -10,12 +10,12 @@ import numpy as np
 CHECK = pathlib.Path(__file__).resolve().parent.parent / "benches" / "startup_check.py"
 
 
-def run_check(folder, vbg_final, ready_high=True, tramp=10e-6):
+def run_check(folder, vbg_final, ready_high=True, tramp=10e-6, ready_after=30e-6):
     """Write a start-up record with a known answer and run the check on it."""
     time = np.linspace(0, tramp + 200e-6, 4001)
     vdd = np.minimum(time / tramp, 1.0) * 3.3
     vbg = vbg_final * (1 - np.exp(-np.maximum(time - tramp, 0) / 4e-6)) * (time > tramp)
-    ready = np.where((time > tramp + 30e-6) & ready_high, vdd, 0.0)
+    ready = np.where((time > tramp + ready_after) & ready_high, vdd, 0.0)
     rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(time, vdd, vbg, ready))
     (folder / "startup.txt").write_text(" time v(vdd) v(vbg) v(ready)\n" + rows + "\n")
     return subprocess.run([sys.executable, str(CHECK)], capture_output=True, text=True,
@@ -45,3 +45,19 @@ def test_missing_record_fails(tmp_path):
     result = subprocess.run([sys.executable, str(CHECK)], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
+
+
+def test_ready_after_settling_gives_a_small_error(tmp_path):
+    result = run_check(tmp_path, 1.195)
+    assert result.returncode == 0
+    error = float(result.stdout.split("ready_err_pct = ")[1].split()[0])
+    # exp(-30 us / 4 us) = 0.055%
+    assert abs(error - 0.0553) < 0.01
+
+
+def test_early_ready_gives_the_vbg_error(tmp_path):
+    result = run_check(tmp_path, 1.195, ready_after=8e-6)
+    assert result.returncode == 0
+    error = float(result.stdout.split("ready_err_pct = ")[1].split()[0])
+    # exp(-8 us / 4 us) = 13.5%
+    assert abs(error - 13.53) < 0.3
