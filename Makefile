@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/trim_fsm.sv
 COSIM := build/trim_fsm_cosim.so
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff fuse-sweep clean
 
 all: $(COSIM)
 
@@ -33,6 +33,10 @@ signoff: all
 	@cat signoff/pending
 
 test: pytest signoff
+
+# Falling threshold at all 64 fuse codes at tt and ss_cold, outside CI (about an hour on two cores)
+fuse-sweep:
+	python3 scripts/fuse_sweep.py --corner tt --corner ss_cold --jobs 2 --out doc/fuse_sweep.txt
 
 clean:
 	rm -rf build

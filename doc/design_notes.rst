@@ -114,15 +114,60 @@ bandgap
    * - The untrimmed threshold of 30 mismatch dies spread from trim code 5 to 63 (tt, trim bench), and one die (seed 29) ran out of trim range with VBG 12.8% high.
      - The kit draws 10% emitter-area mismatch on every npn13G2 instance whatever its Nx, and the 1x side was one unit; the core mirror sat in moderate inversion. Per device group over 30 seeds, the npn array gave 28.8 mV of VBG sigma, the PMOS mirror 20.0 mV, the NMOS pair 9.3 mV.
      - The array is 10 and 80 separate units instead of a 3 by 3 array, the 1x side runs at four times the current for a larger ΔVBE, and the mirror is long and in strong inversion. VBG sigma went from 48.0 to 9.0 mV (0.76%) over 30 seeds at tt, 27 C. The 1.5% three-sigma aim is not reached (2.26%).
-   * - READY rises while VBG still overshoots after a 10 us ramp (1.25 V at tt, 1.34 V at ff_cold), since the mismatch rework.
-     - The 5 nA that times READY now comes from the delay mirror, and the larger core overshoots longer.
-     - Open. A longer READY delay or less overshoot is needed; a high VBG only raises the threshold while it lasts, so reset is not released early.
+   * - READY rose while VBG still overshot after a 10 us ramp (1.25 V at tt, 1.34 V at ff_cold), since the mismatch rework. With the DC start-up below, READY also rose at VDD of 1.3 to 1.6 V on 100 ms ramps, where the starved core gave VBG 30 to 60% low.
+     - The READY delay was shorter than the overshoot, and nothing in READY checked that VDD gave the core its headroom. The core needs about 2.0 V, set by the XM4 diode, XM2 and a VBE.
+     - The 5 nA that charges the READY delay passes a PMOS diode and a PMOS gated by VBG, each in its own well, so it flows only above VBG plus two PMOS thresholds. A switch driven by a headroom flag (the PMOS gates a VBE and an NMOS threshold above VSS) blocks it while a starved core drags VBG down, and half of the charge is sunk again, so a subthreshold trickle cannot charge the node over a slow ramp. The kick is now a quarter of the start-up current, so the overshoot is shorter. The largest VBG error while READY is high (startup bench, ready_err_pct) is 0.08 to 0.69% at every corner for 10 us, 1 ms and 100 ms ramps, at most 0.66% after a dip, and at most 0.71% at the six crossed corners.
+   * - The reference started only on a fast supply ramp. After 20 ms to 2.7 V at ss_hot VBG stayed at 33 uV, after 50 ms to 3.3 V at tt at 5 uV, after 100 ms to 3.6 V at ff_cold at 15 uV, so RESET_N was never released.
+     - The start-up sense node was lifted only by a 24 fF capacitor from VDD and had no DC pull-up, so on a slow ramp it never rose and the core stayed in its zero state.
+     - A 0.5 by 40 um PMOS with its gate at VSS drives a start-up current into an NMOS diode. A quarter of it pulls the PMOS gates down, and a sixteenth, turned at a PMOS diode, pulls the sense node up against four spare 1x units. Once the 1x units conduct they pull the sense node down, which ends the kick, and READY cuts the start-up current off, so none flows while the reference runs. The reference is within 1% at the end of 100 ms ramps at every corner and the six crossed corners, and restarts after a dip to 0.1 V with a 10 ms return at every corner (startup and startup_dip benches, settle_us = 0). The 40 nA sense pull-up of the old design is gone, so the core draws 1.49 uA at tt, 27 C (1.53 uA before).
+   * - A start-up current source of ten 0.5 by 100 um PMOS in series drove its inner nodes to -8 V in transient and stopped the run with "timestep too small".
+     - The inner nodes carry almost no current while the stack turns on, so each is set only by the charge of 50 um2 gates, which the quasi-static model shares between source and drain. A test stack of three 40 um devices did the same.
+     - One 0.5 by 40 um device, cut off by READY once the core runs.
    * - Start-up settling of 22.5 us at ss_cold after a 10 us ramp, with a 3 by 60 um mirror diode.
      - The gate capacitance of the mirror against a transconductance of about 0.7 uS set a slow pole.
      - A 2 by 40 um diode and 1 by 20 um mirror units: 17.5 us at ss_cold.
    * - A threshold ramp at -20 C stopped with "timestep too small" at the core's gate node (tt, 2 us steps).
      - The self-biased core does not tolerate 2 us steps while VDD changes slope.
-     - The trim bench ramps with 1 us steps. The core's robustness is still open; see the pending list.
+     - The trim bench ramps with 1 us steps. The current tolerance below may be the common cause; the trim bench has not been rerun with 2 us steps since.
+   * - The whole circuit stopped ngspice with "timestep too small" in 25 of 64 runs of a 1 mV/us falling threshold ramp at tt (one run per fuse code, TRIM low, EN low), almost all at the HBT arrays (xqa1 or xq10a): 18 as the comparator switched, 5 just after the 20 us supply ramp, 2 at 177 us.
+     - Newton's absolute current tolerance (abstol, 1 pA by default) is close to the HBT base currents (about 90 pA per 1x unit) and to the subthreshold currents at the start-up and READY nodes. A point was accepted whose currents did not balance there, and the next step then failed at every size, so any fast edge elsewhere (a comparator decision, a ramp corner, the READY edge) could end a run. Changes of the circuit or of other options only moved the failure: on a set of 15 bandgap start-up runs (five corners, 10, 30 and 100 ms ramps) with a start-up variant that failed 9 of them, rshunt=1e12 left 6 failing, maxord=1 left 1 and abstol=1e-14 none, and itl4=50 did not help the one case tried.
+     - The sign-off configuration's [spice] options add abstol=1e-15, for every bench. ``make fuse-sweep`` then completed all 64 codes at tt and at ss_cold, and every bandgap bench completed at every corner and crossed corner. abstol=1e-14 still stopped fuse code 40 at its crossing with a 5 us print step. The sweep's results are below.
+
+Bandgap loop
+~~~~~~~~~~~~
+
+The core has one feedback loop. A rise of gate_p lowers the current of the 4x PMOS (XM3), gate_n follows it down through the XM1 diodes, XM2 passes less current, and the XM4 diode lets gate_p rise further. The loop is positive, and at the wanted operating point its gain is gm3 (1/gm1 + r_a) gm2,eff / gm4, about 0.37 by hand (r_a is the diode_a node, gm2,eff is XM2 degenerated by R1, QB and R2B). At the zero state the same loop has a gain above one, which is why the core needs its start-up.
+
+The bandgap_loop bench breaks the loop at the drain of XM2. The subcircuit holds a zero-volt source (VLOOP) in series there and an idle current source (ILOOP) into the drain, a plain wire in the layout. XM2's drain is a current-source output into the low impedance of the XM4 diode, so the break barely changes the loading, and Tian's double injection accounts for what remains: one AC run drives the series source, the other the current source, and the return ratio is formed from both. The bench takes the operating point after a start-up transient, keeps the next-stage loads (the diode of each bias input, the comparator's input device on VBG) and the wire loads, and prints the return ratio with negative feedback at 0 deg.
+
+The return ratio stays below unity at every frequency: -9.4 dB at DC at tt, -8.7 to -10.1 dB at every corner and crossed corner, falling from there. There is therefore no unity-gain crossover. The bench then prints pm_deg = 180 and crossover_hz = 0, and loop_peak_db as the margin that counts: the loop would need about 9 dB more gain to reach the critical point. A loop with a positive DC gain of one or more would print pm_deg = 0.
+
+The bandgap_step bench steps VDD by 0.3 V in 1 us (down from 3.3 and 3.6 V, up from 2.7 V, so that VDD stays in range) and back. VBG moves by 13 to 18 mV and is back within 1 mV after 13 to 23 us at every corner, with one sign change of its error at most and no ringing (step_reversals).
+
+Fuse sweep
+~~~~~~~~~~
+
+``make fuse-sweep`` runs the supervisor without the load switch (IB_SNS ends in the switch's input devices with EN low) once per fuse code with TRIM low, ramps VDD to 3.35 V in 20 us, holds it until RESET_N is released, falls at 10 mV/us to 80 mV above the expected threshold and then at 1 mV/us, and takes VDD at BOR's rising edge. It writes doc/fuse_sweep.txt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Codes completed
+     - LSB
+     - Steps
+     - INL
+   * - tt
+     - 64 of 64
+     - 7.665 mV
+     - 7.65 to 7.68 mV, monotonic
+     - 0.19 mV at most
+   * - ss_cold
+     - 64 of 64
+     - 8.117 mV
+     - 8.09 to 8.14 mV, monotonic
+     - 0.23 mV at most
 
 reset_delay and por_logic
 -------------------------

@@ -78,3 +78,18 @@ Second review
      - major
      - The MSB inverter sits after the mux. The top bench latches CODE into the FUSE inputs when DONE rises, lowers TRIM and measures the falling threshold in the dip against 2.90 V within 15 mV. The trim_interface block bench drives each FUSE bit alone to its DAC input.
      - top bench checkpoint ``fused_threshold``; trim_interface block bench
+   * - 11
+     - VDD rises to 2.7 V over 20 ms at ss_hot (or to 3.3 V over 50 ms at tt). The start-up sense node, lifted only by a capacitor from VDD, never rises, the core stays in its zero state, READY stays low and RESET_N is never released.
+     - blocking
+     - A start-up current with a DC path (a long PMOS with its gate at VSS) kicks the core through a mirror while four spare 1x units see no current, and READY cuts it off once the core runs.
+     - startup bench, rows ``bandgap_startup`` (10 us and 1 ms) and ``bandgap_startup_slow`` (100 ms); startup_dip bench, row ``bandgap_restart`` (dip to 0.1 V, 10 ms return); every corner
+   * - 12
+     - A falling threshold ramp at 1 mV/us at tt, once per fuse code: 25 of 64 runs of the whole circuit stop with "timestep too small" at the bandgap's HBT arrays, so the threshold and the reset cannot be shown over the code range.
+     - blocking
+     - Newton's current tolerance abstol is set to 1 fA in the sign-off configuration's solver options, with the reason beside it, because the default 1 pA is close to the HBT base currents and the subthreshold currents of the bandgap.
+     - ``make fuse-sweep`` (doc/fuse_sweep.txt, 64 codes at tt and at ss_cold); every bench of the sign-off configuration runs with the same options
+   * - 13
+     - A 10 us ramp at ff_cold: READY rises while VBG is still 1.34 V. A 100 ms ramp at tt: READY rises at VDD of 1.5 V with VBG 40% low.
+     - major
+     - The READY delay charges only when VDD exceeds VBG plus two PMOS thresholds and a headroom flag shows the PMOS gates a VBE and an NMOS threshold above VSS, half of its charge is sunk so that no trickle charges it, and the kick is limited so that the overshoot is shorter.
+     - startup bench, figure ``ready_err_pct``, row ``bandgap_ready`` (10 us, 1 ms and 100 ms); startup_dip bench, row ``bandgap_restart_ready``; every corner

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Falling threshold at every fuse code"""
+
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from blocksim import corner_table, corner_header  # noqa: E402
+from spillway import measure  # noqa: E402
+from spillway.spice import write_spiceinit  # noqa: E402
+
+CONFIG = ROOT / "signoff" / "spillway.toml"
+START = 3.35
+SLOPE = 1e3
+FAST = 1e4
+WINDOW = 0.08
+HOLD_END = 300e-6
+LSB = 7.67e-3
+OFFSET = -0.013
+
+# Supervisor without the load switch
+# The switch takes no part while EN is low, so IB_SNS ends in its input
+# devices with EN low: XMB3 dumps it to VSS and XMB1 is off.
+SUPERVISOR = """
+Xreference vdd 0 vbg ready ib_cmp ib_dac ib_dly ib_sns bandgap
+Xcore vdd 0 vbg ib_cmp ib_dac d0 d1 d2 d3 d4 d5 rstn hold below bor_core
+Xdelay vdd 0 ib_dly delay_start delay_done reset_delay
+Xpor vdd 0 ready below delay_done hold delay_start reset_n bor rstn por_logic
+Xtrim vdd 0 vddd trim fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 code0 code1 code2 code3 code4 code5
++ hold_l below d0 d1 d2 d3 d4 d5 hold below_l trim_l trim_interface
+XMsense_off ib_sns vdd 0 0 sg13_hv_nmos w=1u l=0.5u
+XMsense_bias ib_sns 0 0 0 sg13_hv_nmos w=2u l=0.5u
+XCvbg vbg 0 cparasitic c=20f
+XCib_cmp ib_cmp 0 cparasitic c=20f
+XCib_dac ib_dac 0 cparasitic c=20f
+XCib_dly ib_dly 0 cparasitic c=20f
+XCib_sns ib_sns 0 cparasitic c=30f
+XCready ready 0 cparasitic c=15f
+XCbelow below 0 cparasitic c=15f
+XCrstn rstn 0 cparasitic c=15f
+XChold hold 0 cparasitic c=15f
+XCstart delay_start 0 cparasitic c=10f
+XCdone delay_done 0 cparasitic c=10f
+XCd0 d0 0 cparasitic c=10f
+XCd1 d1 0 cparasitic c=10f
+XCd2 d2 0 cparasitic c=10f
+XCd3 d3 0 cparasitic c=10f
+XCd4 d4 0 cparasitic c=10f
+XCd5 d5 0 cparasitic c=10f
+"""
+
+WHOLE = """
+.include {root}/blocks/spillway.spice
+Xdut vdd 0 vout 0 isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
++ vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l spillway
+Vpin isense 0 0
+Cout vout 0 100n
+"""
+
+
+def spice_options():
+    """Return the solver options of the sign-off configuration, or those given on the command line."""
+    if OPTIONS:
+        return OPTIONS[0]
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle)["spice"]["options"]
+
+
+OPTIONS = []
+
+
+def expected_threshold(code):
+    """Return a rough falling threshold, from the untrimmed offset and the nominal LSB."""
+    dac = code ^ 32
+    return 2.90 * (1 + OFFSET) + (32 - dac) * LSB
+
+
+def deck(code, corner, whole):
+    """Return the deck of one fuse code."""
+    # Fall fast to just above the expected threshold, then at 1 mV/us through it
+    near = min(START, expected_threshold(code) + WINDOW)
+    stop = expected_threshold(code) - WINDOW
+    bend = HOLD_END + (START - near) / FAST
+    span = bend + (near - stop) / SLOPE
+    lines = [f"spillway-guard falling threshold at fuse code {code}",
+             corner_header(corner, options=spice_options())]
+    blocks = ["bandgap", "bor_core", "comparator", "divider", "trim_dac", "reset_delay", "por_logic", "trim_interface"]
+    if whole:
+        blocks.append("switch_sense")
+    lines += [f".include {ROOT}/blocks/{name}.spice" for name in blocks]
+    lines.append(f"Vsupply supply 0 pwl(0 0 20u {START} {HOLD_END} {START} {bend} {near:.4f} {span} {stop:.4f})")
+    lines.append("Rsupply supply vdd 0.1")
+    lines.append("Vlogic vddd 0 {vddd}")
+
+    # Drive each fuse at VDD level through 10 kOhm, TRIM and the logic outputs low
+    for bit in range(6):
+        level = "v(vdd)" if code >> bit & 1 else "0"
+        lines.append(f"Bfuse{bit} fuse_source{bit} 0 v={level}")
+        lines.append(f"Rfuse{bit} fuse_source{bit} fuse{bit} 10k")
+        lines.append(f"Rcode{bit} code{bit} 0 10k")
+    lines += ["Rtrim trim 0 10k", "Rhold hold_l 0 10k", "Cbelow below_l 0 10f", "Ctrim trim_l 0 10f"]
+    lines.append(WHOLE.format(root=ROOT) if whole else SUPERVISOR)
+    lines += ["Creset reset_n 0 1p", "Cbor bor 0 1p"]
+    lines += [".control", "save v(vdd) v(bor) v(reset_n)", f"tran 5u {span * 1e6:.1f}u",
+              "set wr_vecnames", "set wr_singlescale", "wrdata sweep.txt v(vdd) v(bor) v(reset_n)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_code(code, corner, folder, whole, collect=False):
+    """Run one code, or read its earlier run when collecting, and return its threshold or the reason that it has none."""
+    folder = folder / f"code{code:02d}"
+    if collect:
+        if not (folder / "run.log").exists():
+            return code, None, "not run", float("nan")
+        return evaluate(code, folder, (folder / "run.log").read_text(), 0, float("nan"))
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / "run.sp").write_text(deck(code, corner, whole))
+    begin = time.perf_counter()
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    cpu = time.perf_counter() - begin
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    return evaluate(code, folder, log, result.returncode, cpu)
+
+
+def evaluate(code, folder, log, returncode, cpu):
+    """Return the threshold of one finished run from its log and record."""
+    stop = re.search(r"(timestep too small.*)", log, re.IGNORECASE)
+    if stop:
+        near = re.search(r"trouble with node \"?([^\s\"]+)|trouble with instance \"?([^\s\"]+)", log, re.IGNORECASE)
+        return code, None, f"stopped: {stop.group(1).strip()} {near.group(0) if near else ''}", cpu
+    if returncode or not (folder / "sweep.txt").exists():
+        return code, None, f"ngspice exit {returncode}", cpu
+
+    # Read the VDD at the BOR edge after the fall began
+    data = np.loadtxt(folder / "sweep.txt", skiprows=1)
+    t, vdd, bor, reset_n = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    try:
+        release = measure.first_crossing(t, reset_n - 0.5 * vdd, 0, "rise", after=20e-6)
+        if release > HOLD_END:
+            return code, None, f"RESET_N released at {release * 1e6:.0f} us, after the fall began", cpu
+        bend = HOLD_END + (START - min(START, expected_threshold(code) + WINDOW)) / FAST
+        edge = measure.first_crossing(t, bor - 0.5 * vdd, 0, "rise", after=HOLD_END)
+        if edge < bend:
+            return code, None, f"BOR rose at {measure.value_at(t, vdd, edge):.4f} V, above the slow window", cpu
+    except measure.MeasureError as error:
+        return code, None, str(error), cpu
+    return code, measure.value_at(t, vdd, edge), "", cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", help="corner (default tt and ss_cold)")
+    parser.add_argument("--codes", default="0-63", help="codes, for example 0-63 or 2,36,40")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
+    parser.add_argument("--whole", action="store_true", help="include the load switch")
+    parser.add_argument("--out", help="text file for the results")
+    parser.add_argument("--options", help="solver options in place of the configuration's")
+    parser.add_argument("--folder", default="fuse_sweep", help="run folder under build/")
+    parser.add_argument("--collect", action="store_true", help="read the runs already in the folder, run nothing")
+    args = parser.parse_args()
+    if args.options:
+        OPTIONS.append(args.options)
+
+    codes = []
+    for part in args.codes.split(","):
+        first, _, last = part.partition("-")
+        codes += list(range(int(first), int(last or first) + 1))
+    corners = args.corner or ["tt", "ss_cold"]
+    table = corner_table()
+    lines = [f"# Falling threshold against fuse code, {'whole top' if args.whole else 'supervisor without the load switch'}",
+             f"# made by: python3 scripts/fuse_sweep.py {' '.join(sys.argv[1:])}",
+             f"# options: {spice_options()}",
+             f"# VDD 0 to {START} V in 20 us, held to {HOLD_END * 1e6:.0f} us, falling at 10 mV/us to {WINDOW * 1e3:.0f} mV above the expected threshold, then at 1 mV/us; threshold is VDD at BOR's rising edge",
+             "# corner code dac_code threshold_v step_mv run_s note (run_s is the wall time of one single-thread ngspice run)"]
+    failures = 0
+    for name in corners:
+        folder = ROOT / "build" / args.folder / name
+        print(f"fuse_sweep: {len(codes)} codes at {name}, {args.jobs} at a time", flush=True)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
+            jobs = [pool.submit(run_code, code, table[name], folder, args.whole, args.collect) for code in codes]
+            results = []
+            for job in concurrent.futures.as_completed(jobs):
+                code, value, note, cpu = job.result()
+                shown = f"{value:.4f} V" if value is not None else note
+                print(f"fuse_sweep: {name} code {code:2d}: {shown} ({cpu:.0f} s)", flush=True)
+                results.append((code, value, note, cpu))
+
+        # Order by DAC code and take the steps
+        results.sort(key=lambda row: row[0] ^ 32)
+        previous = None
+        thresholds = []
+        for code, value, note, cpu in results:
+            step = "-"
+            if value is not None and previous is not None:
+                step = f"{(previous - value) * 1e3:.2f}"
+            if value is None:
+                failures += 1
+            else:
+                previous = value
+                thresholds.append((code ^ 32, value))
+            shown = f"{value:.5f}" if value is not None else "-"
+            lines.append(f"{name} {code} {code ^ 32} {shown} {step} {cpu:.1f} {note}".rstrip())
+
+        # Summarise monotonicity, LSB and INL over the DAC codes
+        if len(thresholds) > 2:
+            dac, vth = np.array(thresholds).T
+            steps = -np.diff(vth) / np.diff(dac) * 1e3
+            fit = np.polyfit(dac, vth, 1)
+            inl = (vth - np.polyval(fit, dac)) * 1e3
+            summary = (f"# {name}: {len(thresholds)} of {len(results)} codes, LSB {-fit[0] * 1e3:.3f} mV, "
+                       f"steps {steps.min():.2f} to {steps.max():.2f} mV, monotonic {'yes' if steps.min() > 0 else 'no'}, "
+                       f"INL {np.abs(inl).max():.3f} mV at most")
+            lines.append(summary)
+            print(f"fuse_sweep: {summary[2:]}", flush=True)
+
+    text = "\n".join(lines) + "\n"
+    if args.out:
+        pathlib.Path(args.out).write_text(text)
+        print(f"fuse_sweep: wrote {args.out}", flush=True)
+    else:
+        print(text)
+    print(f"fuse_sweep: {failures} runs without a threshold", flush=True)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -79,8 +79,9 @@ The table below is the specification table of `signoff run signoff/spillway.toml
 You need the design tools of the `chip` machine (ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest) and the sign-off command `signoff`, which runs every check of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
 
 ```
-make sim     # whole circuit with the trim logic at typical, with its figures
-make test    # measurement tests, then signoff run on every configuration, then the pending list
+make sim         # whole circuit with the trim logic at typical, with its figures
+make test        # measurement tests, then signoff run on every configuration, then the pending list
+make fuse-sweep  # falling threshold at all 64 fuse codes at tt and ss_cold, outside CI, into doc/fuse_sweep.txt
 ```
 
 `make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` run with `python3 scripts/blocksim.py DECK --corner tt --blocks NAME,...`; add `--mismatch --seed N` for one mismatch die.
