@@ -6,7 +6,7 @@ COSIM := build/trim_fsm_cosim.so
 
 PYTHON_EXE ?= python3
 
-.PHONY: all requirements sim test pytest signoff clean layout extracted layout-picture
+.PHONY: all requirements sim test pytest signoff clean layout extracted layout-picture fuse-sweep
 
 all: $(COSIM)
 
@@ -54,6 +54,10 @@ signoff: requirements all extracted
 	@cat signoff/pending
 
 test: pytest signoff
+
+# Falling threshold at all 64 fuse codes at tt and ss_cold, outside CI (about an hour on two cores)
+fuse-sweep: requirements all extracted
+	python3 scripts/fuse_sweep.py --corner tt --corner ss_cold --jobs 2 --out doc/fuse_sweep.txt
 
 clean:
 	rm -rf build

@@ -104,10 +104,10 @@ Second review
      - ``make test``, ``make sim`` and .ci/run install the Python packages from one file, requirements.txt.
      - .ci/run in a clean clone
    * - 16
-     - The whole circuit stopped ngspice on plain ramps ('timestep too small' at the bandgap's HBT units in 25 of 64 fuse codes at tt); the failure moved with any option.
+     - A falling threshold ramp at 1 mV/us at tt, once per fuse code: 25 of 64 runs of the whole circuit stop with "timestep too small" at the bandgap's HBT arrays, so the threshold and the reset cannot be shown over the code range.
      - blocking
-     - Newton's default abstol of 1 pA is of the order of the HBT base currents (about 85 pA a unit) and of the subthreshold currents at the bandgap's switching nodes, so points were accepted whose currents did not add up. Every run uses abstol=1e-15. With it, ngspice's default reltol of 1e-3 gives the same figures as 1e-4 in half the time.
-     - every bench at every corner in CI; ``make fuse-sweep`` over all 64 codes
+     - Newton's current tolerance abstol is set to 1 fA in the sign-off configuration's solver options, with the reason beside it, because the default 1 pA is close to the HBT base currents and the subthreshold currents of the bandgap. With it, ngspice's default reltol of 1e-3 gives the same figures as 1e-4 in half the time.
+     - ``make fuse-sweep`` (doc/fuse_sweep.txt, 64 codes at tt and at ss_cold); every bench of the sign-off configuration runs with the same options
    * - 17
      - A clean clone's CI took 40 minutes on 8 cores and 249 CPU-minutes, against 30 minutes and 150.
      - major
@@ -118,3 +118,13 @@ Second review
      - minor
      - Not fixed yet. The falling tap dips about 80 mV and recovers over 40 us. Two trials on the schematic did not remove it: 1 pF from the DAC gate line to VDD, and 2 pF from the tap to VSS. The trim bench falls to its measuring window at 6 mV/us and takes the edge inside it. The pulse errs toward reset, never away from it, and stands in the pending list.
      - trim bench at ss_cold
+   * - 19
+     - VDD rises to 2.7 V over 20 ms at ss_hot (or to 3.3 V over 50 ms at tt). The start-up sense node, lifted only by a capacitor from VDD, never rises, the core stays in its zero state, READY stays low and RESET_N is never released.
+     - blocking
+     - A start-up current with a DC path (a long PMOS with its gate at VSS) kicks the core through a mirror while four spare 1x units see no current, and READY cuts it off once the core runs.
+     - startup bench, rows ``bandgap_startup`` (10 us and 1 ms) and ``bandgap_startup_slow`` (100 ms); startup_dip bench, row ``bandgap_restart`` (dip to 0.1 V, 10 ms return); every corner
+   * - 20
+     - A 10 us ramp at ff_cold: READY rises while VBG is still 1.34 V. A 100 ms ramp at tt: READY rises at VDD of 1.5 V with VBG 40% low.
+     - major
+     - The READY delay charges only when VDD exceeds VBG plus two PMOS thresholds and a headroom flag shows the PMOS gates a VBE and an NMOS threshold above VSS, half of its charge is sunk so that no trickle charges it, and the kick is limited so that the overshoot is shorter.
+     - startup bench, figure ``ready_err_pct``, row ``bandgap_ready`` (10 us, 1 ms and 100 ms); startup_dip bench, row ``bandgap_restart_ready``; every corner

@@ -90,6 +90,7 @@ make test            # measurement tests, then signoff run on every configuratio
 make layout          # draw the brown-out core into build/layout/bor_core.gds
 make extracted       # extract it with Magic, for the benches that simulate it
 make layout-picture  # redraw doc/bor_core_layout.png
+make fuse-sweep      # falling threshold at all 64 fuse codes at tt and ss_cold, outside CI, into doc/fuse_sweep.txt
 ```
 
 `make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` have a configuration of their own, `benches/blocks/blocks.toml`, which CI does not run: use `signoff sim benches/blocks/blocks.toml BLOCK --corner tt` (add `--samples N` for mismatch dies). It also holds the six crossed corners of process, passives, supply and temperature (`x_ss_cold_hv` and the others) named in the design notes.
