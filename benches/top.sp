@@ -10,8 +10,8 @@ spillway-guard whole circuit with the trim search
 .param vpin=1.0
 
 * supplies
-Vsupply supply 0 pwl(0 0 20u {vtrim} 580u {vtrim} 600u {vpause} 1000u {vpause} 1010u {vtop}
-+ 1700u {vtop} 1720u 2.94 1920u 2.86 1930u {vlow} 2000u {vlow} 2010u {vtop})
+Vsupply supply 0 pwl(0 0 20u {vtrim} 730u {vtrim} 750u {vpause} 1150u {vpause} 1160u {vtop}
++ 1850u {vtop} 1870u 2.94 2070u 2.86 2080u {vlow} 2150u {vlow} 2160u {vtop})
 Rsupply supply vdd 0.1
 Vlogic vddd 0 {vddd}
 
@@ -21,10 +21,12 @@ Vlogic vddd 0 {vddd}
 Aclock 0 clock_digital tester_clock
 
 * tester: TRIM, EN and FUSE at VDD level through 10 kOhm
-Vtrim_control trim_control 0 pwl(0 0 100u 0 100.01u 1 560u 1 560.01u 0)
+* TRIM rises 230 us after VDD reaches the trim voltage, because the DAC reference settles for
+* about 150 us after power-up at the slow corners and an earlier first decision picks a wrong MSB.
+Vtrim_control trim_control 0 pwl(0 0 250u 0 250.01u 1 710u 1 710.01u 0)
 Btrim trim_source 0 v=v(vdd)*v(trim_control)
 Rtrim trim_source trim 10k
-Ven_control en_control 0 pwl(0 0 1400u 0 1400.01u 1)
+Ven_control en_control 0 pwl(0 0 1550u 0 1550.01u 1)
 Ben en_source 0 v=v(vdd)*v(en_control)
 Ren en_source en 10k
 
@@ -78,14 +80,14 @@ Xhold hold_l hold_raw vddd 0 sg13g2_buf_1
 Xdut vdd 0 vout en isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 + vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l spillway
 
-* loads: 60 mA from 1500 us, ISENSE held at vpin once VDD is up
+* loads: 60 mA from 1650 us, ISENSE held at vpin once VDD is up
 Cout vout 0 100n
-Iload vout 0 pwl(0 0 1500u 0 1510u 60m)
+Iload vout 0 pwl(0 0 1650u 0 1660u 60m)
 Vpin isense 0 pwl(0 0 20u {vpin})
 
 .control
 save v(vdd) v(reset_n) v(bor) v(vout) i(vpin) v(done) v(trim) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1u 2400u
+tran 1u 2550u
 set wr_vecnames
 set wr_singlescale
 wrdata top.txt v(vdd) v(reset_n) v(bor) v(vout) i(vpin) v(done) v(trim) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -12,15 +12,15 @@ from spillway.measure import MeasureError  # noqa: E402
 from spillway.waveform import read_table  # noqa: E402
 
 # Phase times of the deck's sources, in seconds
-TRIM_RISE = 100e-6
-TRIM_FALL = 560e-6
-PAUSE = (600e-6, 1000e-6)
-TOP_RAMP = 1000e-6
-EN_RISE = 1400e-6
-SENSE = (1600e-6, 1690e-6)
-DIP = (1700e-6, 1930e-6)
-DIP_LOW = (1940e-6, 2000e-6)
-END = 2400e-6
+TRIM_RISE = 250e-6
+TRIM_FALL = 710e-6
+PAUSE = (750e-6, 1150e-6)
+TOP_RAMP = 1150e-6
+EN_RISE = 1550e-6
+SENSE = (1750e-6, 1840e-6)
+DIP = (1850e-6, 2080e-6)
+DIP_LOW = (2090e-6, 2150e-6)
+END = 2550e-6
 
 LOAD = 60e-3
 TARGET = 2.90

@@ -18,13 +18,7 @@ XM1a gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
 XM1b gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
 XM1c gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
 XM1d gate_n gate_n diode_a VSS sg13_hv_nmos w=40u l=8u
-XM2 loop_drive gate_n node_b VSS sg13_hv_nmos w=40u l=8u
-
-* loop probe
-* A zero-volt source and an idle current source at the drain of XM2, where the loop bench
-* breaks the loop by double injection. Both are a plain wire in the layout.
-VLOOP loop_drive gate_p dc 0
-ILOOP VSS loop_drive dc 0
+XM2 gate_p gate_n node_b VSS sg13_hv_nmos w=40u l=8u
 
 * 1:8 array
 * The kit draws 10% emitter area mismatch per instance whatever Nx, so 10 and 80 separate units average it out.
