@@ -41,7 +41,7 @@ The switch also does the sensing. A 19 mm sg13_hv PMOS switch and a 1:100 replic
 
 ## Trimming a die
 
-At 27 C, force VDD to 2.896 V (2.90 V less half an LSB), apply VDDD and a 1 MHz CLK, and raise TRIM. The search holds the comparator on its falling tap and keeps RESET_N low. After about 0.42 ms DONE rises. Read CODE[5:0], burn it into the fuses and lower TRIM. The DAC then takes its code from FUSE[5:0].
+At 27 C, force VDD to 2.896 V (2.90 V less half an LSB), apply VDDD and a 1 MHz CLK, wait at least 250 us for the DAC reference to settle, and raise TRIM. The search holds the comparator on its falling tap and keeps RESET_N low. After about 0.42 ms DONE rises. Read CODE[5:0], burn it into the fuses and lower TRIM. The DAC then takes its code from FUSE[5:0].
 
 ## Results
 
