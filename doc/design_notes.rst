@@ -201,8 +201,8 @@ The table gives the worst case over the loads (lowest closed, 15 and 60 mA) and 
 
 After the load falls back to 1 mA, ISENSE decays slowly (12 to 15 uA are left 48 us later), because the loop runs at the replica's small current until the detector holds the cascode again.
 
-Crossed corners
----------------
+Sense at the crossed corners
+----------------------------
 
 The sense and sense_loop benches were run once at each crossing of process with supply and passives (schematic, nominal die, configuration benches/blocks/blocks.toml, not part of CI). The ratio columns are the sense bench's errors at 60 and 15 mA with the pin at 0 V and at 1.5 V.
 
@@ -483,6 +483,69 @@ Sign-off and extraction results, from ``signoff run signoff/bor_core.toml`` (SIG
    * - With the reference diode as 16 unit instances, the reset bench on the schematic core stopped with "timestep too small" at 712 us in the bandgap's npn13G2 (tt, 1 ms ramp). With one 32 um diode it completed (151.5 us, 7.2 CPU-minutes).
      - Not found. The stop is in the bandgap, whose core does not tolerate every time step (see bandgap above).
      - Open for the schematic. The benches simulate the extracted core, where the same run completes (150.8 us, 6.5 CPU-minutes).
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at six crossings of the specification's ranges that the five locked corners do not reach. They are corners of ``benches/blocks/blocks.toml``, and every figure below is from that configuration's runs (schematic transistors, nominal die, except the core bench, which simulates the extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 10 50
+
+   * - Crossing
+     - MOS
+     - VDD
+     - Temperature
+     - Passives (rhigh, cap_cmim, HBT)
+   * - x_ss_cold_hv
+     - ss
+     - 3.6 V
+     - -20 C
+     - wcs
+   * - x_ff_hot_lv
+     - ff
+     - 2.7 V
+     - 85 C
+     - bcs
+   * - x_ss_bcs_cold, x_ss_bcs_hot
+     - ss
+     - 2.7 V
+     - -20 C, 85 C
+     - bcs
+   * - x_ff_wcs_cold, x_ff_wcs_hot
+     - ff
+     - 3.6 V
+     - -20 C, 85 C
+     - wcs
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Block
+     - Bench
+     - Result at the six crossings
+   * - bandgap
+     - startup (10 us and 100 ms ramps), bandgap_loop
+     - Works at all six. Settling after a 10 us ramp 9.1 to 16.3 us (limit 20), 0 after 100 ms, VBG error while READY is high 0.09 to 0.71% (limit 1%), loop peak gain -8.7 to -10.1 dB.
+   * - bor_core
+     - core (extracted)
+     - Works at all six. Falling threshold at mid-scale and a fixed 1.2 V reference 2.7926 to 2.9638 V; the resistor corner sets the spread, which the trim takes out.
+   * - switch_sense
+     - sense, sense_loop
+     - Works at all six. Phase margin 64.6 to 76.2 degrees. At x_ss_cold_hv and x_ff_wcs_cold the gate slews for about 90 to 100 us, longer than the CI bench waits before its 60 mA step, so the bench reads low at 60 mA there; with the load stepped 100 us later the ratio is within 0.6% (see Sense at the crossed corners). The first drop detector held the cascode for over 100 us at x_ff_wcs_cold and x_ff_wcs_hot; its kick is now stopped by a copy sink.
+   * - reset_delay
+     - reset_delay block bench
+     - Works at all six. Delay 73.4 to 259.4 us (x_ss_bcs_hot to x_ff_wcs_cold), clearing in 5.9 to 11.1 ns. At x_ff_wcs_cold and x_ss_cold_hv the delay is still running in the bench's idle window (250 to 300 us), so its idle current reads 0.5 to 0.8 uA there.
+   * - por_logic
+     - por_logic block bench
+     - Works at all six after the trigger fix (see reset_delay and por_logic). RESET_N at most 16.2 mV while sinking 10 uA; the low-voltage detector rises at 1.77 to 2.55 V on the 1 ms ramp and falls at 1.5 to 2.41 V; 0.10 to 0.16 uA.
+   * - trim_interface
+     - trim_interface block bench
+     - Works at all six: every output right in all 37 cases, static current at most 1.6 nA from VDD and 27 nA from VDDD (x_ff_wcs_hot, x_ff_hot_lv).
+
+The reset delay comes closest to its limit: 259 us at x_ff_wcs_cold against 300 us. The whole-circuit reset row is not run at the crossings.
 
 Benches
 -------
