@@ -106,12 +106,12 @@ Second review
    * - 16
      - A falling threshold ramp at 1 mV/us at tt, once per fuse code: 25 of 64 runs of the whole circuit stop with "timestep too small" at the bandgap's HBT arrays, so the threshold and the reset cannot be shown over the code range.
      - blocking
-     - Newton's current tolerance abstol is set to 1 fA in the sign-off configuration's solver options, with the reason beside it, because the default 1 pA is close to the HBT base currents and the subthreshold currents of the bandgap. With it, ngspice's default reltol of 1e-3 gives the same figures as 1e-4 in half the time.
+     - Newton's current tolerance abstol is set to 1 fA in the sign-off configuration's solver options, with the reason beside it, because the default 1 pA is close to the HBT base currents and the subthreshold currents of the bandgap. ngspice's default reltol of 1e-3 would halve the time of the long benches, but with the reworked bandgap it still stopped fuse-sweep runs at the HBT units, so reltol stays at 1e-4.
      - ``make fuse-sweep`` (doc/fuse_sweep.txt, 64 codes at tt and at ss_cold); every bench of the sign-off configuration runs with the same options
    * - 17
      - A clean clone's CI took 40 minutes on 8 cores and 249 CPU-minutes, against 30 minutes and 150.
      - major
-     - Supervisor benches (reset, logic_supply) leave the 19 mm switch out and load IB_SNS with its next stage; the reset bench's supply profile is 1.1 ms plus the ramp instead of 2.5 ms; the trim bench runs the trim logic's own search in one transient through d_cosim and crosses each threshold slowly only near where it is expected; default reltol (row 16).
+     - Supervisor benches (reset, logic_supply) leave the 19 mm switch out and load IB_SNS with its next stage; the reset bench's supply profile is 1.1 ms plus the ramp instead of 2.5 ms; the trim bench runs the trim logic's own search in one transient through d_cosim and crosses each threshold slowly only near where it is expected. The run is still over the aim, because reltol stays at 1e-4 (row 16).
      - the closing CI run's wall time and CPU-minutes, in the README
    * - 18
      - At ss_cold, a supply falling 250 mV in 15 us above the threshold (3.2 to 2.95 V) gave BELOW a false pulse of up to 30 us, about 140 mV above the falling threshold.

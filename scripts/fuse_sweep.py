@@ -3,24 +3,21 @@
 
 import argparse
 import concurrent.futures
+import os
 import pathlib
 import re
 import subprocess
 import sys
 import time
-import tomllib
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
 
-from blocksim import corner_table, corner_header  # noqa: E402
 from spillway import measure  # noqa: E402
 from spillway.spice import write_spiceinit  # noqa: E402
 
-CONFIG = ROOT / "signoff" / "spillway.toml"
 START = 3.35
 SLOPE = 1e3
 FAST = 1e4
@@ -69,36 +66,20 @@ Cout vout 0 100n
 """
 
 
-def spice_options():
-    """Return the solver options of the sign-off configuration, or those given on the command line."""
-    if OPTIONS:
-        return OPTIONS[0]
-    with open(CONFIG, "rb") as handle:
-        return tomllib.load(handle)["spice"]["options"]
-
-
-OPTIONS = []
-
-
 def expected_threshold(code):
     """Return a rough falling threshold, from the untrimmed offset and the nominal LSB."""
     dac = code ^ 32
     return 2.90 * (1 + OFFSET) + (32 - dac) * LSB
 
 
-def deck(code, corner, whole):
-    """Return the deck of one fuse code."""
+def deck(code, header, netlist, whole):
+    """Return the deck of one fuse code on signoff's header and cells."""
     # Fall fast to just above the expected threshold, then at 1 mV/us through it
     near = min(START, expected_threshold(code) + WINDOW)
     stop = expected_threshold(code) - WINDOW
     bend = HOLD_END + (START - near) / FAST
     span = bend + (near - stop) / SLOPE
-    lines = [f"spillway-guard falling threshold at fuse code {code}",
-             corner_header(corner, options=spice_options())]
-    blocks = ["bandgap", "bor_core", "comparator", "divider", "trim_dac", "reset_delay", "por_logic", "trim_interface"]
-    if whole:
-        blocks.append("switch_sense")
-    lines += [f".include {ROOT}/blocks/{name}.spice" for name in blocks]
+    lines = [f"spillway-guard falling threshold at fuse code {code}", header, netlist]
     lines.append(f"Vsupply supply 0 pwl(0 0 20u {START} {HOLD_END} {START} {bend} {near:.4f} {span} {stop:.4f})")
     lines.append("Rsupply supply vdd 0.1")
     lines.append("Vlogic vddd 0 {vddd}")
@@ -118,7 +99,7 @@ def deck(code, corner, whole):
     return "\n".join(lines) + "\n"
 
 
-def run_code(code, corner, folder, whole, collect=False):
+def run_code(code, header, netlist, folder, whole, collect=False):
     """Run one code, or read its earlier run when collecting, and return its threshold or the reason that it has none."""
     folder = folder / f"code{code:02d}"
     if collect:
@@ -127,7 +108,7 @@ def run_code(code, corner, folder, whole, collect=False):
         return evaluate(code, folder, (folder / "run.log").read_text(), 0, float("nan"))
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    (folder / "run.sp").write_text(deck(code, corner, whole))
+    (folder / "run.sp").write_text(deck(code, header, netlist, whole))
     begin = time.perf_counter()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     cpu = time.perf_counter() - begin
@@ -163,77 +144,81 @@ def evaluate(code, folder, log, returncode, cpu):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", help="corner (default tt and ss_cold)")
     parser.add_argument("--codes", default="0-63", help="codes, for example 0-63 or 2,36,40")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
     parser.add_argument("--whole", action="store_true", help="include the load switch")
-    parser.add_argument("--out", help="text file for the results")
-    parser.add_argument("--options", help="solver options in place of the configuration's")
-    parser.add_argument("--folder", default="fuse_sweep", help="run folder under build/")
+    parser.add_argument("--out", help="text file for the results, {corner} replaced by the corner")
     parser.add_argument("--collect", action="store_true", help="read the runs already in the folder, run nothing")
     args = parser.parse_args()
-    if args.options:
-        OPTIONS.append(args.options)
+
+    # Take the corner's models, options and cells from signoff, which runs this as a command bench
+    name = os.environ["SIGNOFF_CORNER"]
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "codes"
+    options = " ".join(re.findall(r"(?mi)^\.options?\s+(.*)$", header))
 
     codes = []
     for part in args.codes.split(","):
         first, _, last = part.partition("-")
         codes += list(range(int(first), int(last or first) + 1))
-    corners = args.corner or ["tt", "ss_cold"]
-    table = corner_table()
-    lines = [f"# Falling threshold against fuse code, {'whole top' if args.whole else 'supervisor without the load switch'}",
-             f"# made by: python3 scripts/fuse_sweep.py {' '.join(sys.argv[1:])}",
-             f"# options: {spice_options()}",
-             f"# VDD 0 to {START} V in 20 us, held to {HOLD_END * 1e6:.0f} us, falling at 10 mV/us to {WINDOW * 1e3:.0f} mV above the expected threshold, then at 1 mV/us; threshold is VDD at BOR's rising edge",
+    lines = [f"# {name}: falling threshold against fuse code, {'whole top' if args.whole else 'supervisor without the load switch'}",
+             f"# {name}: made by signoff sim benches/blocks/blocks.toml fuse_sweep --corner {name} (python3 scripts/fuse_sweep.py {' '.join(sys.argv[1:])})",
+             f"# {name}: options {options}",
+             f"# {name}: VDD 0 to {START} V in 20 us, held to {HOLD_END * 1e6:.0f} us, falling at 10 mV/us to {WINDOW * 1e3:.0f} mV above the expected threshold, then at 1 mV/us; threshold is VDD at BOR's rising edge",
              "# corner code dac_code threshold_v step_mv run_s note (run_s is the wall time of one single-thread ngspice run)"]
     failures = 0
-    for name in corners:
-        folder = ROOT / "build" / args.folder / name
-        print(f"fuse_sweep: {len(codes)} codes at {name}, {args.jobs} at a time", flush=True)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
-            jobs = [pool.submit(run_code, code, table[name], folder, args.whole, args.collect) for code in codes]
-            results = []
-            for job in concurrent.futures.as_completed(jobs):
-                code, value, note, cpu = job.result()
-                shown = f"{value:.4f} V" if value is not None else note
-                print(f"fuse_sweep: {name} code {code:2d}: {shown} ({cpu:.0f} s)", flush=True)
-                results.append((code, value, note, cpu))
+    print(f"fuse_sweep: {len(codes)} codes at {name}, {args.jobs} at a time", file=sys.stderr, flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
+        jobs = [pool.submit(run_code, code, header, netlist, folder, args.whole, args.collect) for code in codes]
+        results = []
+        for job in concurrent.futures.as_completed(jobs):
+            code, value, note, cpu = job.result()
+            shown = f"{value:.4f} V" if value is not None else note
+            print(f"fuse_sweep: {name} code {code:2d}: {shown} ({cpu:.0f} s)", file=sys.stderr, flush=True)
+            results.append((code, value, note, cpu))
 
-        # Order by DAC code and take the steps
-        results.sort(key=lambda row: row[0] ^ 32)
-        previous = None
-        thresholds = []
-        for code, value, note, cpu in results:
-            step = "-"
-            if value is not None and previous is not None:
-                step = f"{(previous - value) * 1e3:.2f}"
-            if value is None:
-                failures += 1
-            else:
-                previous = value
-                thresholds.append((code ^ 32, value))
-            shown = f"{value:.5f}" if value is not None else "-"
-            lines.append(f"{name} {code} {code ^ 32} {shown} {step} {cpu:.1f} {note}".rstrip())
+    # Order by DAC code and take the steps
+    results.sort(key=lambda row: row[0] ^ 32)
+    previous = None
+    thresholds = []
+    for code, value, note, cpu in results:
+        step = "-"
+        if value is not None and previous is not None:
+            step = f"{(previous - value) * 1e3:.2f}"
+        if value is None:
+            failures += 1
+        else:
+            previous = value
+            thresholds.append((code ^ 32, value))
+        shown = f"{value:.5f}" if value is not None else "-"
+        lines.append(f"{name} {code} {code ^ 32} {shown} {step} {cpu:.1f} {note}".rstrip())
 
-        # Summarise monotonicity, LSB and INL over the DAC codes
-        if len(thresholds) > 2:
-            dac, vth = np.array(thresholds).T
-            steps = -np.diff(vth) / np.diff(dac) * 1e3
-            fit = np.polyfit(dac, vth, 1)
-            inl = (vth - np.polyval(fit, dac)) * 1e3
-            summary = (f"# {name}: {len(thresholds)} of {len(results)} codes, LSB {-fit[0] * 1e3:.3f} mV, "
-                       f"steps {steps.min():.2f} to {steps.max():.2f} mV, monotonic {'yes' if steps.min() > 0 else 'no'}, "
-                       f"INL {np.abs(inl).max():.3f} mV at most")
-            lines.append(summary)
-            print(f"fuse_sweep: {summary[2:]}", flush=True)
+    # Summarise monotonicity, LSB and INL over the DAC codes
+    if len(thresholds) > 2:
+        dac, vth = np.array(thresholds).T
+        steps = -np.diff(vth) / np.diff(dac) * 1e3
+        fit = np.polyfit(dac, vth, 1)
+        inl = (vth - np.polyval(fit, dac)) * 1e3
+        summary = (f"# {name}: {len(thresholds)} of {len(results)} codes, LSB {-fit[0] * 1e3:.3f} mV, "
+                   f"steps {steps.min():.2f} to {steps.max():.2f} mV, monotonic {'yes' if steps.min() > 0 else 'no'}, "
+                   f"INL {np.abs(inl).max():.3f} mV at most")
+        lines.append(summary)
+        print(f"fuse_sweep: {summary[2:]}", file=sys.stderr, flush=True)
+        print(f"lsb_mv = {-fit[0] * 1e3:.4f}")
+        print(f"step_min_mv = {steps.min():.4f}")
+        print(f"step_max_mv = {steps.max():.4f}")
+        print(f"inl_mv = {np.abs(inl).max():.4f}")
 
     text = "\n".join(lines) + "\n"
     if args.out:
-        pathlib.Path(args.out).write_text(text)
-        print(f"fuse_sweep: wrote {args.out}", flush=True)
+        out = pathlib.Path(args.out.replace("{corner}", name))
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(f"fuse_sweep: wrote {out}", file=sys.stderr, flush=True)
     else:
-        print(text)
-    print(f"fuse_sweep: {failures} runs without a threshold", flush=True)
+        print(text, file=sys.stderr)
+    print(f"codes_without_threshold = {failures}")
     return 1 if failures else 0
 
 
