@@ -112,7 +112,7 @@ Second review
      - A clean clone's CI took 40 minutes on 8 cores and 249 CPU-minutes, against 30 minutes and 150.
      - major
      - Supervisor benches (reset, logic_supply) leave the 19 mm switch out and load IB_SNS with its next stage; the reset bench's supply profile is 1.1 ms plus the ramp instead of 2.5 ms; the trim bench runs the trim logic's own search in one transient through d_cosim and crosses each threshold slowly only near where it is expected. The run is still over the aim, because reltol stays at 1e-4 (row 16).
-     - the closing CI run's wall time and CPU-minutes, in the README
+     - Not met. The clean clone's CI run of this revision took 51 minutes on 8 cores and 325 CPU-minutes (README, Results); trim, whole circuit, sense and reset take most of it
    * - 18
      - At ss_cold, a supply falling 250 mV in 15 us above the threshold (3.2 to 2.95 V) gave BELOW a false pulse of up to 30 us, about 140 mV above the falling threshold.
      - minor

@@ -45,34 +45,49 @@ At 27 C, force VDD to 2.896 V (2.90 V less half an LSB), apply VDDD and a 1 MHz 
 
 ## Results
 
-The table below is the specification table of `signoff run signoff/spillway.toml` as `make test` ran it in a clean clone of this revision (2026-12-19, 8 cores, 16 minutes for the whole CI run, last line SIGNOFF OPEN). Every analog figure is from schematic transistors, because no block is drawn yet; the logic rows are from Verilator, Icarus and the OpenROAD flow. Rows that are not measured have no bench yet and stand in `signoff/pending`, with the parts not built.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` on this machine (2026-12-20, 8 cores, 51 minutes for the whole run and 325 CPU-minutes, exit 2: `SIGNOFF FAIL` on the one sense run named below). Its five sense rows are from the rerun of the sense bench after its step was capped at 0.5 us (`signoff sim signoff/spillway.toml sense`, every corner and mismatch sample), the only change since; that rerun stopped on another die, which now stands in `signoff/pending`, so a run of this revision ends `SIGNOFF OPEN`. `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same CI run. Only `SIGNOFF PASS` is signed off.
+
+bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. Rows below the trim logic's are the project's own, except the stretch rows. The model's two rows are not measured, because the model is not written yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent current, VDD pin, switch on, no load | at most 12 | 5.3401 | uA | tt | 5.3401 | 5.3401 | met on the schematic |
-| Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8642 | V | ss_hot | 2.8642 | 2.9192 | met on the schematic |
-| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.8681 | V | tt sample 8 | 2.8681 | 2.9279 | met on the schematic |
-| Rising minus falling threshold after trim | at least 40, at most 100 | 77.948 | mV | ss_hot | 75.446 | 77.948 | met on the schematic |
-| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01622 | V | ss_hot tramp=10u | 0.00752 | 0.01622 | met on the schematic |
-| Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 97.26 | us | ff_hot tramp=1m | 97.26 | 234.11 | met on the schematic |
-| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.34718 | % | ff_hot vpin=0 | 0.031144 | 0.34718 | met on the schematic |
-| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 4.5583 | % | ff_cold vpin=0, 3sigma of 30 samples | -3.9526 | 4.5583 | met on the schematic |
-| VDD to VOUT drop at 60 mA | at most 30 | 27.057 | mV | ss_hot vdd=3.0 | 27.057 | 27.057 | met on the schematic |
+| Quiescent current, VDD pin, switch on, no load | at most 12 | 5.4574 | uA | tt | 5.4574 | 5.4574 | met on the schematic |
+| Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8826 | V | ss_hot | 2.8826 | 2.9111 | met on the schematic |
+| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.8708 | V | tt sample 24 | 2.8708 | 2.9188 | met on the schematic |
+| Rising minus falling threshold after trim | at least 40, at most 100 | 79.975 | mV | ss_hot | 77.067 | 79.975 | met on the schematic |
+| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01622 | V | ss_hot tramp=1m | 0.00767 | 0.01622 | met on the schematic |
+| Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 96.68 | us | ff_hot tramp=1m | 96.68 | 250.42 | met on the schematic |
+| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.33232 | % | ff_hot vpin=0 | 0.043008 | 0.33232 | met on the schematic |
+| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 |  | % |  |  |  | not measured |
+| VDD to VOUT drop at 60 mA | at most 30 | 27.082 | mV | ss_hot vdd=3.0 | 27.082 | 27.082 | met on the schematic |
 | Untrimmed threshold spread inside the code range, spare codes on the tighter side (model) | at least 1 |  | LSB |  |  |  | not measured |
 | Whole circuit with the trim logic: power-up, trim, load, brown-out and recovery | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole circuit with the trim logic at every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Phase margin of the bandgap loop | at least 45 |  | deg |  |  |  | not measured |
-| Phase margin of the sense loop over load | at least 45 |  | deg |  |  |  | not measured |
-| Reference within 1% of final after the supply ramp ends | at most 20 | 16.531 | us | ss_cold tramp=10u | 0 | 16.531 | met on the schematic |
+| Phase margin of the bandgap loop | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
+| Phase margin of the sense loop over load | at least 45 | 67.84 | deg | ss_cold | 67.84 | 73.3 | met on the schematic |
+| Reference within 1% of final after the supply ramp ends | at most 20 | 18.988 | us | ss_cold tramp=10u | 0 | 18.988 | met on the schematic |
 | Model against transistors, trimmed falling threshold at the same code | at most 10 |  | mV |  |  |  | not measured |
 | Trim logic self-checking and reset benches, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic setup slack, slow and fast corners, 5% derate | at least 0 | 77.937 | ns | tt | 77.937 | 77.937 | met |
 | Trim logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.2218 | ns | tt | 0.2218 | 0.2218 | met |
 | Trim logic routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sense current error at 15 mA | at least -25, at most 25 | 0.76813 | % | ff_hot vpin=0 | -0.65762 | 0.76813 | met on the schematic (stretch) |
-| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | 16.841 | % | ff_cold vpin=0, 3sigma of 30 samples | -16.146 | 16.841 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.4123 | % | tt | -1.4123 | -1.1815 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.7451 | % | tt, 3sigma of 30 samples | -3.7451 | 1.2468 | missed on the schematic (stretch) |
+| Sense current error at 15 mA | at least -25, at most 25 | -0.63344 | % | tt vpin=1.5 | -0.63344 | 0.041902 | met on the schematic (stretch) |
+| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 |  | % |  |  |  | not measured (stretch) |
+| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.254 | % | tt | -1.254 | -1.0196 | met on the schematic (stretch) |
+| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.4185 | % | tt, 3sigma of 30 samples | -3.4185 | 1.244 | missed on the schematic (stretch) |
+| ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.041227 | nA | tt sample 27 | 0.041124 | 0.041227 | met on the schematic |
+| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.013 | % | ss_cold | 0.5902 | 3.013 | met on the schematic |
+| ISENSE turning points more than 1% of 600 uA from the settled value after the load steps | at most 1 | 1 |  | tt | 0 | 1 | met on the schematic |
+| Brown-out, reset and release with VDDD at 0 V, then VDDD rising, checkpoints missed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Falling threshold with VDDD present against VDDD absent | at most 1 | 0.0036 | mV | ff_hot | 0 | 0.0036 | met on the schematic |
+| Reference within 1% of final after a 100 ms supply ramp | at most 20 | 0 | us | tt tramp=100m | 0 | 0 | met on the schematic |
+| Largest VBG error while READY is high, from VDD of 1.2 V on the last rise | at most 1 | 0.6903 | % | ff_hot tramp=100m | 0.0821 | 0.6903 | met on the schematic |
+| Reference within 1% of final after a dip to 0.1 V and a 10 ms return | at most 20 | 0 | us | tt tramp=10m | 0 | 0 | met on the schematic |
+| Largest VBG error while READY is high after a dip to 0.1 V and a 10 ms return | at most 1 | 0.6628 | % | ff_hot tramp=10m | 0.0638 | 0.6628 | met on the schematic |
+| Sign changes of the VBG error after a 0.3 V supply step in 1 us and back (no ringing) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Peak gain of the bandgap loop over frequency | at most -6 | -8.791 | dB | ff_hot | -10.001 | -8.791 | met on the schematic |
+
+The whole CI run is over its aim of 30 minutes on 8 cores and 150 CPU-minutes. The trim bench (96 CPU-minutes for 35 runs), the whole-circuit bench (about 60, the slow cold run near 20 minutes), the sense bench (64 for 131 runs) and the reset bench (34) take most of it. ngspice's default reltol of 1e-3 halves these, but with the reworked bandgap it stopped runs at the HBT units, so the configuration keeps 1e-4.
 
 ## Layout
 
