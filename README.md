@@ -45,7 +45,7 @@ At 27 C, force VDD to 2.896 V (2.90 V less half an LSB), apply VDDD and a 1 MHz 
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` on this machine (2026-12-20, 8 cores, 51 minutes for the whole run and 325 CPU-minutes, exit 2: `SIGNOFF FAIL` on the one sense run named below). Its five sense rows are from the rerun of the sense bench after its step was capped at 0.5 us (`signoff sim signoff/spillway.toml sense`, every corner and mismatch sample), the only change since; that rerun stopped on another die, which now stands in `signoff/pending`, so a run of this revision ends `SIGNOFF OPEN`. `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same CI run. Only `SIGNOFF PASS` is signed off.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` on this machine (2026-12-20, 8 cores, 51 minutes for the whole run and 325 CPU-minutes, exit 2: `SIGNOFF FAIL` on the one sense run named below). Its five sense rows are from the rerun of the sense bench after its step was capped at 0.5 us (`signoff sim signoff/spillway.toml sense`, every corner and mismatch sample), the only change since; that rerun stopped on another die, which now stands in `signoff/pending`. A whole run of this revision was not made, so its last line (`SIGNOFF OPEN` if the runs repeat as they did) is not shown here. `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same CI run. Only `SIGNOFF PASS` is signed off.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. Rows below the trim logic's are the project's own, except the stretch rows. The model's two rows are not measured, because the model is not written yet.
 
