@@ -26,35 +26,12 @@ HOLD_END = 300e-6
 LSB = 7.67e-3
 OFFSET = -0.013
 
-# Supervisor without the load switch
-# The switch takes no part while EN is low, so IB_SNS ends in its input
-# devices with EN low: XMB3 dumps it to VSS and XMB1 is off.
+# Supervisor without the load switch, whose bias input is loaded as with EN low
 SUPERVISOR = """
-Xreference vdd 0 vbg ready ib_cmp ib_dac ib_dly ib_sns bandgap
-Xcore vdd 0 vbg ib_cmp ib_dac d0 d1 d2 d3 d4 d5 rstn hold below bor_core
-Xdelay vdd 0 ib_dly delay_start delay_done reset_delay
-Xpor vdd 0 ready below delay_done hold delay_start reset_n bor rstn por_logic
-Xtrim vdd 0 vddd trim fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 code0 code1 code2 code3 code4 code5
-+ hold_l below d0 d1 d2 d3 d4 d5 hold below_l trim_l trim_interface
-XMsense_off ib_sns vdd 0 0 sg13_hv_nmos w=1u l=0.5u
-XMsense_bias ib_sns 0 0 0 sg13_hv_nmos w=2u l=0.5u
-XCvbg vbg 0 cparasitic c=20f
-XCib_cmp ib_cmp 0 cparasitic c=20f
-XCib_dac ib_dac 0 cparasitic c=20f
-XCib_dly ib_dly 0 cparasitic c=20f
-XCib_sns ib_sns 0 cparasitic c=30f
-XCready ready 0 cparasitic c=15f
-XCbelow below 0 cparasitic c=15f
-XCrstn rstn 0 cparasitic c=15f
-XChold hold 0 cparasitic c=15f
-XCstart delay_start 0 cparasitic c=10f
-XCdone delay_done 0 cparasitic c=10f
-XCd0 d0 0 cparasitic c=10f
-XCd1 d1 0 cparasitic c=10f
-XCd2 d2 0 cparasitic c=10f
-XCd3 d3 0 cparasitic c=10f
-XCd4 d4 0 cparasitic c=10f
-XCd5 d5 0 cparasitic c=10f
+.include {root}/blocks/supervisor.spice
+.include {root}/benches/switch_off.spice
+Xdut vdd 0 ib_sns reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
++ vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l supervisor
 """
 
 WHOLE = """
@@ -91,7 +68,7 @@ def deck(code, header, netlist, whole):
         lines.append(f"Rfuse{bit} fuse_source{bit} fuse{bit} 10k")
         lines.append(f"Rcode{bit} code{bit} 0 10k")
     lines += ["Rtrim trim 0 10k", "Rhold hold_l 0 10k", "Cbelow below_l 0 10f", "Ctrim trim_l 0 10f"]
-    lines.append(WHOLE.format(root=ROOT) if whole else SUPERVISOR)
+    lines.append((WHOLE if whole else SUPERVISOR).format(root=ROOT))
     lines += ["Creset reset_n 0 1p", "Cbor bor 0 1p"]
     lines += [".control", "save v(vdd) v(bor) v(reset_n)", f"tran 5u {span * 1e6:.1f}u",
               "set wr_vecnames", "set wr_singlescale", "wrdata sweep.txt v(vdd) v(bor) v(reset_n)",
