@@ -140,17 +140,18 @@ XM10 delay_p delay_p VDD VDD sg13_hv_pmos w=2u l=8u
 XM11 IB_DLY delay_p VDD VDD sg13_hv_pmos w=2u l=8u
 
 * start-up current
-* A long PMOS with a grounded gate gives 0.5 to 2 uA at any VDD, so the core starts on every ramp.
-* READY cuts it off, so no start-up current flows once the core runs.
-XMS1 start_1 VSS VDD VDD sg13_hv_pmos w=0.5u l=40u
-XMS2 start_2 READY start_1 VDD sg13_hv_pmos w=0.5u l=2u
-XMS3 start_2 start_2 VSS VSS sg13_hv_nmos w=2u l=4u
+* A long PMOS with a grounded gate gives 0.25 to 1 uA at any VDD, so the core starts on every ramp.
+* It runs at all times, so that a core stopped by a deep supply dip restarts whatever READY says.
+* Not longer: the quasi-static model shares a gate's channel charge with the drain, and a
+* 0.3 by 800 um device pulled its drain 0.5 V below VSS on a 10 us ramp.
+XMS1 start_n VSS VDD VDD sg13_hv_pmos w=0.3u l=60u
+XMS3 start_n start_n VSS VSS sg13_hv_nmos w=2u l=4u
 
 * sense pull-up
-* A sixteenth of the start-up current, turned at a PMOS diode, pulls the sense node up.
-XMS4 start_p start_2 VSS VSS sg13_hv_nmos w=0.5u l=16u
+* An eighth of the start-up current, turned at a PMOS diode, pulls the sense node up.
+XMS4 start_p start_n VSS VSS sg13_hv_nmos w=0.5u l=8u
 XMS5 start_p start_p VDD VDD sg13_hv_pmos w=1u l=4u
-XMS6 sense start_p VDD VDD sg13_hv_pmos w=0.5u l=4u
+XMS6 sense start_p VDD VDD sg13_hv_pmos w=1u l=4u
 
 * core detector
 * Four spare units copy the 1x current and pull the sense node down once the core runs.
@@ -160,10 +161,11 @@ XQ10C sense diode_a VSS VSS npn13G2 Nx=1 selft=0
 XQ10D sense diode_a VSS VSS npn13G2 Nx=1 selft=0
 
 * start-up kick
-* A quarter of the start-up current pulls the PMOS gates down while the sense node is high,
-* so the kick is limited and ends as soon as the 1x units conduct.
-XMS7 gate_p sense kick VSS sg13_hv_nmos w=1u l=1u
-XMS8 kick start_2 VSS VSS sg13_hv_nmos w=0.5u l=4u
+* While the sense node is high, a weak NMOS pulls the PMOS gates down. Its length limits the kick
+* to a few microamps, and it ends once the 1x units carry about a tenth of their current.
+* READY drives nothing here: a kick limited through a node fed from a start-up current that READY
+* cut off stopped ngspice as READY rose.
+XMS2 gate_p sense VSS VSS sg13_hv_nmos w=0.5u l=20u
 
 * ready delay
 * A 5 nA copy of the delay current charges the delay node, so READY rises some us after the sense node falls.
