@@ -19,8 +19,10 @@ VBG_WINDOW = 0.05
 HOLD = 200e-6
 BAND = 0.01
 
-# READY is judged from the last time that VDD rose through this level
+# READY is judged from the last time that VDD rose through this level, or through the bottom of
+# a shallower dip plus the margin below
 READY_FROM_VDD = 1.2
+READY_DIP_MARGIN = 0.1
 
 
 def main():
@@ -51,10 +53,15 @@ def main():
 
 
 def ready_error_pct(time, vdd, vbg, ready, final):
-    """Return the largest |VBG / final - 1| in percent while READY is high, after VDD last rose through 1.2 V."""
-    low = np.nonzero(vdd < READY_FROM_VDD)[0]
+    """Return the largest |VBG / final - 1| in percent while READY is high, after VDD last rose through 1.2 V
+    or out of a shallower dip."""
+    level = READY_FROM_VDD
+    bottom = vdd[np.argmax(vdd > 0.9 * vdd[-1]):].min()
+    if bottom < 0.9 * vdd[-1]:
+        level = max(READY_FROM_VDD, bottom + READY_DIP_MARGIN)
+    low = np.nonzero(vdd < level)[0]
     if low.size == 0:
-        raise MeasureError(f"VDD never lies below {READY_FROM_VDD} V, so the last rise is unknown")
+        raise MeasureError(f"VDD never lies below {level:.2f} V, so the last rise is unknown")
     after = np.arange(time.size) > low[-1]
     high = after & (ready > 0.5 * vdd)
     if not np.any(high):

@@ -1,8 +1,9 @@
 spillway-guard bandgap restart after a supply dip
 .param tramp=10m
+.param vdip=0.1
 
-* start at the corner supply, dip to 0.1 V for 200 us, then return over tramp and hold 200 us
-Vsupply supply 0 pwl(0 0 10u {vdd} 200u {vdd} 300u 0.1 500u 0.1 {500u + tramp} {vdd})
+* start at the corner supply, dip to vdip for 200 us, then return over tramp and hold 200 us
+Vsupply supply 0 pwl(0 0 10u {vdd} 200u {vdd} 300u {vdip} 500u {vdip} {500u + tramp} {vdd})
 Rsupply supply vdd 0.1
 
 * reference with its next-stage loads
