@@ -19,17 +19,18 @@ TEMPS = [-20, 27, 85]
 MIDSCALE = 32
 
 # Supply corners of the ramps: (time in us, VDD)
-# Each trimmed threshold is crossed at 0.2 mV/us within 50 to 60 mV of where it is expected. The
-# untrimmed one, at the trim temperature only, is crossed at 0.6 mV/us within 60 mV of where the
-# found code puts it, and the sweep then goes on faster to -10% of the target.
-# The supply falls to the first window at 6 mV/us, and the falling edge is taken from 10 us into
-# the window, because a 17 mV/us fall gave BELOW a false pulse of up to 30 us at ss_cold.
-SUPPLY = [(0, 0), (20, 3.2), (100, 3.2), (140, 2.95), (640, 2.85), (655, 2.75),
-          (695, 2.75), (710, 2.92), (1260, 3.03), (1275, 3.2)]
+# The supply holds 3.2 V for 230 us, until the DAC reference has settled at every corner, then falls
+# 250 mV in 15 us to the top of the first window, so that a fast fall shows any false BELOW pulse.
+# Each trimmed threshold is then crossed at 0.2 mV/us within 50 to 60 mV of where it is expected.
+# The untrimmed one, at the trim temperature only, is crossed at 0.6 mV/us within 60 mV of where
+# the found code puts it, and the sweep then goes on faster to -10% of the target.
+FAST_FALL = 250
+FALL = FAST_FALL + 25
+RISE = FAST_FALL + 570
+FALLING = [(0, 0), (20, 3.2), (FAST_FALL, 3.2), (FAST_FALL + 15, 2.95), (FAST_FALL + 515, 2.85),
+           (FAST_FALL + 530, 2.75)]
+RISING = [(RISE, 2.75), (RISE + 15, 2.92), (RISE + 565, 3.03), (RISE + 580, 3.2)]
 UNTRIMMED_WINDOW = 0.06
-FALL = 150
-RISE = 695
-UNTRIMMED = 1345
 
 BENCH = """
 * bandgap and threshold core
@@ -65,6 +66,10 @@ def step(start_us, before, after):
 def deck(header, netlist, temp, supply, drivers, control):
     """Return one deck at temp with the given supply and input drivers."""
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
+
+    # Solve to reltol 1e-4 against the configuration's 1e-3: at 1e-3, 2 of 35 runs stopped with
+    # 'timestep too small' at the bandgap's HBT units during power-up (design notes, bandgap).
+    header += "\n.option reltol=1e-4\n"
     body = BENCH.replace("{supply}", supply).replace("{drivers}", drivers)
     return f"trim bench at {temp} C\n{header}\n{netlist}\n{body}\n.control\n{control}\n.endc\n.end\n"
 
@@ -134,21 +139,25 @@ def search(header, netlist, folder):
     return code
 
 
-def untrimmed_supply(code):
-    """Return the supply corners of the mid-scale sweep, centred where code puts the mid-scale threshold."""
+def untrimmed_supply(start, code):
+    """Return the supply corners of the mid-scale sweep from start, centred where code puts the mid-scale threshold."""
     expected = TARGET - (MIDSCALE - code) * LSB
-    slow_end = UNTRIMMED + round(2 * UNTRIMMED_WINDOW / 0.6e-3)
-    return [(UNTRIMMED, round(expected + UNTRIMMED_WINDOW, 4)), (slow_end, round(expected - UNTRIMMED_WINDOW, 4)),
+    slow_end = start + 70 + round(2 * UNTRIMMED_WINDOW / 0.6e-3)
+    return [(start + 70, round(expected + UNTRIMMED_WINDOW, 4)), (slow_end, round(expected - UNTRIMMED_WINDOW, 4)),
             (slow_end + 100, round(0.9 * TARGET, 4))]
 
 
-def ramps(header, netlist, folder, temp, code, untrimmed=False):
-    """Return the falling and rising thresholds at code, and the falling threshold at mid-scale when asked."""
-    corners = SUPPLY + (untrimmed_supply(code) if untrimmed else [])
+def ramps(header, netlist, folder, temp, code, rising=True, untrimmed=False):
+    """Return the falling threshold, the rising one when asked, the false BELOW pulses on the fast fall and
+    the falling threshold at mid-scale when asked."""
+    corners = FALLING + (RISING if rising else [])
+    untrimmed_start = corners[-1][0]
+    if untrimmed:
+        corners += untrimmed_supply(untrimmed_start, code)
     supply = "pwl(" + " ".join(f"{moment}u {level}" for moment, level in corners) + ")"
-    drivers = (code_drivers(code, MIDSCALE, UNTRIMMED - 50)
-               + driver("rstn", f"pwl(0 1 {RISE - 30}u 1 {RISE - 29.99}u 0 "
-                                f"{UNTRIMMED - 50}u 0 {UNTRIMMED - 49.99}u 1)")
+    drivers = (code_drivers(code, MIDSCALE, untrimmed_start + 20)
+               + driver("rstn", f"pwl(0 1 {FAST_FALL + 540}u 1 {FAST_FALL + 540.01}u 0 "
+                                f"{untrimmed_start + 20}u 0 {untrimmed_start + 20.01}u 1)")
                + driver("hold", "dc 0"))
     control = (f"save v(vdd) v(below)\ntran 2u {corners[-1][0]}u\n"
                "set wr_vecnames\nset wr_singlescale\n"
@@ -158,11 +167,15 @@ def ramps(header, netlist, folder, temp, code, untrimmed=False):
     wave = read_table(folder / f"ramp_{temp}.txt", ["time", "v(vdd)", "v(below)"])
     time, vdd, below = wave["time"], wave["v(vdd)"], wave["v(below)"]
     level = TARGET / 2
+
+    # Count BELOW's rising edges from the fast fall until the slow window
+    pulses = len(measure.crossings(time[(time >= FAST_FALL * 1e-6) & (time <= FALL * 1e-6)],
+                                   below[(time >= FAST_FALL * 1e-6) & (time <= FALL * 1e-6)], level, "rise"))
     fall = measure.threshold_from_ramp(time, vdd, below, level, "rise", FALL * 1e-6)
-    rise = measure.threshold_from_ramp(time, vdd, below, level, "fall", RISE * 1e-6)
-    if not untrimmed:
-        return fall, rise, None
-    return fall, rise, measure.threshold_from_ramp(time, vdd, below, level, "rise", (UNTRIMMED + 10) * 1e-6)
+    rise = measure.threshold_from_ramp(time, vdd, below, level, "fall", RISE * 1e-6) if rising else None
+    mid = (measure.threshold_from_ramp(time, vdd, below, level, "rise", (untrimmed_start + 80) * 1e-6)
+           if untrimmed else None)
+    return fall, rise, pulses, mid
 
 
 def main():
@@ -178,11 +191,16 @@ def main():
     print(f"fuse_code = {code ^ MIDSCALE}")
 
     # Ramp at each temperature with that code
+    # A mismatch die gives its falling thresholds alone: no row takes its hysteresis.
+    rising = not os.environ.get("SIGNOFF_SEED")
     for temp in TEMPS:
-        fall, rise, untrimmed = ramps(header, netlist, folder, temp, code, temp == TRIM_TEMP)
-        print(f"trim: {temp} C: falling {fall:.4f} V, rising {rise:.4f} V", file=sys.stderr)
+        fall, rise, pulses, untrimmed = ramps(header, netlist, folder, temp, code, rising, temp == TRIM_TEMP)
+        print(f"trim: {temp} C: falling {fall:.4f} V" + (f", rising {rise:.4f} V" if rising else "")
+              + f", {pulses} false BELOW pulses on the fast fall", file=sys.stderr)
         print(f"vth_fall_v = {fall:.5f}")
-        print(f"hyst_mv = {(rise - fall) * 1e3:.3f}")
+        print(f"fall_pulses = {pulses}")
+        if rising:
+            print(f"hyst_mv = {(rise - fall) * 1e3:.3f}")
 
         # Give the untrimmed error once a die, at the trim temperature
         if untrimmed is not None:
