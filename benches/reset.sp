@@ -2,6 +2,13 @@ spillway-guard power-on reset
 .include blocks/supervisor.spice
 
 .param tramp=1m
+
+* Integrate by backward Euler here (gear of order 1), against gear 2 in the configuration: with the
+* whole supervisor, gear 2 stopped about half of these runs with 'timestep too small' at the
+* bandgap's HBT units at reltol 1e-3 and one in ten at 1e-4, whatever abstol, gmin or rshunt
+* (design notes, bandgap). The bench measures levels and delays, which the first-order method's
+* damping does not move.
+.option maxord=1
 .param vhigh=3.3
 
 * supply: slow rise through the rising threshold, power down, then a 0 to 3.3 V ramp of tramp
@@ -22,7 +29,7 @@ Xdut vdd 0 ib_sns reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 + vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l supervisor
 
 * Print every 2 us: the ramps' corners and the logic edges set the finer steps.
-.tran 2u {1100u + tramp}
+.tran 2u {900u + tramp}
 .control
 save v(vdd) v(reset_n) v(bor)
 run

@@ -29,8 +29,7 @@ Xdut vdd 0 enable vout isense ib_sns switch_sense
 
 .control
 save v(vdd) v(vout) i(Vpin) v(xdut.gate) v(xdut.amplifier_out) v(xdut.detect_release)
-* Cap the step at 0.5 us: a 1 us step stopped one mismatch die in 120 at the bandgap's start-up edge.
-tran 1u 190u 0 0.5u
+tran 1u 190u
 wrdata sense.txt i(Vpin) v(xdut.gate) v(xdut.amplifier_out) v(xdut.detect_release) v(vout)
 
 * average on a uniform 1 us grid, 130 to 140 us and 180 to 190 us
