@@ -299,6 +299,18 @@ bandgap
    * - The whole circuit stopped ngspice with "timestep too small" in 25 of 64 runs of a 1 mV/us falling threshold ramp at tt (one run per fuse code, TRIM low, EN low), almost all at the HBT arrays (xqa1 or xq10a): 18 as the comparator switched, 5 just after the 20 us supply ramp, 2 at 177 us.
      - Newton's absolute current tolerance (abstol, 1 pA by default) is close to the HBT base currents (about 90 pA per 1x unit) and to the subthreshold currents at the start-up and READY nodes. A point was accepted whose currents did not balance there, and the next step then failed at every size, so any fast edge elsewhere (a comparator decision, a ramp corner, the READY edge) could end a run. Changes of the circuit or of other options only moved the failure: on a set of 15 bandgap start-up runs (five corners, 10, 30 and 100 ms ramps) with a start-up variant that failed 9 of them, rshunt=1e12 left 6 failing, maxord=1 left 1 and abstol=1e-14 none, and itl4=50 did not help the one case tried.
      - The sign-off configuration's [spice] options add abstol=1e-15, for every bench. ``make fuse-sweep`` then completed all 64 codes at tt and at ss_cold, and every bandgap bench completed at every corner and crossed corner. abstol=1e-14 still stopped fuse code 40 at its crossing with a 5 us print step. The sweep's results are below.
+   * - A supply dip to 0.5 V for 200 us with a 10 us return left VBG at 3 mV and READY high at ss_cold (0.47 V at ff_cold); dips to 0.9 V and more recovered (bandgap with its next-stage loads, schematic).
+     - READY cut the start-up current off, and READY itself survived the dip: the READY delay node was clamped only to VDD plus a junction drop and was lifted again by the well capacitance of its PMOS switches as VDD returned. With the core stopped and READY high, nothing restarted it.
+     - The start-up no longer depends on READY (next row). Dips to 0.5, 1.0 and 1.5 V for 200 us with a 10 us return restart the core at every corner within 4.0 to 19.9 us, and READY stays honest (startup_dip bench, rows bandgap_dip_restart and bandgap_dip_ready).
+   * - With ngspice's default reltol of 1e-3, the trim bench stopped with "timestep too small" in 5 to 13 of its 35 runs (mostly the -20 C ramp), 37 to 50 us after power-up, as READY rose; the trouble was reported at the core's HBT units, gate_n or the kick node. At reltol 1e-4 the same stop hit 1 sense run in 120. Newton failed at that time point for every step size down to 2.5e-18 s, even with 100 iterations a step. The bandgap alone did not stop in 80 mismatch power-ups; the trim bench's power-up alone (83 runs to 100 us) stopped 5 times.
+     - The kick was limited by a second NMOS fed from the start-up current that READY switched off, so at READY's rise the kick node, between two off devices, and the core's PMOS gates were driven through devices in deep subthreshold at once. Options only moved the stop (abstol 1e-14, vntol 1e-7, a 1e-18 F shunt on every node, a slower READY buffer: 3 to 11 of 35 still stopped; HBT self-heating on: 32 of 83). Removing that node alone, same seeds, left 0 of 83 stopping.
+     - The start-up current (a 0.3 by 60 um PMOS with its gate at VSS, 0.25 to 1 uA) now runs at all times, an eighth of it pulls the sense node up against the four spare 1x units, and a 0.5 by 20 um NMOS on the sense node pulls the PMOS gates down while the sense node is high. The switch, the limited kick node and every use of READY inside the block are gone. All 35 trim runs (118 power-ups) finish at reltol 1e-3. The core's supply current rises by the start-up current, to about 2 uA at tt.
+   * - A 0.3 by 800 um PMOS with its gate at VSS, tried as a 50 nA sense pull-up, pulled the sense node 0.54 V below VSS during a 20 us supply ramp, and the runs stopped at the HBT units.
+     - The quasi-static model gives part of a gate's channel charge to the drain, and on a device that long the charge current (about 40 nA on the ramp) matched its DC current.
+     - The pull-up is a mirrored share of a 60 um device's current, whose charge current is a few percent of its DC current.
+   * - At reltol 1e-3 the supervisor benches that run the whole supervisor, reset and logic_supply, still stopped in 7 to 10 of their 15 runs, at comparator decisions, at the power-up and at ramp corners, with the trouble again at the HBT units; at 1e-4, 1 in 15. abstol of 1e-12 or 1e-13, gmin 1e-10, rshunt 1e12, a clamp on the reset delay's cut-off bias node and a near-ideal supply did not change that; trapezoidal integration stopped 11; backward Euler stopped none but took twice as long as 1e-4.
+     - Not found. The stop needs the bandgap's HBT arrays and the supervisor's other blocks together; the bandgap with the core and its loads alone (trim bench) runs clean at 1e-3.
+     - The reset and logic_supply decks set reltol 1e-4 for themselves, with that reason beside the line; every other bench runs at the configuration's 1e-3. The cause stays open, and the design notes say so here.
 
 Bandgap loop
 ~~~~~~~~~~~~
@@ -392,6 +404,9 @@ bor_core
    * - The trimmed falling threshold read 5 to 10 mV low on 0.64 mV/us ramps (tt).
      - The comparator lags a ramp by a few microseconds.
      - The trim bench crosses each expected threshold at 0.2 mV/us, and the whole-circuit dip at 0.4 mV/us.
+   * - At ss_cold a supply falling 250 mV in 15 us from 3.2 V, 100 us after power-up, gave BELOW a pulse of up to 30 us about 140 mV above the falling threshold (trim bench, extracted core). Neither 1 pF from the DAC gate line to VDD nor 2 pF on the tap removed it.
+     - The DAC reference had not settled yet. Its gate line rises with VDD through the units' gate capacitance (about 12 pF) and only the 38 nA reference sink pulls it back, so 100 us after power-up at ss_cold the units stood at 0.48 V source-gate against 0.72 V settled and the tap lacked the whole DAC current: tap minus VBG reached -61 mV at every code. The same fall 300 us after power-up takes the difference 4 to 11 mV below its settled value at codes 28, 48 and 63 (VBG dips with the tap) and gives no pulse.
+     - No circuit change: the fall is not the cause. The trim bench now holds 3.2 V for 230 us and then falls 250 mV in 15 us before each falling window, and counts BELOW's edges on the way (row threshold_fast_fall, every corner). The top bench raises TRIM 230 us after power-up for the same reason, and the datasheet gives the settling time.
 
 bor_core layout
 ---------------

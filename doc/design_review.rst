@@ -106,25 +106,30 @@ Second review
    * - 16
      - A falling threshold ramp at 1 mV/us at tt, once per fuse code: 25 of 64 runs of the whole circuit stop with "timestep too small" at the bandgap's HBT arrays, so the threshold and the reset cannot be shown over the code range.
      - blocking
-     - Newton's current tolerance abstol is set to 1 fA in the sign-off configuration's solver options, with the reason beside it, because the default 1 pA is close to the HBT base currents and the subthreshold currents of the bandgap. ngspice's default reltol of 1e-3 would halve the time of the long benches, but with the reworked bandgap it still stopped fuse-sweep runs at the HBT units, so reltol stays at 1e-4.
-     - ``make fuse-sweep`` (doc/fuse_sweep.txt, 64 codes at tt and at ss_cold); every bench of the sign-off configuration runs with the same options
+     - Newton's current tolerance abstol is 1 fA in the sign-off configuration's solver options, because the default 1 pA is close to the HBT base currents. The bandgap's start-up lost its limited kick node, which READY's rise left between two off devices and which stopped about one power-up in six at ngspice's default reltol of 1e-3 (design notes, bandgap). The configuration now solves to reltol 1e-3, with both reasons beside the line. The reset and logic_supply decks keep 1e-4 for themselves, because the whole supervisor still stops in about half of their runs at 1e-3, for a reason not found.
+     - ``make fuse-sweep`` (doc/fuse_sweep.txt, 64 codes at tt and at ss_cold); every bench of the sign-off configuration at every corner in the CI run (README, Results)
    * - 17
      - A clean clone's CI took 40 minutes on 8 cores and 249 CPU-minutes, against 30 minutes and 150.
      - major
-     - Supervisor benches (reset, logic_supply) leave the 19 mm switch out and load IB_SNS with its next stage; the reset bench's supply profile is 1.1 ms plus the ramp instead of 2.5 ms; the trim bench runs the trim logic's own search in one transient through d_cosim and crosses each threshold slowly only near where it is expected. The run is still over the aim, because reltol stays at 1e-4 (row 16).
-     - Not met. The clean clone's CI run of this revision took 51 minutes on 8 cores and 325 CPU-minutes (README, Results); trim, whole circuit, sense and reset take most of it
+     - Supervisor benches leave the 19 mm switch out and load IB_SNS with its next stage; reltol 1e-3 for every bench but reset and logic_supply (row 16); a mismatch die in the trim bench crosses its falling thresholds only, since no row takes its hysteresis; the reset bench's supply profile is 1.1 ms plus the ramp; the trim bench runs the trim logic's own search through d_cosim.
+     - CI run of the clean clone (README, Results): time and CPU-minutes there
    * - 18
-     - At ss_cold, a supply falling 250 mV in 15 us above the threshold (3.2 to 2.95 V) gave BELOW a false pulse of up to 30 us, about 140 mV above the falling threshold.
+     - At ss_cold, a supply falling 250 mV in 15 us above the threshold (3.2 to 2.95 V), 100 us after power-up, gave BELOW a false pulse of up to 30 us, about 140 mV above the falling threshold.
      - minor
-     - Not fixed yet. The falling tap dips about 80 mV and recovers over 40 us. Two trials on the schematic did not remove it: 1 pF from the DAC gate line to VDD, and 2 pF from the tap to VSS. The trim bench falls to its measuring window at 6 mV/us and takes the edge inside it. The pulse errs toward reset, never away from it, and stands in the pending list.
-     - trim bench at ss_cold
+     - Cause found: 100 us after power-up the DAC reference had not settled (its gate line, lifted with VDD through 12 pF of unit gates, is pulled back by 38 nA alone), so the tap lacked the DAC current. The fall itself gives no pulse once the reference has settled. The trim bench holds 3.2 V for 230 us before each fast fall; the datasheet gives the settling time after power-up.
+     - trim bench, row ``threshold_fast_fall`` (false BELOW edges on that fall, every corner)
    * - 19
      - VDD rises to 2.7 V over 20 ms at ss_hot (or to 3.3 V over 50 ms at tt). The start-up sense node, lifted only by a capacitor from VDD, never rises, the core stays in its zero state, READY stays low and RESET_N is never released.
      - blocking
-     - A start-up current with a DC path (a long PMOS with its gate at VSS) kicks the core through a mirror while four spare 1x units see no current, and READY cuts it off once the core runs.
+     - A start-up current with a DC path (a long PMOS with its gate at VSS) runs at all times; an eighth of it pulls the sense node up against four spare 1x units, and while the sense node is high a weak NMOS pulls the core's PMOS gates down.
      - startup bench, rows ``bandgap_startup`` (10 us and 1 ms) and ``bandgap_startup_slow`` (100 ms); startup_dip bench, row ``bandgap_restart`` (dip to 0.1 V, 10 ms return); every corner
    * - 20
      - A 10 us ramp at ff_cold: READY rises while VBG is still 1.34 V. A 100 ms ramp at tt: READY rises at VDD of 1.5 V with VBG 40% low.
      - major
      - The READY delay charges only when VDD exceeds VBG plus two PMOS thresholds and a headroom flag shows the PMOS gates a VBE and an NMOS threshold above VSS, half of its charge is sunk so that no trickle charges it, and the kick is limited so that the overshoot is shorter.
      - startup bench, figure ``ready_err_pct``, row ``bandgap_ready`` (10 us, 1 ms and 100 ms); startup_dip bench, row ``bandgap_restart_ready``; every corner
+   * - 21
+     - A supply dip to 0.5 V for 200 us with a 10 us return: READY survives the dip, the start-up it had cut off stays off, and the core stays at zero (VBG 3 mV at ss_cold), so the brown-out detector has no reference.
+     - blocking
+     - The start-up no longer depends on READY (row 19), so a stopped core kicks itself back on whatever READY says.
+     - startup_dip bench, rows ``bandgap_dip_restart`` and ``bandgap_dip_ready`` (dips to 0.5, 1.0 and 1.5 V, 10 us return, every corner)
