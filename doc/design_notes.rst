@@ -310,7 +310,7 @@ bandgap
      - The pull-up is a mirrored share of a 60 um device's current, whose charge current is a few percent of its DC current.
    * - At reltol 1e-3 the supervisor benches that run the whole supervisor, reset and logic_supply, still stopped in 7 to 10 of their 15 runs, at comparator decisions, at the power-up and at ramp corners, with the trouble again at the HBT units; at 1e-4, 1 in 15. abstol of 1e-12 or 1e-13, gmin 1e-10, rshunt 1e12, a clamp on the reset delay's cut-off bias node and a near-ideal supply did not change that; trapezoidal integration stopped 11; backward Euler stopped none but took twice as long as 1e-4.
      - Not found. The stop needs the bandgap's HBT arrays and the supervisor's other blocks together; the bandgap with the core and its loads alone (trim bench) runs clean at 1e-3.
-     - The reset and logic_supply decks set reltol 1e-4 for themselves, with that reason beside the line; every other bench runs at the configuration's 1e-3. The cause stays open, and the design notes say so here.
+     - The logic_supply and iq decks and the trim bench set reltol 1e-4 for themselves (at 1e-3 the trim bench still stopped 2 of 35 runs at power-up and the iq run once), and the reset deck integrates by backward Euler (gear of order 1), which finished all ten where gear 2 at 1e-4 stopped one; each deck gives its reason beside the line. Every other bench runs at the configuration's 1e-3. One sense run in 120 still stops (pending list). The cause stays open.
 
 Bandgap loop
 ~~~~~~~~~~~~

@@ -106,12 +106,12 @@ Second review
    * - 16
      - A falling threshold ramp at 1 mV/us at tt, once per fuse code: 25 of 64 runs of the whole circuit stop with "timestep too small" at the bandgap's HBT arrays, so the threshold and the reset cannot be shown over the code range.
      - blocking
-     - Newton's current tolerance abstol is 1 fA in the sign-off configuration's solver options, because the default 1 pA is close to the HBT base currents. The bandgap's start-up lost its limited kick node, which READY's rise left between two off devices and which stopped about one power-up in six at ngspice's default reltol of 1e-3 (design notes, bandgap). The configuration now solves to reltol 1e-3, with both reasons beside the line. The reset and logic_supply decks keep 1e-4 for themselves, because the whole supervisor still stops in about half of their runs at 1e-3, for a reason not found.
+     - Newton's current tolerance abstol is 1 fA in the sign-off configuration's solver options, because the default 1 pA is close to the HBT base currents. The bandgap's start-up lost its limited kick node, which READY's rise left between two off devices and which stopped about one power-up in six at ngspice's default reltol of 1e-3 (design notes, bandgap). The configuration now solves to reltol 1e-3, with both reasons beside the line. Runs still stop at the HBT units now and then, most often with the whole supervisor, for a reason not found: the trim, iq and logic_supply decks keep reltol 1e-4 and the reset deck integrates by backward Euler, each with its reason; one sense run in 120 still stops and stands in the pending list.
      - ``make fuse-sweep`` (doc/fuse_sweep.txt, 64 codes at tt and at ss_cold); every bench of the sign-off configuration at every corner in the CI run (README, Results)
    * - 17
      - A clean clone's CI took 40 minutes on 8 cores and 249 CPU-minutes, against 30 minutes and 150.
      - major
-     - Supervisor benches leave the 19 mm switch out and load IB_SNS with its next stage; reltol 1e-3 for every bench but reset and logic_supply (row 16); a mismatch die in the trim bench crosses its falling thresholds only, since no row takes its hysteresis; the reset bench's supply profile is 1.1 ms plus the ramp; the trim bench runs the trim logic's own search through d_cosim.
+     - Supervisor benches leave the 19 mm switch out and load IB_SNS with its next stage; reltol 1e-3 for every bench but trim, iq, logic_supply and reset (row 16); a mismatch die in the trim bench crosses its falling thresholds only, since no row takes its hysteresis; the reset bench's supply profile is 0.9 ms plus the ramp; the trim bench runs the trim logic's own search through d_cosim.
      - CI run of the clean clone (README, Results): time and CPU-minutes there
    * - 18
      - At ss_cold, a supply falling 250 mV in 15 us above the threshold (3.2 to 2.95 V), 100 us after power-up, gave BELOW a false pulse of up to 30 us, about 140 mV above the falling threshold.
