@@ -12,7 +12,7 @@ spillway-guard power-on reset
 .param vhigh=3.3
 
 * supply: slow rise through the rising threshold, power down, then a 0 to 3.3 V ramp of tramp
-Vsupply supply 0 pwl(0 0 20u 2.85 100u 2.85 250u 3.15 300u 3.15 400u 0 500u 0 {500u + tramp} {vhigh})
+Vsupply supply 0 pwl(0 0 20u 2.85 100u 2.85 250u 3.15 270u 3.15 370u 0 400u 0 {400u + tramp} {vhigh})
 Rsupply supply vdd 0.1
 Vlogic vddd 0 {vddd}
 
@@ -29,7 +29,7 @@ Xdut vdd 0 ib_sns reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 + vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l supervisor
 
 * Print every 2 us: the ramps' corners and the logic edges set the finer steps.
-.tran 2u {900u + tramp}
+.tran 2u {800u + tramp}
 .control
 save v(vdd) v(reset_n) v(bor)
 run

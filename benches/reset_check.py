@@ -13,8 +13,8 @@ from spillway.waveform import read_table  # noqa: E402
 
 # Phase times of the deck's supply, in seconds
 SLOW_RAMP = 100e-6
-POWER_DOWN = 300e-6
-RAMP_START = 500e-6
+POWER_DOWN = 270e-6
+RAMP_START = 400e-6
 VALID_FROM = 1.2
 
 

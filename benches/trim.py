@@ -63,13 +63,16 @@ def step(start_us, before, after):
     return f"pwl(0 {before} {start_us}u {before} {start_us + 0.01}u {after})"
 
 
-def deck(header, netlist, temp, supply, drivers, control):
-    """Return one deck at temp with the given supply and input drivers."""
+def deck(header, netlist, temp, supply, drivers, control, tight=True):
+    """Return one deck at temp with the given supply and input drivers, solved to reltol 1e-4 when tight."""
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
 
-    # Solve to reltol 1e-4 against the configuration's 1e-3: at 1e-3, 2 of 35 runs stopped with
-    # 'timestep too small' at the bandgap's HBT units during power-up (design notes, bandgap).
-    header += "\n.option reltol=1e-4\n"
+    # Solve the ramps to reltol 1e-4 against the configuration's 1e-3: at 1e-3, 2 of 35 dies stopped
+    # with 'timestep too small' at the bandgap's HBT units during a ramp's power-up (design notes,
+    # bandgap). The search stays at 1e-3: none of 35 searches at 1e-3 with this bandgap stopped, nor
+    # any of 210 with its earlier start-ups.
+    if tight:
+        header += "\n.option reltol=1e-4\n"
     body = BENCH.replace("{supply}", supply).replace("{drivers}", drivers)
     return f"trim bench at {temp} C\n{header}\n{netlist}\n{body}\n.control\n{control}\n.endc\n.end\n"
 
@@ -129,7 +132,7 @@ def search(header, netlist, folder):
                f"tran 2u {SEARCH_END}u\n"
                f"meas tran done_end find v(done) at={moment}u\n"
                + "".join(f"meas tran code{bit}_end find v(code{bit}) at={moment}u\n" for bit in range(6)))
-    output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, control), folder, "search")
+    output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, control, tight=False), folder, "search")
     values = spice.figures(output)
     if values["done_end"] < 0.5:
         raise measure.MeasureError(f"the search had not finished at {SEARCH_END} us")
