@@ -122,7 +122,7 @@ def evaluate(code, folder, log, returncode, cpu):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", default="0-63", help="codes, for example 0-63 or 2,36,40")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 4)")
     parser.add_argument("--whole", action="store_true", help="include the load switch")
     parser.add_argument("--out", help="text file for the results, {corner} replaced by the corner")
     parser.add_argument("--collect", action="store_true", help="read the runs already in the folder, run nothing")
@@ -146,7 +146,7 @@ def main():
              "# corner code dac_code threshold_v step_mv run_s note (run_s is the wall time of one single-thread ngspice run)"]
     failures = 0
     print(f"fuse_sweep: {len(codes)} codes at {name}, {args.jobs} at a time", file=sys.stderr, flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 4)) as pool:
         jobs = [pool.submit(run_code, code, header, netlist, folder, args.whole, args.collect) for code in codes]
         results = []
         for job in concurrent.futures.as_completed(jobs):
