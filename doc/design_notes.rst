@@ -301,10 +301,10 @@ bandgap
      - The sign-off configuration's [spice] options add abstol=1e-15, for every bench. ``make fuse-sweep`` then completed all 64 codes at tt and at ss_cold, and every bandgap bench completed at every corner and crossed corner. abstol=1e-14 still stopped fuse code 40 at its crossing with a 5 us print step. The sweep's results are below.
    * - A supply dip to 0.5 V for 200 us with a 10 us return left VBG at 3 mV and READY high at ss_cold (0.47 V at ff_cold); dips to 0.9 V and more recovered (bandgap with its next-stage loads, schematic).
      - READY cut the start-up current off, and READY itself survived the dip: the READY delay node was clamped only to VDD plus a junction drop and was lifted again by the well capacitance of its PMOS switches as VDD returned. With the core stopped and READY high, nothing restarted it.
-     - The start-up no longer depends on READY (next row). Dips to 0.5, 1.0 and 1.5 V for 200 us with a 10 us return restart the core at every corner within 4.0 to 19.9 us, and READY stays honest (startup_dip bench, rows bandgap_dip_restart and bandgap_dip_ready).
+     - The start-up no longer depends on READY (next row). Dips to 0.5, 1.0 and 1.5 V for 200 us with a 10 us return restart the core at every corner within 4.0 to 14.6 us, and READY stays honest (startup_dip bench, rows bandgap_dip_restart and bandgap_dip_ready).
    * - With ngspice's default reltol of 1e-3, the trim bench stopped with "timestep too small" in 5 to 13 of its 35 runs (mostly the -20 C ramp), 37 to 50 us after power-up, as READY rose; the trouble was reported at the core's HBT units, gate_n or the kick node. At reltol 1e-4 the same stop hit 1 sense run in 120. Newton failed at that time point for every step size down to 2.5e-18 s, even with 100 iterations a step. The bandgap alone did not stop in 80 mismatch power-ups; the trim bench's power-up alone (83 runs to 100 us) stopped 5 times.
      - The kick was limited by a second NMOS fed from the start-up current that READY switched off, so at READY's rise the kick node, between two off devices, and the core's PMOS gates were driven through devices in deep subthreshold at once. Options only moved the stop (abstol 1e-14, vntol 1e-7, a 1e-18 F shunt on every node, a slower READY buffer: 3 to 11 of 35 still stopped; HBT self-heating on: 32 of 83). Removing that node alone, same seeds, left 0 of 83 stopping.
-     - The start-up current (a 0.3 by 60 um PMOS with its gate at VSS, 0.25 to 1 uA) now runs at all times, an eighth of it pulls the sense node up against the four spare 1x units, and a 0.5 by 20 um NMOS on the sense node pulls the PMOS gates down while the sense node is high. The switch, the limited kick node and every use of READY inside the block are gone. All 35 trim runs (118 power-ups) finish at reltol 1e-3. The core's supply current rises by the start-up current, to about 2 uA at tt.
+     - The start-up current (a 0.3 by 60 um PMOS with its gate at VSS, 0.25 to 1 uA) now runs at all times, an eighth of it pulls the sense node up against the four spare 1x units, and a 0.5 by 20 um NMOS on the sense node pulls the PMOS gates down while the sense node is high. The switch, the limited kick node and every use of READY inside the block are gone. At reltol 1e-3 the trim bench then stopped 2 of its 35 runs (5 to 13 before), and a variant whose sense pull-up was a long device of its own (next row) none. The whole circuit's quiescent current rises by the start-up current, from 5.46 to 6.07 uA at tt (iq bench).
    * - A 0.3 by 800 um PMOS with its gate at VSS, tried as a 50 nA sense pull-up, pulled the sense node 0.54 V below VSS during a 20 us supply ramp, and the runs stopped at the HBT units.
      - The quasi-static model gives part of a gate's channel charge to the drain, and on a device that long the charge current (about 40 nA on the ramp) matched its DC current.
      - The pull-up is a mirrored share of a 60 um device's current, whose charge current is a few percent of its DC current.
@@ -542,8 +542,8 @@ Each block's shortest bench was run once, outside CI, at six crossings of the sp
      - Bench
      - Result at the six crossings
    * - bandgap
-     - startup (10 us and 100 ms ramps), bandgap_loop
-     - Works at all six. Settling after a 10 us ramp 9.1 to 16.3 us (limit 20), 0 after 100 ms, VBG error while READY is high 0.09 to 0.71% (limit 1%), loop peak gain -8.7 to -10.1 dB.
+     - startup (10 us and 100 ms ramps), startup_dip (dips to 0.5, 1.0 and 1.5 V, 10 us return), bandgap_loop
+     - Works at all six with the start-up of this revision (rerun after its rework). Settling after a 10 us ramp 11.3 to 15.2 us (limit 20), 0 after 100 ms, after a dip 0 to 13.3 us; VBG error while READY is high 0.09 to 0.74% (limit 1%); loop peak gain -8.7 to -10.1 dB.
    * - bor_core
      - core (extracted)
      - Works at all six. Falling threshold at mid-scale and a fixed 1.2 V reference 2.7926 to 2.9638 V; the resistor corner sets the spread, which the trim takes out.
@@ -593,6 +593,9 @@ Benches
    * - ``{vdd}`` inside a control section was taken as the vector of node vdd.
      - Parameters are not expanded in control lines.
      - Control lines use measured vectors only.
+   * - A clean clone's CI took 51 minutes on 8 cores and 325 CPU-minutes (trim 96, whole circuit about 60, sense 64, reset 34).
+     - Every run solved to reltol 1e-4, each mismatch die of the trim bench crossed its rising threshold too, and the reset bench spent 500 us before its ramp and 600 us after it.
+     - reltol 1e-3 wherever runs finish at it (the bandgap rework made that possible for most benches); a mismatch die crosses its falling thresholds only, since no row takes its hysteresis; the reset bench starts its ramp at 400 us and ends 400 us after it. The CI run of this revision is in the README.
 
 Tools
 -----

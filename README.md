@@ -2,7 +2,7 @@
 
 spillway-guard is a supervisor hard macro for the 3.3 V rail of a power-management chip on IHP SG13G2. It holds a trimmed brown-out detector with power-on reset, and a load switch of up to 60 mA that reports its own current on a pin, within 12 uA of quiescent current.
 
-The switch also does the sensing. A 19 mm sg13_hv PMOS switch and a 1:100 replica of separate unit instances run in deep triode at the same drop, held there by a folded-cascode amplifier, and a PMOS cascode passes I_load/100 to ISENSE. A drop detector holds the cascode off while the switch drops less than about 1.7 mV, so no amplifier offset can pass sense current at no load; ISENSE reads from a few milliamps up and is specified from 15 mA. The brown-out comparator watches VDD through an rhigh divider against a current-mode bandgap, which starts from any supply ramp through a DC start-up path and reports READY only once its output has settled. A 6-bit current DAC, set once at 27 C by an on-chip binary search, places the falling threshold at 2.90 V. Reset is never released while VDD is below the rising threshold, and the brown-out detector, reset and switch work with VDDD absent. The comparator, divider and DAC form the drawn core (bor_core), which every threshold bench simulates as extracted from its layout.
+The switch also does the sensing. A 19 mm sg13_hv PMOS switch and a 1:100 replica of separate unit instances run in deep triode at the same drop, held there by a folded-cascode amplifier, and a PMOS cascode passes I_load/100 to ISENSE. A drop detector holds the cascode off while the switch drops less than about 1.7 mV, so no amplifier offset can pass sense current at no load; ISENSE reads from a few milliamps up and is specified from 15 mA. The brown-out comparator watches VDD through an rhigh divider against a current-mode bandgap, which starts from any supply ramp and after any dip through a start-up path that never switches off, and reports READY only once its output has settled. A 6-bit current DAC, set once at 27 C by an on-chip binary search, places the falling threshold at 2.90 V. Reset is never released while VDD is below the rising threshold, and the brown-out detector, reset and switch work with VDDD absent. The comparator, divider and DAC form the drawn core (bor_core), which every threshold bench simulates as extracted from its layout.
 
 ```
             +-----------+  VBG, bias   +--------------------------------+
@@ -43,21 +43,25 @@ The switch also does the sensing. A 19 mm sg13_hv PMOS switch and a 1:100 replic
 
 At 27 C, force VDD to 2.896 V (2.90 V less half an LSB), apply VDDD and a 1 MHz CLK, wait at least 250 us for the DAC reference to settle, and raise TRIM. The search holds the comparator on its falling tap and keeps RESET_N low. After about 0.42 ms DONE rises. Read CODE[5:0], burn it into the fuses and lower TRIM. The DAC then takes its code from FUSE[5:0].
 
+## After power-up
+
+The trim DAC's reference line rises with VDD and is pulled back by its 38 nA reference alone, so at the slow cold corner it needs up to about 230 us after VDD reaches its level to settle. Until then the DAC passes too little current, and the falling threshold in force sits high by up to the code's whole share, the DAC code times the 7.7 mV LSB (about 0.25 V at mid-scale), toward reset: a supply held between 2.9 and about 3.15 V can read as a brown-out during that time. The trim bench measures every threshold after that settling, and its fast supply fall (250 mV in 15 us) gives no false BELOW pulse at any corner (design notes, bor_core).
+
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` on this machine (2026-12-20, 8 cores, 51 minutes for the whole run and 325 CPU-minutes, exit 2: `SIGNOFF FAIL` on the one sense run named below). Its five sense rows are from the rerun of the sense bench after its step was capped at 0.5 us (`signoff sim signoff/spillway.toml sense`, every corner and mismatch sample), the only change since; that rerun stopped on another die, which now stands in `signoff/pending`. A whole run of this revision was not made, so its last line (`SIGNOFF OPEN` if the runs repeat as they did) is not shown here. `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same CI run. Only `SIGNOFF PASS` is signed off.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision c4a73c6 on this machine on 2026-12-20 (8 cores, 27 minutes for the whole run and 180 CPU-minutes, exit 0; later commits change documents and the fuse-sweep script only). Its last line was `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, the model's two rows and one sense mismatch run that stops ngspice (below). `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. Rows below the trim logic's are the project's own, except the stretch rows. The model's two rows are not measured, because the model is not written yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent current, VDD pin, switch on, no load | at most 12 | 5.4574 | uA | tt | 5.4574 | 5.4574 | met on the schematic |
-| Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8826 | V | ss_hot | 2.8826 | 2.9111 | met on the schematic |
-| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.8708 | V | tt sample 24 | 2.8708 | 2.9188 | met on the schematic |
-| Rising minus falling threshold after trim | at least 40, at most 100 | 79.975 | mV | ss_hot | 77.067 | 79.975 | met on the schematic |
-| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01622 | V | ss_hot tramp=1m | 0.00767 | 0.01622 | met on the schematic |
-| Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 96.68 | us | ff_hot tramp=1m | 96.68 | 250.42 | met on the schematic |
-| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.33232 | % | ff_hot vpin=0 | 0.043008 | 0.33232 | met on the schematic |
+| Quiescent current, VDD pin, switch on, no load | at most 12 | 6.0726 | uA | tt | 6.0726 | 6.0726 | met on the schematic |
+| Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8829 | V | ss_hot | 2.8829 | 2.9113 | met on the schematic |
+| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.8746 | V | tt sample 24 | 2.8746 | 2.9195 | met on the schematic |
+| Rising minus falling threshold after trim | at least 40, at most 100 | 80.015 | mV | ss_hot | 77.078 | 80.015 | met on the schematic |
+| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01619 | V | ss_hot tramp=1m | 0.00769 | 0.01619 | met on the schematic |
+| Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 254.8 | us | ss_cold tramp=10u | 96.62 | 254.8 | met on the schematic |
+| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.33208 | % | ff_hot vpin=0 | 0.046814 | 0.33208 | met on the schematic |
 | Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 |  | % |  |  |  | not measured |
 | VDD to VOUT drop at 60 mA | at most 30 | 27.082 | mV | ss_hot vdd=3.0 | 27.082 | 27.082 | met on the schematic |
 | Untrimmed threshold spread inside the code range, spare codes on the tighter side (model) | at least 1 |  | LSB |  |  |  | not measured |
@@ -65,29 +69,32 @@ bor_core is simulated as extracted from its layout in every row that holds it (t
 | Whole circuit with the trim logic at every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Phase margin of the bandgap loop | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
 | Phase margin of the sense loop over load | at least 45 | 67.84 | deg | ss_cold | 67.84 | 73.3 | met on the schematic |
-| Reference within 1% of final after the supply ramp ends | at most 20 | 18.988 | us | ss_cold tramp=10u | 0 | 18.988 | met on the schematic |
+| Reference within 1% of final after the supply ramp ends | at most 20 | 16.788 | us | ss_cold tramp=10u | 0 | 16.788 | met on the schematic |
 | Model against transistors, trimmed falling threshold at the same code | at most 10 |  | mV |  |  |  | not measured |
 | Trim logic self-checking and reset benches, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic setup slack, slow and fast corners, 5% derate | at least 0 | 77.937 | ns | tt | 77.937 | 77.937 | met |
 | Trim logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.2218 | ns | tt | 0.2218 | 0.2218 | met |
 | Trim logic routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sense current error at 15 mA | at least -25, at most 25 | -0.63344 | % | tt vpin=1.5 | -0.63344 | 0.041902 | met on the schematic (stretch) |
+| Sense current error at 15 mA | at least -25, at most 25 | -0.63673 | % | tt vpin=1.5 | -0.63673 | 0.036902 | met on the schematic (stretch) |
 | Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 |  | % |  |  |  | not measured (stretch) |
-| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.254 | % | tt | -1.254 | -1.0196 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.4185 | % | tt, 3sigma of 30 samples | -3.4185 | 1.244 | missed on the schematic (stretch) |
-| ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.041227 | nA | tt sample 27 | 0.041124 | 0.041227 | met on the schematic |
-| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.013 | % | ss_cold | 0.5902 | 3.013 | met on the schematic |
+| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.2432 | % | tt | -1.2432 | -1.0128 | met on the schematic (stretch) |
+| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.3987 | % | tt, 3sigma of 30 samples | -3.3987 | 1.3067 | missed on the schematic (stretch) |
+| ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.041206 | nA | tt sample 7 | 0.04112 | 0.041206 | met on the schematic |
+| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.063 | % | ss_cold | 0.5993 | 3.063 | met on the schematic |
 | ISENSE turning points more than 1% of 600 uA from the settled value after the load steps | at most 1 | 1 |  | tt | 0 | 1 | met on the schematic |
 | Brown-out, reset and release with VDDD at 0 V, then VDDD rising, checkpoints missed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Falling threshold with VDDD present against VDDD absent | at most 1 | 0.0036 | mV | ff_hot | 0 | 0.0036 | met on the schematic |
+| Falling threshold with VDDD present against VDDD absent | at most 1 | 0.008 | mV | ff_hot | 0.0006 | 0.008 | met on the schematic |
 | Reference within 1% of final after a 100 ms supply ramp | at most 20 | 0 | us | tt tramp=100m | 0 | 0 | met on the schematic |
-| Largest VBG error while READY is high, from VDD of 1.2 V on the last rise | at most 1 | 0.6903 | % | ff_hot tramp=100m | 0.0821 | 0.6903 | met on the schematic |
+| Largest VBG error while READY is high, from VDD of 1.2 V on the last rise | at most 1 | 0.7017 | % | ff_hot tramp=100m | 0.0873 | 0.7017 | met on the schematic |
 | Reference within 1% of final after a dip to 0.1 V and a 10 ms return | at most 20 | 0 | us | tt tramp=10m | 0 | 0 | met on the schematic |
-| Largest VBG error while READY is high after a dip to 0.1 V and a 10 ms return | at most 1 | 0.6628 | % | ff_hot tramp=10m | 0.0638 | 0.6628 | met on the schematic |
+| Largest VBG error while READY is high after a dip to 0.1 V and a 10 ms return | at most 1 | 0.6724 | % | ff_hot tramp=10m | 0.067 | 0.6724 | met on the schematic |
 | Sign changes of the VBG error after a 0.3 V supply step in 1 us and back (no ringing) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Peak gain of the bandgap loop over frequency | at most -6 | -8.791 | dB | ff_hot | -10.001 | -8.791 | met on the schematic |
+| Peak gain of the bandgap loop over frequency | at most -6 | -8.797 | dB | ff_hot | -10.009 | -8.797 | met on the schematic |
+| Reference within 1% of final after a 200 us dip to vdip and a 10 us return | at most 20 | 14.605 | us | ss_cold tramp=10u vdip=0.5 | 4.021 | 14.605 | met on the schematic |
+| Largest VBG error while READY is high after a 200 us dip to vdip and a 10 us return | at most 1 | 0.32 | % | ff_cold tramp=10u vdip=0.5 | 0.1864 | 0.32 | met on the schematic |
+| False BELOW pulses on a 250 mV fall in 15 us from 3.2 V to 2.95 V, 250 us after power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The whole CI run is over its aim of 30 minutes on 8 cores and 150 CPU-minutes. The trim bench (96 CPU-minutes for 35 runs), the whole-circuit bench (about 60, the slow cold run near 20 minutes), the sense bench (64 for 131 runs) and the reset bench (34) take most of it. ngspice's default reltol of 1e-3 halves these, but with the reworked bandgap it stopped runs at the HBT units, so the configuration keeps 1e-4.
+The whole CI run took 27 minutes on 8 cores, inside its aim of 30, and 180 CPU-minutes, over its aim of 150; by that count a 2-core machine would take about 90 minutes, inside CI's limit of 120. Most of it is the trim bench (35 dies, each a search and three ramps), the reset bench, the whole circuit at five corners and the sense bench (131 runs). Every bench solves to ngspice's default reltol of 1e-3, except the trim ramps, the quiescent and logic-supply decks (reltol 1e-4) and the reset deck (backward Euler), where runs stopped with "timestep too small" at the bandgap's HBT units; one sense run in 120 still stops that way and stands in the pending list. The cause of those stops is not found (design notes, bandgap).
 
 ## Layout
 
