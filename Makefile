@@ -55,7 +55,7 @@ signoff: requirements all extracted
 
 test: pytest signoff
 
-# Falling threshold at all 64 fuse codes at tt and ss_cold, outside CI (about an hour on two cores)
+# Falling threshold at all 64 fuse codes at tt and ss_cold, outside CI (about 50 minutes, four runs at a time)
 fuse-sweep: requirements all
 	signoff sim benches/blocks/blocks.toml fuse_sweep --corner tt --out build/fuse_sweep/tt_run
 	signoff sim benches/blocks/blocks.toml fuse_sweep --corner ss_cold --out build/fuse_sweep/ss_cold_run

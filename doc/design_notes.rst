@@ -326,7 +326,7 @@ The bandgap_step bench steps VDD by 0.3 V in 1 us (down from 3.3 and 3.6 V, up f
 Fuse sweep
 ~~~~~~~~~~
 
-``make fuse-sweep`` runs the supervisor without the load switch (IB_SNS ends in the switch's input devices with EN low) once per fuse code with TRIM low, ramps VDD to 3.35 V in 20 us, holds it until RESET_N is released, falls at 10 mV/us to 80 mV above the expected threshold and then at 1 mV/us, and takes VDD at BOR's rising edge. It writes doc/fuse_sweep.txt.
+``make fuse-sweep`` runs the supervisor without the load switch (IB_SNS ends in the switch's input devices with EN low) once per fuse code with TRIM low, ramps VDD to 3.35 V in 20 us, holds it until RESET_N is released, falls at 10 mV/us to 80 mV above the expected threshold and then at 1 mV/us, and takes VDD at BOR's rising edge. It writes doc/fuse_sweep.txt. The record below is from this revision's circuit (schematic core, reltol 1e-4 of the block configuration), made after the bandgap's start-up rework; it took about 20 minutes at tt and 32 at ss_cold with four runs at a time, the two corners side by side on eight cores. The LSB is smaller than before the DAC reference diode was split into 16 units (7.67 mV at tt), as the narrow-width effect predicted.
 
 .. list-table::
    :header-rows: 1
@@ -339,14 +339,14 @@ Fuse sweep
      - INL
    * - tt
      - 64 of 64
-     - 7.665 mV
-     - 7.65 to 7.68 mV, monotonic
+     - 7.439 mV
+     - 7.42 to 7.46 mV, monotonic
      - 0.19 mV at most
    * - ss_cold
      - 64 of 64
-     - 8.117 mV
-     - 8.09 to 8.14 mV, monotonic
-     - 0.23 mV at most
+     - 7.711 mV
+     - 7.69 to 7.74 mV, monotonic
+     - 0.22 mV at most
 
 reset_delay and por_logic
 -------------------------

@@ -45,7 +45,7 @@ At 27 C, force VDD to 2.896 V (2.90 V less half an LSB), apply VDDD and a 1 MHz 
 
 ## After power-up
 
-The trim DAC's reference line rises with VDD and is pulled back by its 38 nA reference alone, so at the slow cold corner it needs up to about 230 us after VDD reaches its level to settle. Until then the DAC passes too little current, and the falling threshold in force sits high by up to the code's whole share, the DAC code times the 7.7 mV LSB (about 0.25 V at mid-scale), toward reset: a supply held between 2.9 and about 3.15 V can read as a brown-out during that time. The trim bench measures every threshold after that settling, and its fast supply fall (250 mV in 15 us) gives no false BELOW pulse at any corner (design notes, bor_core).
+The trim DAC's reference line rises with VDD and is pulled back by its 38 nA reference alone, so at the slow cold corner it needs up to about 230 us after VDD reaches its level to settle. Until then the DAC passes too little current, and the falling threshold in force sits high by up to the code's whole share, the DAC code times the 7.4 mV LSB (about 0.24 V at mid-scale), toward reset: a supply held between 2.9 and about 3.1 V can read as a brown-out during that time. The trim bench measures every threshold after that settling, and its fast supply fall (250 mV in 15 us) gives no false BELOW pulse at any corner (design notes, bor_core).
 
 ## Results
 
