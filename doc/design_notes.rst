@@ -326,7 +326,7 @@ The bandgap_step bench steps VDD by 0.3 V in 1 us (down from 3.3 and 3.6 V, up f
 Fuse sweep
 ~~~~~~~~~~
 
-``make fuse-sweep`` runs the supervisor without the load switch (IB_SNS ends in the switch's input devices with EN low) once per fuse code with TRIM low, ramps VDD to 3.35 V in 20 us, holds it until RESET_N is released, falls at 10 mV/us to 80 mV above the expected threshold and then at 1 mV/us, and takes VDD at BOR's rising edge. It writes doc/fuse_sweep.txt. The record below is from this revision's circuit (schematic core, reltol 1e-4 of the block configuration), made after the bandgap's start-up rework; it took about 20 minutes at tt and 32 at ss_cold with four runs at a time, the two corners side by side on eight cores. The LSB is smaller than before the DAC reference diode was split into 16 units (7.67 mV at tt), as the narrow-width effect predicted.
+``make fuse-sweep`` runs the supervisor without the load switch (IB_SNS ends in the switch's input devices with EN low) once per fuse code with TRIM low, ramps VDD to 3.35 V in 20 us, holds it until RESET_N is released, falls at 10 mV/us to 80 mV above the expected threshold and then at 1 mV/us, and takes VDD at BOR's rising edge. It writes doc/fuse_sweep.txt. The record below is from this revision's circuit (schematic core, reltol 1e-4 of the block configuration), made after the bandgap's start-up rework; it took about 20 minutes at tt and 32 at ss_cold with four runs at a time, the two corners side by side on eight cores. The LSB is 2.9% smaller than before the DAC reference diode was split into 16 units (7.67 mV at tt); the narrow-width effect had put 3.9% between the single diode and the units.
 
 .. list-table::
    :header-rows: 1
