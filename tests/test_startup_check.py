@@ -61,3 +61,31 @@ def test_early_ready_gives_the_vbg_error(tmp_path):
     error = float(result.stdout.split("ready_err_pct = ")[1].split()[0])
     # exp(-8 us / 4 us) = 13.5%
     assert abs(error - 13.53) < 0.3
+
+
+def run_dip_check(folder, ready_during_dip):
+    """Write a record of a dip to 1.5 V with VBG 2% low during it, and run the check on it."""
+    time = np.linspace(0, 700e-6, 7001)
+    vdd = np.interp(time, [0, 10e-6, 200e-6, 300e-6, 500e-6, 510e-6, 700e-6], [0, 3.3, 3.3, 1.5, 1.5, 3.3, 3.3])
+    vbg = np.where((time > 300e-6) & (time < 510e-6), 1.195 * 0.98, 1.195) * (time > 10e-6)
+    ready = np.where(time > 40e-6, vdd, 0.0)
+    if not ready_during_dip:
+        ready = np.where((time > 300e-6) & (time < 530e-6), 0.0, ready)
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(time, vdd, vbg, ready))
+    (folder / "startup.txt").write_text(" time v(vdd) v(vbg) v(ready)\n" + rows + "\n")
+    return subprocess.run([sys.executable, str(CHECK)], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+def test_ready_is_judged_from_the_return_out_of_a_shallow_dip(tmp_path):
+    # VDD never falls below 1.2 V, so READY is judged from the last rise through 1.6 V
+    result = run_dip_check(tmp_path, ready_during_dip=False)
+    assert result.returncode == 0
+    assert float(result.stdout.split("ready_err_pct = ")[1].split()[0]) < 0.01
+
+
+def test_ready_high_through_a_dip_with_vbg_low_gives_its_error(tmp_path):
+    result = run_dip_check(tmp_path, ready_during_dip=True)
+    assert result.returncode == 0
+    # VBG is 2% low at the end of the dip while READY stays high through the return
+    assert abs(float(result.stdout.split("ready_err_pct = ")[1].split()[0]) - 2.0) < 0.05
