@@ -49,7 +49,7 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision c4a73c6 on this machine on 2026-12-20 (8 cores, 27 minutes for the whole run and 180 CPU-minutes, exit 0; later commits change documents and the fuse sweep only, which CI does not run). Its last line was `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, the model's two rows and one sense mismatch run that stops ngspice (below). `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision c4a73c6 on this machine on 2026-12-20 (8 cores, 27 minutes for the whole run and 180 CPU-minutes, exit 0; later commits change documents, the fuse sweep, which CI does not run, and two test cases of the start-up check). Its last line was `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, the model's two rows and one sense mismatch run that stops ngspice (below). `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. Rows below the trim logic's are the project's own, except the stretch rows. The model's two rows are not measured, because the model is not written yet.
 
