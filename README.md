@@ -49,7 +49,7 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision c4a73c6 on this machine on 2026-12-20 (8 cores, 27 minutes for the whole run and 180 CPU-minutes, exit 0; later commits change documents, the fuse sweep, which CI does not run, and two test cases of the start-up check). Its last line was `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, the model's two rows and one sense mismatch run that stops ngspice (below). `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision ff86572 on this machine on 2026-12-20 (8 cores, 24 minutes for the whole run and 157 CPU-minutes, exit 0); an earlier clean-clone run of c4a73c6, with the same circuits and benches, gave the same table in 27 minutes and 180 CPU-minutes. Its last line was `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, the model's two rows and one sense mismatch run that stops ngspice (below). `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. Rows below the trim logic's are the project's own, except the stretch rows. The model's two rows are not measured, because the model is not written yet.
 
@@ -94,7 +94,7 @@ bor_core is simulated as extracted from its layout in every row that holds it (t
 | Largest VBG error while READY is high after a 200 us dip to vdip and a 10 us return | at most 1 | 0.32 | % | ff_cold tramp=10u vdip=0.5 | 0.1864 | 0.32 | met on the schematic |
 | False BELOW pulses on a 250 mV fall in 15 us from 3.2 V to 2.95 V, 250 us after power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The whole CI run took 27 minutes on 8 cores, inside its aim of 30, and 180 CPU-minutes, over its aim of 150; by that count a 2-core machine would take about 90 minutes, inside CI's limit of 120. Most of it is the trim bench (35 dies, each a search and three ramps), the reset bench, the whole circuit at five corners and the sense bench (131 runs). Every bench solves to ngspice's default reltol of 1e-3, except the trim ramps, the quiescent and logic-supply decks (reltol 1e-4) and the reset deck (backward Euler), where runs stopped with "timestep too small" at the bandgap's HBT units; one sense run in 120 still stops that way and stands in the pending list. The cause of those stops is not found (design notes, bandgap).
+The whole CI run took 24 and 27 minutes on 8 cores in the two runs, inside its aim of 30, and 157 and 180 CPU-minutes, over its aim of 150; by that count a 2-core machine would take 80 to 90 minutes, inside CI's limit of 120. Most of it is the trim bench (35 dies, each a search and three ramps), the reset bench, the whole circuit at five corners and the sense bench (131 runs). Every bench solves to ngspice's default reltol of 1e-3, except the trim ramps, the quiescent and logic-supply decks (reltol 1e-4) and the reset deck (backward Euler), where runs stopped with "timestep too small" at the bandgap's HBT units; one sense run in 120 still stops that way and stands in the pending list. The cause of those stops is not found (design notes, bandgap).
 
 ## Layout
 
