@@ -6,8 +6,8 @@ spillway-guard power-on reset
 * Integrate by backward Euler here (gear of order 1), against gear 2 in the configuration: with the
 * whole supervisor, gear 2 stopped about half of these runs with 'timestep too small' at the
 * bandgap's HBT units at reltol 1e-3 and one in ten at 1e-4, whatever abstol, gmin or rshunt
-* (design notes, bandgap). The bench measures levels and delays, which the first-order method's
-* damping does not move.
+* (design notes, bandgap). The bench measures levels and delays: against gear 2 at 1e-4 they moved
+* by at most 4.4 us (reset delay, ss_cold, 10 us ramp) and 0.1 mV.
 .option maxord=1
 .param vhigh=3.3
 

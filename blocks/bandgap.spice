@@ -140,7 +140,8 @@ XM10 delay_p delay_p VDD VDD sg13_hv_pmos w=2u l=8u
 XM11 IB_DLY delay_p VDD VDD sg13_hv_pmos w=2u l=8u
 
 * start-up current
-* A long PMOS with a grounded gate gives 0.25 to 1 uA at any VDD, so the core starts on every ramp.
+* A long PMOS with a grounded gate gives about 0.5 uA at tt (the macro's supply current rose 0.61 uA
+* with it and its copies), at any VDD, so the core starts on every ramp.
 * It runs at all times, so that a core stopped by a deep supply dip restarts whatever READY says.
 * Not longer: the quasi-static model shares a gate's channel charge with the drain, and a
 * 0.3 by 800 um device pulled its drain 0.5 V below VSS on a 10 us ramp.
@@ -162,7 +163,7 @@ XQ10D sense diode_a VSS VSS npn13G2 Nx=1 selft=0
 
 * start-up kick
 * While the sense node is high, a weak NMOS pulls the PMOS gates down. Its length limits the kick
-* to a few microamps, and it ends once the 1x units carry about a tenth of their current.
+* to a few microamps, and it ends once the four spare units sink more than the pull-up's sixteenth.
 * READY drives nothing here: a kick limited through a node fed from a start-up current that READY
 * cut off stopped ngspice as READY rose.
 XMS2 gate_p sense VSS VSS sg13_hv_nmos w=0.5u l=20u
