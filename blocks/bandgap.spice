@@ -163,7 +163,8 @@ XQ10D sense diode_a VSS VSS npn13G2 Nx=1 selft=0
 
 * start-up kick
 * While the sense node is high, a weak NMOS pulls the PMOS gates down. Its length limits the kick
-* to a few microamps, and it ends once the four spare units sink more than the pull-up's sixteenth.
+* to a few microamps, and it ends once the four spare units sink more than the pull-up, an eighth
+* of the start-up current.
 * READY drives nothing here: a kick limited through a node fed from a start-up current that READY
 * cut off stopped ngspice as READY rose.
 XMS2 gate_p sense VSS VSS sg13_hv_nmos w=0.5u l=20u
