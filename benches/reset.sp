@@ -4,11 +4,12 @@ spillway-guard power-on reset
 .param tramp=1m
 
 * Integrate by backward Euler here (gear of order 1), against gear 2 in the configuration: with the
-* whole supervisor, gear 2 stopped about half of these runs with 'timestep too small' at the
-* bandgap's HBT units at reltol 1e-3 and one in ten at 1e-4, whatever abstol, gmin or rshunt
-* (design notes, bandgap). The bench measures levels and delays: against gear 2 at 1e-4 they moved
-* by at most 4.4 us (reset delay, ss_cold, 10 us ramp) and 0.1 mV.
-.option maxord=1
+* whole supervisor, gear 2 at reltol 1e-3 stopped about half of these runs with 'timestep too small'
+* as Newton's iterate ran away on por_logic's stack nodes, where the kit's MOS model returns NaN
+* (design notes, Tools). Backward Euler's shorter steps at edges kept every run clean; its error
+* tolerance is 20 times the default, which halves the time and moved the reset delay by at most
+* 2.4 us (ss_cold, 1 ms ramp) against the default.
+.option maxord=1 trtol=20
 .param vhigh=3.3
 
 * supply: slow rise through the rising threshold, power down, then a 0 to 3.3 V ramp of tramp

@@ -298,7 +298,11 @@ XCW27 detect_kick VSS cparasitic c=5f
 * Push 1 uA into the sinks' diode until a copy sink carries 36 nA, because 40 nA alone takes
 * hundreds of microseconds to charge their 10 pF. A kick timed by the switch gate instead
 * overcharged the diode at 3.6 V with slow resistors and held the detector for over 100 us.
-XMD12 detect_charge bias_p VDD VDD sg13_hv_pmos w=50u l=40u
+* The source is a long PMOS with its gate at VSS, in triode, so its current falls to nothing as
+* its drain rises once the switch opens: 0.7 to 1.4 uA from 2.7 to 3.6 V at tt. A saturated
+* 1 uA source left its current on this 5 fF node each time the switch opened, and ngspice's
+* Newton iterate ran volts past VDD there, where the kit's MOS model returns NaN.
+XMD12 detect_charge VSS VDD VDD sg13_hv_pmos w=0.5u l=40u
 XMD13 detect_charge detect_low detect_n VSS sg13_hv_nmos w=1u l=1u
 XCW28 detect_charge VSS cparasitic c=5f
 * copy sink against 36 nA, 10% under the reference so that the kick stays off once settled

@@ -109,6 +109,9 @@ switch_sense
    * - At 3.6 V, ss, -20 C (crossed corner x_ss_cold_hv) the sense bench read -41.8% at 60 mA.
      - The switch gate slews for about 100 us, so the 60 mA step lands before the switch is fully on and the averaging window catches the rise.
      - None in the block. ISENSE settles at 599.9 uA (-0.02%) 49 us after the step, and with the load stepped 100 us later the bench reads 0.27 / 0.17% at 60 mA and -0.07 / -0.29% at 15 mA. The CI corners keep the bench's timing.
+   * - One sense run in 120 stopped ngspice with "timestep too small" about 41 us in, as the drop detector's kick ended (ff_cold, ISENSE at 1.5 V, mismatch sample 19, CI runs of c4a73c6 and ff86572).
+     - The kick source was a saturated 1 uA PMOS, and the switch between it and the sinks' diode left that current on a 5 fF node each time it opened. Newton's iterate ran volts past VDD there, where the kit's MOS model returns NaN (see Tools).
+     - The kick source is a 0.5 by 40 um PMOS with its gate at VSS. It works in triode, 0.7 to 1.4 uA from 2.7 to 3.6 V at tt, so its current falls to nothing as the node rises. The sense, sense_idle and sense_loop benches then completed all 166 runs, every row met (schematic); ISENSE at no load, the block's supply current and the step response are as before. Tried first: 0.5 pF on the node with a smaller copy sink (no stop, but the stored charge reached the diode at every new kick and the 1 to 60 mA step rang at ff_cold), the smaller copy sink alone (3 runs stopped), the switch moved to the source's own source with an inverter (2 stopped, and a die went on kicking).
    * - A DC sweep of the load, run after a transient in the same deck, failed with "timestep too small".
      - A DC analysis evaluates each PWL source at 0 s, so the supply was 0 V.
      - The static threshold is swept in its own deck (benches/blocks/drop_detector_dc_tb.sp) with DC supply and enable. Its spread over mismatch comes from a load ramp (benches/blocks/drop_detector_tb.sp), because the DC sweep takes about 2 minutes per die.
@@ -297,7 +300,7 @@ bandgap
      - The self-biased core does not tolerate 2 us steps while VDD changes slope.
      - The trim bench ramps with 1 us steps. The current tolerance below may be the common cause; the trim bench has not been rerun with 2 us steps since.
    * - The whole circuit stopped ngspice with "timestep too small" in 25 of 64 runs of a 1 mV/us falling threshold ramp at tt (one run per fuse code, TRIM low, EN low), almost all at the HBT arrays (xqa1 or xq10a): 18 as the comparator switched, 5 just after the 20 us supply ramp, 2 at 177 us.
-     - Newton's absolute current tolerance (abstol, 1 pA by default) is close to the HBT base currents (about 90 pA per 1x unit) and to the subthreshold currents at the start-up and READY nodes. A point was accepted whose currents did not balance there, and the next step then failed at every size, so any fast edge elsewhere (a comparator decision, a ramp corner, the READY edge) could end a run. Changes of the circuit or of other options only moved the failure: on a set of 15 bandgap start-up runs (five corners, 10, 30 and 100 ms ramps) with a start-up variant that failed 9 of them, rshunt=1e12 left 6 failing, maxord=1 left 1 and abstol=1e-14 none, and itl4=50 did not help the one case tried.
+     - Newton's absolute current tolerance (abstol, 1 pA by default) is close to the HBT base currents (about 90 pA per 1x unit) and to the subthreshold currents at the start-up and READY nodes. A point was accepted whose currents did not balance there, and the next step then failed at every size, so any fast edge elsewhere (a comparator decision, a ramp corner, the READY edge) could end a run. Changes of the circuit or of other options only moved the failure: on a set of 15 bandgap start-up runs (five corners, 10, 30 and 100 ms ramps) with a start-up variant that failed 9 of them, rshunt=1e12 left 6 failing, maxord=1 left 1 and abstol=1e-14 none, and itl4=50 did not help the one case tried. This reading of the cause was wrong: the stops are NaN from the MOS model at runaway Newton iterates (see Tools). The smaller abstol moved the iterates and did not remove the hazard.
      - The sign-off configuration's [spice] options add abstol=1e-15, for every bench. ``make fuse-sweep`` then completed all 64 codes at tt and at ss_cold, and every bandgap bench completed at every corner and crossed corner. abstol=1e-14 still stopped fuse code 40 at its crossing with a 5 us print step. The sweep's results are below.
    * - A supply dip to 0.5 V for 200 us with a 10 us return left VBG at 3 mV and READY high at ss_cold (0.47 V at ff_cold); dips to 0.9 V and more recovered (bandgap with its next-stage loads, schematic).
      - READY cut the start-up current off, and READY itself survived the dip: the READY delay node was clamped only to VDD plus a junction drop and was lifted again by the well capacitance of its PMOS switches as VDD returned. With the core stopped and READY high, nothing restarted it.
@@ -309,8 +312,8 @@ bandgap
      - The quasi-static model gives part of a gate's channel charge to the drain, and on a device that long the charge current (about 40 nA on the ramp) matched its DC current.
      - The pull-up is a mirrored share of a 60 um device's current, whose charge current is a few percent of its DC current.
    * - At reltol 1e-3 the supervisor benches that run the whole supervisor, reset and logic_supply, still stopped in 7 to 10 of their 15 runs, at comparator decisions, at the power-up and at ramp corners, with the trouble again at the HBT units; at 1e-4, 1 in 15. abstol of 1e-12 or 1e-13, gmin 1e-10, rshunt 1e12, a clamp on the reset delay's cut-off bias node and a near-ideal supply did not change that; trapezoidal integration stopped 11; backward Euler stopped none but took twice as long as 1e-4.
-     - Not found. The stop needs the bandgap's HBT arrays and the supervisor's other blocks together; the bandgap with the core and its loads alone (trim bench) runs clean at 1e-3.
-     - The logic_supply and iq decks and the trim bench set reltol 1e-4 for themselves (at 1e-3 the trim bench still stopped 2 of 35 runs at power-up and the iq run once), and the reset deck integrates by backward Euler (gear of order 1), which finished all ten where gear 2 at 1e-4 stopped one; each deck gives its reason beside the line. Every other bench runs at the configuration's 1e-3. One sense run in 120 still stops (pending list). The cause stays open.
+     - NaN from the MOS model at runaway Newton iterates on small one-sided nodes, most of them in por_logic (see Tools); the HBT units named in the message were not the cause.
+     - The logic_supply and iq decks and the trim bench set reltol 1e-4 for themselves (at 1e-3 the trim bench still stopped 2 of 35 runs at power-up and the iq run once), and the reset deck integrates by backward Euler (gear of order 1), which finished all ten where gear 2 at 1e-4 stopped one (now with trtol=20, see Tools); each deck gives its reason beside the line. Every other bench runs at the configuration's 1e-3. The one sense run in 120 that still stopped is mended at its node (switch_sense).
 
 Bandgap loop
 ~~~~~~~~~~~~
@@ -607,6 +610,9 @@ Tools
    * - Failure
      - Cause
      - Fix
+   * - Runs stopped with "timestep too small" at every step size down to 2.5e-18 s, the trouble reported at the bandgap's HBT units or at node vdd: about half of the reset runs at reltol 1e-3 with gear integration, 2 of 30 trim dies with their ramps at 1e-3, one sense run in 120 (see bandgap and switch_sense).
+     - At an edge inside a 1 to 2 us step, Newton's iterate flew to kilovolts on small nodes driven from one side, whose driver sat in saturation with almost no output conductance: por_logic's NOR stack nodes (up to 1.8 MV in a tt reset run), the bandgap's READY inverter node (-10 kV in a trim ramp), the drop detector's kick node. The kit's compiled PSP model has no voltage limiting and returned NaN there: a floating-point trap stopped ngspice inside psp103.osdi at the log of a negative number, and ngspice's debug output printed "non-convergence, node vdd is nan". ngspice starts each shorter retry from the failed iterate, so every retry held the NaN. The HBT instance that the message names was not where the NaN arose, so the HBT units and the current tolerance were wrong leads.
+     - Where one node was the cause, it is mended in the circuit (the drop detector's kick source, see switch_sense). Elsewhere each deck keeps a solver line with its reason. On the ten reset runs at reltol 1e-3, gear integration stopped 5 or 6, with 5 fF on the NOR stack nodes 5, with a 0.5 us step limit 4, with trtol=2 2, with trtol=1 1, with trtol=0.5 none (20.5 CPU-minutes); backward Euler stopped none at the default trtol (38 CPU-minutes) and none at trtol=20 (21 CPU-minutes), and the reset deck now uses the latter. Backward Euler at trtol=20 still stopped 1 of the 5 logic_supply runs and 1 of the 30 trim dies, and gear at 1e-3 stopped 3 of 5 and 2 of 30, so the trim ramps, iq and logic_supply keep reltol 1e-4.
    * - signoff refused switch_sense: "no .subckt Rparasitic".
      - signoff takes the kit's cparasitic as a wire load but has no Rparasitic subcircuit.
      - The bus metal is a plain resistor with Rparasitic's temperature coefficient of 3.53e-3 per K. The item stays in the pending list as a tool row.
