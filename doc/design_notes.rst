@@ -551,8 +551,9 @@ Each block's shortest bench was run once, outside CI, at six crossings of the sp
      - core (extracted)
      - Works at all six. Falling threshold at mid-scale and a fixed 1.2 V reference 2.7926 to 2.9638 V; the resistor corner sets the spread, which the trim takes out.
    * - switch_sense
-     - sense, sense_loop
-     - Works at all six. Phase margin 64.6 to 76.2 degrees. At x_ss_cold_hv and x_ff_wcs_cold the gate slews for about 90 to 100 us, longer than the CI bench waits before its 60 mA step, so the bench reads low at 60 mA there; with the load stepped 100 us later the ratio is within 0.6% (see Sense at the crossed corners). The first drop detector held the cascode for over 100 us at x_ff_wcs_cold and x_ff_wcs_hot; its kick is now stopped by a copy sink.
+     - sense, sense_loop; switch_sense block bench
+     - Works at all six; rerun with this revision's kick source. Phase margin 64.6 to 76.2 degrees. At x_ff_wcs_cold and x_ff_wcs_hot the gate slews for about 90 to 110 us, longer than the CI bench waits before its 60 mA step, so the bench reads low at 60 mA there (-97.9 and -19.6%; the previous kick source gave -98.7 and -20.7%); with the load stepped 100 us later the ratio is within 0.6% (see Sense at the crossed corners). x_ss_cold_hv reads +1.3%. The first drop detector held the cascode for over 100 us at x_ff_wcs_cold and x_ff_wcs_hot; its kick is now stopped by a copy sink. The block bench stops ngspice with "timestep too small" at EN's 5 ns fall at 400 us at x_ff_wcs_cold and x_ff_wcs_hot, and at tt, ff_cold and ff_hot too, with this kick source and the previous one alike; ngspice's debug output prints NaN there, as in the stops traced under Tools. Not mended: no CI bench takes EN low again, and the node where the iterate runs away is not found yet (more capacitance on IB and a bias source that fades near VDD did not change it).
+
    * - reset_delay
      - reset_delay block bench
      - Works at all six. Delay 73.4 to 259.4 us (x_ss_bcs_hot to x_ff_wcs_cold), clearing in 5.9 to 11.1 ns. At x_ff_wcs_cold and x_ss_cold_hv the delay is still running in the bench's idle window (250 to 300 us), so its idle current reads 0.5 to 0.8 uA there.
@@ -599,6 +600,9 @@ Benches
    * - A clean clone's CI took 51 minutes on 8 cores and 325 CPU-minutes (trim 96, whole circuit about 60, sense 64, reset 34).
      - Every run solved to reltol 1e-4, each mismatch die of the trim bench crossed its rising threshold too, and the reset bench spent 500 us before its ramp and 600 us after it.
      - reltol 1e-3 wherever runs finish at it (the bandgap rework made that possible for most benches); a mismatch die crosses its falling thresholds only, since no row takes its hysteresis; the reset bench starts its ramp at 400 us and ends 400 us after it. The CI run of this revision is in the README.
+   * - Clean-clone CI runs of c4a73c6 and ff86572 took 27 and 24 minutes on 8 cores and 180 and 157 CPU-minutes, over the 150 that CI aims at.
+     - The reset deck integrated by backward Euler at the default error tolerance (38 CPU-minutes for its ten runs, each 2.5 to 6.5 minutes, most of it before the measured ramp), and the whole circuit printed every 1 us.
+     - The reset deck keeps backward Euler at 20 times the default error tolerance (21 CPU-minutes, reset delay within 2.4 us), and the whole circuit prints every 2 us. A clean clone's CI of f652a0f took 17 minutes and 109 CPU-minutes (README).
 
 Tools
 -----

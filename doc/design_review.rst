@@ -111,8 +111,8 @@ Second review
    * - 17
      - A clean clone's CI took 40 minutes on 8 cores and 249 CPU-minutes, against 30 minutes and 150.
      - major
-     - Supervisor benches leave the 19 mm switch out and load IB_SNS with its next stage; reltol 1e-3 for every bench but trim, iq, logic_supply and reset (row 16); a mismatch die in the trim bench crosses its falling thresholds only, since no row takes its hysteresis; the reset bench's supply profile is 0.9 ms plus the ramp; the trim bench runs the trim logic's own search through d_cosim.
-     - Half met. Clean-clone CI runs of c4a73c6 and ff86572 took 27 and 24 minutes on 8 cores, inside the 30, and 180 and 157 CPU-minutes, over the 150 (README, Results); trim, reset, the whole circuit and sense take most of it, and the decks that keep reltol 1e-4 or backward Euler for their numerical stops (row 16) cost, by an estimate from runs of single benches, about 45 of those minutes
+     - Supervisor benches leave the 19 mm switch out and load IB_SNS with its next stage; reltol 1e-3 for every bench but trim, iq, logic_supply and reset (row 16); a mismatch die in the trim bench crosses its falling thresholds only, since no row takes its hysteresis; the reset bench's supply profile is 0.9 ms plus the ramp, integrated by backward Euler at trtol=20; the whole circuit prints every 2 us; the trim bench runs the trim logic's own search through d_cosim.
+     - Met. A clean clone's CI run of f652a0f took 17 minutes on 8 cores and 109 CPU-minutes (README, Results), after the reset deck's backward Euler went to 20 times the default error tolerance and the whole circuit to a 2 us print step. The earlier runs of c4a73c6 and ff86572 took 27 and 24 minutes and 180 and 157 CPU-minutes.
    * - 18
      - At ss_cold, a supply falling 250 mV in 15 us above the threshold (3.2 to 2.95 V), 100 us after power-up, gave BELOW a false pulse of up to 30 us, about 140 mV above the falling threshold.
      - minor

@@ -49,7 +49,7 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision ff86572 on this machine on 2026-12-20 (8 cores, 24 minutes for the whole run and 157 CPU-minutes, exit 0); an earlier clean-clone run of c4a73c6, with the same circuits and benches, gave the same table in 27 minutes and 180 CPU-minutes. Its last line was `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, the model's two rows and one sense mismatch run that stops ngspice (below). `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision f652a0f on this machine on 2026-12-20 (8 cores, 17 minutes for the whole run and 109 CPU-minutes, exit 0). Its last line was `SIGNOFF OPEN`: the rows that failed are the model's two, which stand in `signoff/pending`, and the stretch row of the untrimmed spread over mismatch is missed, which gates nothing. `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. Rows below the trim logic's are the project's own, except the stretch rows. The model's two rows are not measured, because the model is not written yet.
 
@@ -59,28 +59,28 @@ bor_core is simulated as extracted from its layout in every row that holds it (t
 | Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8829 | V | ss_hot | 2.8829 | 2.9113 | met on the schematic |
 | Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.8746 | V | tt sample 24 | 2.8746 | 2.9195 | met on the schematic |
 | Rising minus falling threshold after trim | at least 40, at most 100 | 80.015 | mV | ss_hot | 77.078 | 80.015 | met on the schematic |
-| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01619 | V | ss_hot tramp=1m | 0.00769 | 0.01619 | met on the schematic |
-| Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 254.8 | us | ss_cold tramp=10u | 96.62 | 254.8 | met on the schematic |
-| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.33208 | % | ff_hot vpin=0 | 0.046814 | 0.33208 | met on the schematic |
-| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 |  | % |  |  |  | not measured |
+| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01621 | V | ss_hot tramp=10u | 0.00754 | 0.01621 | met on the schematic |
+| Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 96.03 | us | ff_hot tramp=1m | 96.03 | 253.62 | met on the schematic |
+| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.28535 | % | ff_hot vpin=0 | 0.046113 | 0.28535 | met on the schematic |
+| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 4.1497 | % | ff_cold vpin=0, 3sigma of 30 samples | -3.7431 | 4.1497 | met on the schematic |
 | VDD to VOUT drop at 60 mA | at most 30 | 27.082 | mV | ss_hot vdd=3.0 | 27.082 | 27.082 | met on the schematic |
 | Untrimmed threshold spread inside the code range, spare codes on the tighter side (model) | at least 1 |  | LSB |  |  |  | not measured |
 | Whole circuit with the trim logic: power-up, trim, load, brown-out and recovery | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole circuit with the trim logic at every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Phase margin of the bandgap loop | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
-| Phase margin of the sense loop over load | at least 45 | 67.84 | deg | ss_cold | 67.84 | 73.3 | met on the schematic |
+| Phase margin of the sense loop over load | at least 45 | 67.85 | deg | ss_cold | 67.85 | 73.3 | met on the schematic |
 | Reference within 1% of final after the supply ramp ends | at most 20 | 16.788 | us | ss_cold tramp=10u | 0 | 16.788 | met on the schematic |
 | Model against transistors, trimmed falling threshold at the same code | at most 10 |  | mV |  |  |  | not measured |
 | Trim logic self-checking and reset benches, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic setup slack, slow and fast corners, 5% derate | at least 0 | 77.937 | ns | tt | 77.937 | 77.937 | met |
 | Trim logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.2218 | ns | tt | 0.2218 | 0.2218 | met |
 | Trim logic routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sense current error at 15 mA | at least -25, at most 25 | -0.63673 | % | tt vpin=1.5 | -0.63673 | 0.036902 | met on the schematic (stretch) |
-| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 |  | % |  |  |  | not measured (stretch) |
+| Sense current error at 15 mA | at least -25, at most 25 | -0.64593 | % | tt vpin=1.5 | -0.64593 | 0.026293 | met on the schematic (stretch) |
+| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | -15.789 | % | ff_cold vpin=1.5, 3sigma of 30 samples | -15.789 | 15.68 | met on the schematic (stretch) |
 | Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.2432 | % | tt | -1.2432 | -1.0128 | met on the schematic (stretch) |
 | Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.3987 | % | tt, 3sigma of 30 samples | -3.3987 | 1.3067 | missed on the schematic (stretch) |
-| ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.041206 | nA | tt sample 7 | 0.04112 | 0.041206 | met on the schematic |
-| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.063 | % | ss_cold | 0.5993 | 3.063 | met on the schematic |
+| ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.04121 | nA | tt sample 7 | 0.041123 | 0.04121 | met on the schematic |
+| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.45 | % | ss_cold | 0.743 | 3.45 | met on the schematic |
 | ISENSE turning points more than 1% of 600 uA from the settled value after the load steps | at most 1 | 1 |  | tt | 0 | 1 | met on the schematic |
 | Brown-out, reset and release with VDDD at 0 V, then VDDD rising, checkpoints missed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Falling threshold with VDDD present against VDDD absent | at most 1 | 0.008 | mV | ff_hot | 0.0006 | 0.008 | met on the schematic |
@@ -94,7 +94,7 @@ bor_core is simulated as extracted from its layout in every row that holds it (t
 | Largest VBG error while READY is high after a 200 us dip to vdip and a 10 us return | at most 1 | 0.32 | % | ff_cold tramp=10u vdip=0.5 | 0.1864 | 0.32 | met on the schematic |
 | False BELOW pulses on a 250 mV fall in 15 us from 3.2 V to 2.95 V, 250 us after power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The whole CI run took 24 and 27 minutes on 8 cores in the two runs, inside its aim of 30, and 157 and 180 CPU-minutes, over its aim of 150; by that count a 2-core machine would take 80 to 90 minutes, inside CI's limit of 120. Most of it is the trim bench (35 dies, each a search and three ramps), the reset bench, the whole circuit at five corners and the sense bench (131 runs). Every bench solves to ngspice's default reltol of 1e-3, except the trim ramps, the quiescent and logic-supply decks (reltol 1e-4) and the reset deck (backward Euler), where runs stopped with "timestep too small" at the bandgap's HBT units; one sense run in 120 still stops that way and stands in the pending list. The cause of those stops is not found (design notes, bandgap).
+The whole CI run took 17 minutes on 8 cores, inside its aim of 30, and 109 CPU-minutes, inside its aim of 150; by that count a 2-core machine would take about 55 minutes, inside CI's limit of 120. Most of it is the trim bench (35 dies, each a search and three ramps), the reset bench, the whole circuit at five corners and the sense bench (131 runs). Every bench solves to ngspice's default reltol of 1e-3, except the trim ramps, the quiescent and logic-supply decks (reltol 1e-4) and the reset deck (backward Euler), where runs of the supervisor stopped with "timestep too small". The cause is known: at an edge inside a long time step, Newton's iterate runs away on a small node driven from one side, the kit's compiled MOS model returns NaN there, and ngspice starts every shorter retry from that iterate (design notes, Tools).
 
 ## Layout
 
