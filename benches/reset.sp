@@ -6,9 +6,9 @@ spillway-guard power-on reset
 * Integrate by backward Euler here (gear of order 1), against gear 2 in the configuration: with the
 * whole supervisor, gear 2 at reltol 1e-3 stopped about half of these runs with 'timestep too small'
 * as Newton's iterate ran away on por_logic's stack nodes, where the kit's MOS model returns NaN
-* (design notes, Tools). Backward Euler's shorter steps at edges kept every run clean; its error
-* tolerance is 20 times the default, which halves the time and moved the reset delay by at most
-* 2.4 us (ss_cold, 1 ms ramp) against the default.
+* (design notes, Tools). Backward Euler finished every run; its error tolerance is 20 times the
+* default, which halves the time and moved the reset delay by at most 2.4 us (ss_cold, 1 ms ramp)
+* against the default.
 .option maxord=1 trtol=20
 .param vhigh=3.3
 

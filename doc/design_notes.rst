@@ -552,7 +552,7 @@ Each block's shortest bench was run once, outside CI, at six crossings of the sp
      - Works at all six. Falling threshold at mid-scale and a fixed 1.2 V reference 2.7926 to 2.9638 V; the resistor corner sets the spread, which the trim takes out.
    * - switch_sense
      - sense, sense_loop; switch_sense block bench
-     - Works at all six; rerun with this revision's kick source. Phase margin 64.6 to 76.2 degrees. At x_ff_wcs_cold and x_ff_wcs_hot the gate slews for about 90 to 110 us, longer than the CI bench waits before its 60 mA step, so the bench reads low at 60 mA there (-97.9 and -19.6%; the previous kick source gave -98.7 and -20.7%); with the load stepped 100 us later the ratio is within 0.6% (see Sense at the crossed corners). x_ss_cold_hv reads +1.3%. The first drop detector held the cascode for over 100 us at x_ff_wcs_cold and x_ff_wcs_hot; its kick is now stopped by a copy sink. The block bench stops ngspice with "timestep too small" at EN's 5 ns fall at 400 us at x_ff_wcs_cold and x_ff_wcs_hot, and at tt, ff_cold and ff_hot too, with this kick source and the previous one alike; ngspice's debug output prints NaN there, as in the stops traced under Tools. Not mended: no CI bench takes EN low again, and the node where the iterate runs away is not found yet (more capacitance on IB and a bias source that fades near VDD did not change it).
+     - Works at all six; rerun with this revision's kick source. Phase margin 64.6 to 76.2 degrees. At x_ff_wcs_cold and x_ff_wcs_hot the gate slews for about 90 to 110 us, longer than the CI bench waits before its 60 mA step, so the bench reads low at 60 mA there (-97.9 and -19.6%; the previous kick source gave -98.7 and -20.7%); with the load stepped 100 us later the ratio is within 0.6% (see Sense at the crossed corners). x_ss_cold_hv reads +1.3%. The first drop detector held the cascode for over 100 us at x_ff_wcs_cold and x_ff_wcs_hot; its kick is now stopped by a copy sink. The block bench stops ngspice with "timestep too small" at EN's 5 ns fall at 400 us at x_ff_wcs_cold and x_ff_wcs_hot, and at tt, ff_cold and ff_hot too, with this kick source and the previous one alike; ngspice's debug output prints NaN there, as in the stops traced under Tools. Not mended: no CI bench takes EN low again, and the node where the iterate runs away is not found yet (more capacitance on IB and a bias source that fades near VDD did not change it). It stands in the pending list.
 
    * - reset_delay
      - reset_delay block bench
@@ -616,7 +616,7 @@ Tools
      - Fix
    * - Runs stopped with "timestep too small" at every step size down to 2.5e-18 s, the trouble reported at the bandgap's HBT units or at node vdd: about half of the reset runs at reltol 1e-3 with gear integration, 2 of 30 trim dies with their ramps at 1e-3, one sense run in 120 (see bandgap and switch_sense).
      - At an edge inside a 1 to 2 us step, Newton's iterate flew to kilovolts on small nodes driven from one side, whose driver sat in saturation with almost no output conductance: por_logic's NOR stack nodes (up to 1.8 MV in a tt reset run), the bandgap's READY inverter node (-10 kV in a trim ramp), the drop detector's kick node. The kit's compiled PSP model has no voltage limiting and returned NaN there: a floating-point trap stopped ngspice inside psp103.osdi at the log of a negative number, and ngspice's debug output printed "non-convergence, node vdd is nan". ngspice starts each shorter retry from the failed iterate, so every retry held the NaN. The HBT instance that the message names was not where the NaN arose, so the HBT units and the current tolerance were wrong leads.
-     - Where one node was the cause, it is mended in the circuit (the drop detector's kick source, see switch_sense). Elsewhere each deck keeps a solver line with its reason. On the ten reset runs at reltol 1e-3, gear integration stopped 5 or 6, with 5 fF on the NOR stack nodes 5, with a 0.5 us step limit 4, with trtol=2 2, with trtol=1 1, with trtol=0.5 none (20.5 CPU-minutes); backward Euler stopped none at the default trtol (38 CPU-minutes) and none at trtol=20 (21 CPU-minutes), and the reset deck now uses the latter. Backward Euler at trtol=20 still stopped 1 of the 5 logic_supply runs and 1 of the 30 trim dies, and gear at 1e-3 stopped 3 of 5 and 2 of 30, so the trim ramps, iq and logic_supply keep reltol 1e-4.
+     - Where one node was the cause, it is mended in the circuit (the drop detector's kick source, see switch_sense). Elsewhere each deck keeps a solver line with its reason. On the ten reset runs at reltol 1e-3 (bor_core extracted, the other blocks schematic), gear integration stopped 5 or 6, with 5 fF on the NOR stack nodes 5, with a 0.5 us step limit 4, with trtol=2 2, with trtol=1 1, with trtol=0.5 none (20.5 CPU-minutes); backward Euler stopped none at the default trtol (38 CPU-minutes) and none at trtol=20 (21 CPU-minutes), and the reset deck now uses the latter. Backward Euler at trtol=20 still stopped 1 of the 5 logic_supply runs and 1 of the 30 trim dies, and gear at 1e-3 stopped 3 of 5 and 2 of 30, so the trim ramps, iq and logic_supply keep reltol 1e-4.
    * - signoff refused switch_sense: "no .subckt Rparasitic".
      - signoff takes the kit's cparasitic as a wire load but has no Rparasitic subcircuit.
      - The bus metal is a plain resistor with Rparasitic's temperature coefficient of 3.53e-3 per K. The item stays in the pending list as a tool row.

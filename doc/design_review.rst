@@ -106,7 +106,7 @@ Second review
    * - 16
      - A falling threshold ramp at 1 mV/us at tt, once per fuse code: 25 of 64 runs of the whole circuit stop with "timestep too small" at the bandgap's HBT arrays, so the threshold and the reset cannot be shown over the code range.
      - blocking
-     - Newton's current tolerance abstol is 1 fA in the sign-off configuration's solver options, because the default 1 pA is close to the HBT base currents. The bandgap's start-up lost its limited kick node, which READY's rise left between two off devices and which stopped about one power-up in six at ngspice's default reltol of 1e-3 (design notes, bandgap). The configuration now solves to reltol 1e-3, with both reasons beside the line. The stops that remained were traced to their cause: at an edge inside a long step, Newton's iterate runs away on a small node driven from one side, the kit's compiled MOS model returns NaN there, and ngspice retries every shorter step from that iterate (design notes, Tools); the HBT units named in the messages were not the cause. The drop detector's kick source, whose node stopped one sense run in 120, now works in triode so that its current dies as the node rises, and all sense runs complete. The supervisor's stops that were traced ran away on por_logic's stack nodes and on the bandgap's READY inverter node, which are not mended: the trim, iq and logic_supply decks keep reltol 1e-4 and the reset deck integrates by backward Euler at trtol=20, each with its reason.
+     - Newton's current tolerance abstol is 1 fA in the sign-off configuration's solver options, because the default 1 pA is close to the HBT base currents. The bandgap's start-up lost its limited kick node, which READY's rise left between two off devices and which stopped about one power-up in six at ngspice's default reltol of 1e-3 (design notes, bandgap). The configuration now solves to reltol 1e-3, with both reasons beside the line. The stops that remained were traced to their cause: at an edge inside a long step, Newton's iterate runs away on a small node driven from one side, the kit's compiled MOS model returns NaN there, and ngspice retries every shorter step from that iterate (design notes, Tools); the HBT units named in the messages were not the cause. The drop detector's kick source, whose node stopped one sense run in 120, now works in triode so that its current dies as the node rises, and all sense runs complete. The supervisor's stops that were traced ran away on por_logic's stack nodes and on the bandgap's READY inverter node, which are not mended in the circuit (pending list): the trim, iq and logic_supply decks keep reltol 1e-4 and the reset deck integrates by backward Euler at trtol=20, each with its reason.
      - ``make fuse-sweep`` (doc/fuse_sweep.txt, 64 codes at tt and at ss_cold); every bench of the sign-off configuration at every corner in the CI run (README, Results)
    * - 17
      - A clean clone's CI took 40 minutes on 8 cores and 249 CPU-minutes, against 30 minutes and 150.
