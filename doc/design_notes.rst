@@ -602,7 +602,7 @@ Benches
      - reltol 1e-3 wherever runs finish at it (the bandgap rework made that possible for most benches); a mismatch die crosses its falling thresholds only, since no row takes its hysteresis; the reset bench starts its ramp at 400 us and ends 400 us after it. The CI run of this revision is in the README.
    * - Clean-clone CI runs of c4a73c6 and ff86572 took 27 and 24 minutes on 8 cores and 180 and 157 CPU-minutes, over the 150 that CI aims at.
      - The reset deck integrated by backward Euler at the default error tolerance (38 CPU-minutes for its ten runs, each 2.5 to 6.5 minutes, most of it before the measured ramp), and the whole circuit printed every 1 us.
-     - The reset deck keeps backward Euler at 20 times the default error tolerance (21 CPU-minutes, reset delay within 2.4 us), and the whole circuit prints every 2 us. A clean clone's CI of f652a0f took 17 minutes and 109 CPU-minutes (README).
+     - The reset deck keeps backward Euler at 20 times the default error tolerance (21 CPU-minutes, reset delay within 2.4 us), and the whole circuit prints every 2 us. Clean clones' CI runs of f652a0f and 309a530 took 17 and 18 minutes and 109 and 113 CPU-minutes (README).
 
 Tools
 -----

@@ -112,7 +112,7 @@ Second review
      - A clean clone's CI took 40 minutes on 8 cores and 249 CPU-minutes, against 30 minutes and 150.
      - major
      - Supervisor benches leave the 19 mm switch out and load IB_SNS with its next stage; reltol 1e-3 for every bench but trim, iq, logic_supply and reset (row 16); a mismatch die in the trim bench crosses its falling thresholds only, since no row takes its hysteresis; the reset bench's supply profile is 0.9 ms plus the ramp, integrated by backward Euler at trtol=20; the whole circuit prints every 2 us; the trim bench runs the trim logic's own search through d_cosim.
-     - Met. A clean clone's CI run of f652a0f took 17 minutes on 8 cores and 109 CPU-minutes (README, Results), after the reset deck's backward Euler went to 20 times the default error tolerance and the whole circuit to a 2 us print step. The earlier runs of c4a73c6 and ff86572 took 27 and 24 minutes and 180 and 157 CPU-minutes.
+     - Met. Clean clones' CI runs of f652a0f and 309a530 took 17 and 18 minutes on 8 cores and 109 and 113 CPU-minutes (README, Results), after the reset deck's backward Euler went to 20 times the default error tolerance and the whole circuit to a 2 us print step. The earlier runs of c4a73c6 and ff86572 took 27 and 24 minutes and 180 and 157 CPU-minutes.
    * - 18
      - At ss_cold, a supply falling 250 mV in 15 us above the threshold (3.2 to 2.95 V), 100 us after power-up, gave BELOW a false pulse of up to 30 us, about 140 mV above the falling threshold.
      - minor

@@ -49,7 +49,7 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision f652a0f on this machine on 2026-12-20 (8 cores, 17 minutes for the whole run and 109 CPU-minutes, exit 0). Its last line was `SIGNOFF OPEN`: the rows that failed are the model's two, which stand in `signoff/pending`, and the stretch row of the untrimmed spread over mismatch is missed, which gates nothing. `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision 309a530 on this machine on 2026-12-20 (8 cores, 18 minutes for the whole run and 113 CPU-minutes, exit 0); the run of f652a0f, with the same circuits and benches, gave the same table in 17 minutes and 109 CPU-minutes. Its last line was `SIGNOFF OPEN`: the rows that failed are the model's two, which stand in `signoff/pending`, and the stretch row of the untrimmed spread over mismatch is missed, which gates nothing. `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. Rows below the trim logic's are the project's own, except the stretch rows. The model's two rows are not measured, because the model is not written yet.
 
@@ -94,7 +94,7 @@ bor_core is simulated as extracted from its layout in every row that holds it (t
 | Largest VBG error while READY is high after a 200 us dip to vdip and a 10 us return | at most 1 | 0.32 | % | ff_cold tramp=10u vdip=0.5 | 0.1864 | 0.32 | met on the schematic |
 | False BELOW pulses on a 250 mV fall in 15 us from 3.2 V to 2.95 V, 250 us after power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The whole CI run took 17 minutes on 8 cores, inside its aim of 30, and 109 CPU-minutes, inside its aim of 150; by that count a 2-core machine would take about 55 minutes, inside CI's limit of 120. Most of it is the trim bench (35 dies, each a search and three ramps), the reset bench, the whole circuit at five corners and the sense bench (131 runs). Every bench solves to ngspice's default reltol of 1e-3, except the trim ramps, the quiescent and logic-supply decks (reltol 1e-4) and the reset deck (backward Euler), where runs of the supervisor stopped with "timestep too small". The cause is known: at an edge inside a long time step, Newton's iterate runs away on a small node driven from one side, the kit's compiled MOS model returns NaN there, and ngspice starts every shorter retry from that iterate (design notes, Tools).
+The whole CI run took 17 and 18 minutes on 8 cores in the two runs, inside its aim of 30, and 109 and 113 CPU-minutes, inside its aim of 150; by that count a 2-core machine would take about 57 minutes, inside CI's limit of 120. Most of it is the trim bench (35 dies, each a search and three ramps), the reset bench, the whole circuit at five corners and the sense bench (131 runs). Every bench solves to ngspice's default reltol of 1e-3, except the trim ramps, the quiescent and logic-supply decks (reltol 1e-4) and the reset deck (backward Euler), where runs of the supervisor stopped with "timestep too small". The cause is known: at an edge inside a long time step, Newton's iterate runs away on a small node driven from one side, the kit's compiled MOS model returns NaN there, and ngspice starts every shorter retry from that iterate (design notes, Tools).
 
 ## Layout
 
