@@ -1,0 +1,1 @@
+"""spillway-guard threshold, sense and yield model"""

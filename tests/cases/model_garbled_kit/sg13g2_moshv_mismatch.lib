@@ -1,0 +1,2 @@
+* deliberately garbled: no coefficients
+.param nothing = 1
