@@ -2,18 +2,21 @@ spillway-guard power-on reset
 .include blocks/supervisor.spice
 
 .param tramp=1m
-
-* Integrate by backward Euler here (gear of order 1), against gear 2 in the configuration: with the
-* whole supervisor, gear 2 at reltol 1e-3 stopped about half of these runs with 'timestep too small'
-* as Newton's iterate ran away on por_logic's stack nodes, where the kit's MOS model returns NaN
-* (design notes, Tools). Backward Euler finished every run; its error tolerance is 20 times the
-* default, which halves the time and moved the reset delay by at most 2.4 us (ss_cold, 1 ms ramp)
-* against the default.
-.option maxord=1 trtol=20
 .param vhigh=3.3
 
-* supply: slow rise through the rising threshold, power down, then a 0 to 3.3 V ramp of tramp
-Vsupply supply 0 pwl(0 0 20u 2.85 100u 2.85 250u 3.15 270u 3.15 370u 0 400u 0 {400u + tramp} {vhigh})
+* supply phases
+* Hold 320 us after the ramp, so that the release comes first and the DAC reference has settled
+* (230 us at ss_cold) before the dip.
+.param dip={tramp + 320u}
+* Dip to 2.7 V, below every falling threshold, so that RESET_N asserts and the rising tap is in force.
+.param low=2.7
+* Cross 2.84 to 3.08 V at 0.5 mV/us to read the rising threshold; BOR lags it by about 3 mV there
+* (tt: 1.3 mV at 0.25 mV/us, 6 mV at 1 mV/us), about 1 us of the 1 ms ramp.
+.param window=480u
+
+* supply: a 0 to 3.3 V ramp of tramp, then a dip and a slow rise through the rising threshold
+Vsupply supply 0 pwl(0 0 {tramp} {vhigh} {dip} {vhigh} {dip + 20u} {low} {dip + 40u} {low}
++ {dip + 50u} 2.84 {dip + 50u + window} 3.08)
 Rsupply supply vdd 0.1
 Vlogic vddd 0 {vddd}
 
@@ -29,8 +32,8 @@ Bload vdd reset_n i=10u*tanh((v(vdd) - v(reset_n))/0.05)
 Xdut vdd 0 ib_sns reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 + vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l supervisor
 
-* Print every 2 us: the ramps' corners and the logic edges set the finer steps.
-.tran 2u {800u + tramp}
+* Print every 5 us: the ramps' corners and the logic edges set the finer steps.
+.tran 5u {dip + 50u + window}
 .control
 save v(vdd) v(reset_n) v(bor)
 run

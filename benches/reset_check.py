@@ -5,44 +5,78 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from spillway import measure  # noqa: E402
 from spillway.measure import MeasureError  # noqa: E402
 from spillway.waveform import read_table  # noqa: E402
 
-# Phase times of the deck's supply, in seconds
-SLOW_RAMP = 100e-6
-POWER_DOWN = 270e-6
-RAMP_START = 400e-6
+# RESET_N is specified low from this VDD on
 VALID_FROM = 1.2
+# BOR and RESET_N edges are read at this level
+LOGIC_LEVEL = 1.45
+# The dip starts once VDD falls this far below its level after the first ramp
+DIP_DEPTH = 0.1
+# The slow rise starts once VDD is this far above the bottom of the dip
+RISE_MARGIN = 0.05
+# The rising threshold must lie inside the deck's slow window
+WINDOW = (2.84, 3.08)
+
+
+def measure_reset(time, vdd, reset_n, bor):
+    """Return the rising threshold, release delay and RESET_N level of one record.
+
+    The record holds a 0 to VDD ramp, the release, a dip below the falling threshold and a
+    slow rise through the rising threshold, which is read there with the DAC reference settled.
+    The delay runs from the first ramp's crossing of that threshold to the release.
+    """
+    time, (vdd, reset_n, bor) = measure._check(time, vdd, reset_n, bor)
+
+    # Time the release on the first ramp
+    released = measure.first_crossing(time, reset_n, LOGIC_LEVEL, "rise")
+    vhigh = float(vdd.max())
+
+    # Find the dip after the release and the start of the slow rise from its bottom
+    dip = measure.first_crossing(time, vdd, vhigh - DIP_DEPTH, "fall", released)
+    lowest = float(vdd[time >= dip].min())
+    rising = measure.first_crossing(time, vdd, lowest + RISE_MARGIN, "rise", dip)
+    if measure.value_at(time, reset_n, rising) > LOGIC_LEVEL:
+        raise MeasureError("RESET_N did not assert in the dip")
+    if measure.value_at(time, bor, rising) < LOGIC_LEVEL:
+        raise MeasureError("BOR was not high at the bottom of the dip")
+
+    # Read the rising threshold on the slow rise
+    crossed_slow = measure.first_crossing(time, bor, LOGIC_LEVEL, "fall", rising)
+    vth_rise = measure.value_at(time, vdd, crossed_slow)
+    if not WINDOW[0] < vth_rise < WINDOW[1]:
+        raise MeasureError(f"BOR fell at {vth_rise:.3f} V, outside the slow window")
+
+    # Time the first ramp's crossing of that threshold
+    crossed = measure.first_crossing(time, vdd, vth_rise, "rise")
+    if crossed > released:
+        raise MeasureError("RESET_N was released before VDD reached the rising threshold")
+
+    # Take the highest RESET_N from VDD of 1.2 V until release
+    valid = measure.first_crossing(time, vdd, VALID_FROM, "rise")
+    level = measure.window(time, reset_n, valid, released - 2e-6).max()
+    return {"vth_rise_v": vth_rise, "crossed_s": crossed, "released_s": released,
+            "delay_us": (released - crossed) * 1e6, "vol_v": float(level)}
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     wave = read_table(folder / "reset.txt", ["time", "v(vdd)", "v(reset_n)", "v(bor)"])
-    time, vdd, reset_n, bor = wave["time"], wave["v(vdd)"], wave["v(reset_n)"], wave["v(bor)"]
+    result = measure_reset(wave["time"], wave["v(vdd)"], wave["v(reset_n)"], wave["v(bor)"])
 
-    # Find the rising threshold on the slow ramp
-    vth_rise = measure.threshold_from_ramp(time, vdd, bor, 1.45, "fall", SLOW_RAMP)
-    if measure.first_crossing(time, bor, 1.45, "fall", SLOW_RAMP) > POWER_DOWN:
-        raise MeasureError("BOR did not fall on the slow ramp")
-    print(f"reset: rising threshold {vth_rise:.4f} V on the slow ramp", file=sys.stderr)
-    print(f"vth_rise_v = {vth_rise:.4f}")
-
-    # Time the release on the fast ramp
-    crossed = measure.first_crossing(time, vdd, vth_rise, "rise", RAMP_START)
-    vhigh = vdd[-1]
-    released = measure.first_crossing(time, reset_n, vhigh / 2, "rise", RAMP_START)
-    delay = released - crossed
-    print(f"reset: VDD crossed it at {crossed * 1e6:.1f} us, RESET_N released at {released * 1e6:.1f} us",
-          file=sys.stderr)
-    print(f"delay_us = {delay * 1e6:.2f}")
-
-    # Take the highest RESET_N from VDD of 1.2 V until release
-    valid = measure.first_crossing(time, vdd, VALID_FROM, "rise", RAMP_START)
-    levels = measure.window(time, reset_n, valid, released - 2e-6)
-    print(f"vol_v = {levels.max():.5f}")
+    # Report the phases, then the figures
+    print(f"reset: rising threshold {result['vth_rise_v']:.4f} V on the slow rise", file=sys.stderr)
+    print(f"reset: VDD crossed it at {result['crossed_s'] * 1e6:.1f} us, "
+          f"RESET_N released at {result['released_s'] * 1e6:.1f} us", file=sys.stderr)
+    print(f"vth_rise_v = {result['vth_rise_v']:.4f}")
+    print(f"delay_us = {result['delay_us']:.2f}")
+    print(f"vol_v = {result['vol_v']:.5f}")
     return 0
 
 
