@@ -1,10 +1,6 @@
 spillway-guard quiescent current
 .include blocks/spillway.spice
 
-* Solve to reltol 1e-4 against the configuration's 1e-3: at 1e-3 this run stopped with 'timestep
-* too small' 41 us in, as the bandgap settled (design notes, bandgap).
-.option reltol=1e-4
-
 * supply and logic supply
 Vsupply vdd 0 pwl(0 0 20u {vdd})
 Vlogic vddd 0 {vddd}

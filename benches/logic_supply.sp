@@ -3,12 +3,6 @@ spillway-guard brown-out with the logic supply absent
 
 .param vtop={max(vdd, 3.3)}
 
-* Solve to reltol 1e-4 here, against 1e-3 in the configuration: with the whole supervisor at 1e-3,
-* about half of these runs stopped with 'timestep too small' at the bandgap's HBT units, whatever
-* abstol, gmin or rshunt; backward Euler finished them but took twice as long as this (design notes,
-* bandgap).
-.option reltol=1e-4
-
 * supply: power-up and a dip through the falling threshold with VDDD at 0 V, recovery,
 * VDDD up at 850 us, then the same dip again
 Vsupply supply 0 pwl(0 0 20u {vtop} 330u {vtop} 340u 2.96 520u 2.78 540u 2.78 560u {vtop}

@@ -136,8 +136,9 @@ XM9 IB_DAC gate_p VDD VDD sg13_hv_pmos w=0.5u l=68u
 * source follower copies VBE onto an 11 MOhm resistor
 XM6 delay_p gate_n delay_s VSS sg13_hv_nmos w=4u l=4u
 XR4 delay_s VSS VSS rhigh w=0.5u l=3710u
-XM10 delay_p delay_p VDD VDD sg13_hv_pmos w=2u l=8u
-XM11 IB_DLY delay_p VDD VDD sg13_hv_pmos w=2u l=8u
+* 67 um2 each for about 1.2% sigma between them (ss_cold), near the W/L that XM14, XM23 and XM26 copy
+XM10 delay_p delay_p VDD VDD sg13_hv_pmos w=4.2u l=16u
+XM11 IB_DLY delay_p VDD VDD sg13_hv_pmos w=4.2u l=16u
 
 * start-up current
 * A long PMOS with a grounded gate gives about 0.5 uA at tt (the macro's supply current rose 0.61 uA
@@ -201,6 +202,11 @@ XM17 ready_n ready_delay VDD VDD sg13_hv_pmos w=0.5u l=4u
 XM18 ready_n ready_delay VSS VSS sg13_hv_nmos w=0.5u l=4u
 XM19 READY ready_n VDD VDD sg13_hv_pmos w=1u l=0.45u
 XM20 READY ready_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* weak feedback for hysteresis
+* READY holds ready_n where it is, so the slowly charged delay node must overcome a 0.5 by 20 um
+* device before the buffer flips, and it flips once with no dwell near its threshold.
+XM29 ready_n READY VDD VDD sg13_hv_pmos w=0.5u l=20u
+XM30 ready_n READY VSS VSS sg13_hv_nmos w=0.5u l=20u
 
 * wire loads
 XCW1 gate_p VSS cparasitic c=10f

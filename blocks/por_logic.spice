@@ -35,15 +35,23 @@ XM11 ready_n READY VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * start gate
 * START = NOT (supply_low OR ready_n OR BELOW OR HOLD)
-* The detector input sits next to the output so that the stack nodes stay at VDD before it trips.
-XM12 start_1 ready_n VDD VDD sg13_hv_pmos w=2u l=0.45u
+* READY comes last at power-up, so its device sits next to the output and the stack above it is
+* at VDD before READY rises.
+XM12 start_1 HOLD VDD VDD sg13_hv_pmos w=2u l=0.45u
 XM13 start_2 BELOW start_1 VDD sg13_hv_pmos w=2u l=0.45u
-XM14 start_3 HOLD start_2 VDD sg13_hv_pmos w=2u l=0.45u
-XM15 start_int supply_low start_3 VDD sg13_hv_pmos w=2u l=0.45u
+XM14 start_3 supply_low start_2 VDD sg13_hv_pmos w=2u l=0.45u
+XM15 start_int ready_n start_3 VDD sg13_hv_pmos w=2u l=0.45u
 XM16 start_int supply_low VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM17 start_int ready_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM18 start_int BELOW VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM19 start_int HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* start stack keepers
+* A quarter of the divider current holds each stack node at VDD whatever the inputs, so no node
+* floats between two off devices and then meets a turning-on device from one side.
+XM44 start_1 divider_top VDD VDD sg13_hv_pmos w=0.5u l=4u
+XM45 start_2 divider_top VDD VDD sg13_hv_pmos w=0.5u l=4u
+XM46 start_3 divider_top VDD VDD sg13_hv_pmos w=0.5u l=4u
 
 * start buffer
 XM20 start_n start_int VDD VDD sg13_hv_pmos w=1u l=0.45u
@@ -69,12 +77,17 @@ XM31 RSTN release_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * brown-out gate
 * bor_n = NOT (supply_low OR ready_n OR BELOW)
-XM32 bor_1 ready_n VDD VDD sg13_hv_pmos w=2u l=0.45u
-XM33 bor_2 BELOW bor_1 VDD sg13_hv_pmos w=2u l=0.45u
-XM34 bor_n supply_low bor_2 VDD sg13_hv_pmos w=2u l=0.45u
+* READY's device sits next to the output, as in the start gate.
+XM32 bor_1 BELOW VDD VDD sg13_hv_pmos w=2u l=0.45u
+XM33 bor_2 supply_low bor_1 VDD sg13_hv_pmos w=2u l=0.45u
+XM34 bor_n ready_n bor_2 VDD sg13_hv_pmos w=2u l=0.45u
 XM35 bor_n supply_low VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM36 bor_n ready_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM37 bor_n BELOW VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* brown-out stack keepers
+XM47 bor_1 divider_top VDD VDD sg13_hv_pmos w=0.5u l=4u
+XM48 bor_2 divider_top VDD VDD sg13_hv_pmos w=0.5u l=4u
 
 * brown-out driver
 * The PMOS asserts BOR from a low bor_n, on by default at low VDD.

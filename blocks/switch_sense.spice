@@ -156,10 +156,14 @@ XCW4 EN VSS cparasitic c=5f
 
 * bias input
 * 200 nA from IB, dumped to VSS while the switch is off
+* The discharge devices are long, so that the bias lines fall over about a microsecond when EN
+* falls. Discharged in nanoseconds, bias_n and bias_p kicked the small drains of the devices they
+* bias 0.4 V below VSS and 0.1 V above VDD through their overlap, and ngspice stopped there with
+* 'timestep too small' (power_up bench, ff_hot, EN falling under 60 mA).
 XMB1 IB enable bias_n VSS sg13_hv_nmos w=2u l=0.5u
 XMB2 bias_n bias_n VSS VSS sg13_hv_nmos w=4u l=20u
-XMB3 IB enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u
-XMB9 bias_n enable_bar VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMB3 IB enable_bar VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMB9 bias_n enable_bar VSS VSS sg13_hv_nmos w=0.5u l=10u
 XCW5 bias_n VSS cparasitic c=10f
 
 * fold source bias
@@ -167,7 +171,7 @@ XCW5 bias_n VSS cparasitic c=10f
 XMB4 bias_p bias_p VDD VDD sg13_hv_pmos w=10u l=40u
 XRB1 bias_p cascode_p VSS rhigh w=1u l=680u
 XMB5 cascode_p bias_n VSS VSS sg13_hv_nmos w=4u l=20u
-XMB6 bias_p enable VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMB6 bias_p enable VDD VDD sg13_hv_pmos w=0.5u l=10u
 XCW6 bias_p VSS cparasitic c=10f
 XCW7 cascode_p VSS cparasitic c=10f
 
