@@ -20,16 +20,24 @@ MIDSCALE = 32
 
 # Supply corners of the ramps: (time in us, VDD)
 # The supply holds 3.2 V for 230 us, until the DAC reference has settled at every corner, then falls
-# 250 mV in 15 us to the top of the first window, so that a fast fall shows any false BELOW pulse.
-# Each trimmed threshold is then crossed at 0.2 mV/us within 50 to 60 mV of where it is expected.
-# The untrimmed one, at the trim temperature only, is crossed at 0.6 mV/us within 60 mV of where
-# the found code puts it, and the sweep then goes on faster to -10% of the target.
+# 250 mV in 15 us, so that a fast fall shows any false BELOW pulse. The search leaves the trimmed
+# threshold within half an LSB of the target at 27 C, so each trimmed threshold is crossed at
+# 0.2 mV/us inside a window of 35 mV either side of where it is expected. That is wider than its
+# drift with temperature and mismatch, which kept every trimmed threshold of the last clean-clone
+# CI run within 26 mV of the target. The untrimmed one, at the trim temperature only, is crossed at
+# 0.6 mV/us within 60 mV of where the found code puts it, and the sweep then goes on faster to -10%
+# of the target.
 FAST_FALL = 250
 FALL = FAST_FALL + 25
-RISE = FAST_FALL + 570
-FALLING = [(0, 0), (20, 3.2), (FAST_FALL, 3.2), (FAST_FALL + 15, 2.95), (FAST_FALL + 515, 2.85),
-           (FAST_FALL + 530, 2.75)]
-RISING = [(RISE, 2.75), (RISE + 15, 2.92), (RISE + 565, 3.03), (RISE + 580, 3.2)]
+FALL_WINDOW = (2.935, 2.865)
+RISE_WINDOW = (2.935, 3.025)
+SLOW_RATE = 0.2e-3
+FALL_END = FALL + round((FALL_WINDOW[0] - FALL_WINDOW[1]) / SLOW_RATE)
+RISE = FALL_END + 55
+RISE_END = RISE + 15 + round((RISE_WINDOW[1] - RISE_WINDOW[0]) / SLOW_RATE)
+FALLING = [(0, 0), (20, 3.2), (FAST_FALL, 3.2), (FAST_FALL + 15, 2.95), (FALL, FALL_WINDOW[0]),
+           (FALL_END, FALL_WINDOW[1]), (FALL_END + 15, 2.75)]
+RISING = [(RISE, 2.75), (RISE + 15, RISE_WINDOW[0]), (RISE_END, RISE_WINDOW[1]), (RISE_END + 15, 3.2)]
 UNTRIMMED_WINDOW = 0.06
 
 BENCH = """
@@ -63,16 +71,9 @@ def step(start_us, before, after):
     return f"pwl(0 {before} {start_us}u {before} {start_us + 0.01}u {after})"
 
 
-def deck(header, netlist, temp, supply, drivers, control, tight=True):
-    """Return one deck at temp with the given supply and input drivers, solved to reltol 1e-4 when tight."""
+def deck(header, netlist, temp, supply, drivers, control):
+    """Return one deck at temp with the given supply and input drivers."""
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
-
-    # Solve the ramps to reltol 1e-4 against the configuration's 1e-3: at 1e-3, 2 of 35 dies stopped
-    # with 'timestep too small' at the bandgap's HBT units during a ramp's power-up (design notes,
-    # bandgap). The search stays at 1e-3: none of 35 searches at 1e-3 with this bandgap stopped, nor
-    # any of 210 with its earlier start-ups.
-    if tight:
-        header += "\n.option reltol=1e-4\n"
     body = BENCH.replace("{supply}", supply).replace("{drivers}", drivers)
     return f"trim bench at {temp} C\n{header}\n{netlist}\n{body}\n.control\n{control}\n.endc\n.end\n"
 
@@ -132,7 +133,7 @@ def search(header, netlist, folder):
                f"tran 2u {SEARCH_END}u\n"
                f"meas tran done_end find v(done) at={moment}u\n"
                + "".join(f"meas tran code{bit}_end find v(code{bit}) at={moment}u\n" for bit in range(6)))
-    output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, control, tight=False), folder, "search")
+    output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, control), folder, "search")
     values = spice.figures(output)
     if values["done_end"] < 0.5:
         raise measure.MeasureError(f"the search had not finished at {SEARCH_END} us")
@@ -150,6 +151,12 @@ def untrimmed_supply(start, code):
             (slow_end + 100, round(0.9 * TARGET, 4))]
 
 
+def inside(threshold, window, name):
+    """Raise unless a threshold lies inside the slow window that crossed it."""
+    if not min(window) < threshold < max(window):
+        raise measure.MeasureError(f"{name} threshold {threshold:.4f} V lies outside its window {window}")
+
+
 def ramps(header, netlist, folder, temp, code, rising=True, untrimmed=False):
     """Return the falling threshold, the rising one when asked, the false BELOW pulses on the fast fall and
     the falling threshold at mid-scale when asked."""
@@ -159,7 +166,7 @@ def ramps(header, netlist, folder, temp, code, rising=True, untrimmed=False):
         corners += untrimmed_supply(untrimmed_start, code)
     supply = "pwl(" + " ".join(f"{moment}u {level}" for moment, level in corners) + ")"
     drivers = (code_drivers(code, MIDSCALE, untrimmed_start + 20)
-               + driver("rstn", f"pwl(0 1 {FAST_FALL + 540}u 1 {FAST_FALL + 540.01}u 0 "
+               + driver("rstn", f"pwl(0 1 {FALL_END + 25}u 1 {FALL_END + 25.01}u 0 "
                                 f"{untrimmed_start + 20}u 0 {untrimmed_start + 20.01}u 1)")
                + driver("hold", "dc 0"))
     control = (f"save v(vdd) v(below)\ntran 2u {corners[-1][0]}u\n"
@@ -176,6 +183,9 @@ def ramps(header, netlist, folder, temp, code, rising=True, untrimmed=False):
                                    below[(time >= FAST_FALL * 1e-6) & (time <= FALL * 1e-6)], level, "rise"))
     fall = measure.threshold_from_ramp(time, vdd, below, level, "rise", FALL * 1e-6)
     rise = measure.threshold_from_ramp(time, vdd, below, level, "fall", RISE * 1e-6) if rising else None
+    inside(fall, FALL_WINDOW, "falling")
+    if rising:
+        inside(rise, RISE_WINDOW, "rising")
     mid = (measure.threshold_from_ramp(time, vdd, below, level, "rise", (untrimmed_start + 80) * 1e-6)
            if untrimmed else None)
     return fall, rise, pulses, mid
