@@ -49,6 +49,18 @@ def expected_threshold(code):
     return 2.90 * (1 + OFFSET) + (32 - dac) * LSB
 
 
+def pins(code):
+    """Return the lines that burn code into the fuses and hold TRIM and the trim logic's outputs low."""
+    # Drive each fuse at VDD level through 10 kOhm
+    lines = []
+    for bit in range(6):
+        level = "v(vdd)" if code >> bit & 1 else "0"
+        lines.append(f"Bfuse{bit} fuse_source{bit} 0 v={level}")
+        lines.append(f"Rfuse{bit} fuse_source{bit} fuse{bit} 10k")
+        lines.append(f"Rcode{bit} code{bit} 0 10k")
+    return lines + ["Rtrim trim 0 10k", "Rhold hold_l 0 10k", "Cbelow below_l 0 10f", "Ctrim trim_l 0 10f"]
+
+
 def deck(code, header, netlist, whole):
     """Return the deck of one fuse code on signoff's header and cells."""
     # Fall fast to just above the expected threshold, then at 1 mV/us through it
@@ -61,13 +73,7 @@ def deck(code, header, netlist, whole):
     lines.append("Rsupply supply vdd 0.1")
     lines.append("Vlogic vddd 0 {vddd}")
 
-    # Drive each fuse at VDD level through 10 kOhm, TRIM and the logic outputs low
-    for bit in range(6):
-        level = "v(vdd)" if code >> bit & 1 else "0"
-        lines.append(f"Bfuse{bit} fuse_source{bit} 0 v={level}")
-        lines.append(f"Rfuse{bit} fuse_source{bit} fuse{bit} 10k")
-        lines.append(f"Rcode{bit} code{bit} 0 10k")
-    lines += ["Rtrim trim 0 10k", "Rhold hold_l 0 10k", "Cbelow below_l 0 10f", "Ctrim trim_l 0 10f"]
+    lines += pins(code)
     lines.append((WHOLE if whole else SUPERVISOR).format(root=ROOT))
     lines += ["Creset reset_n 0 1p", "Cbor bor 0 1p"]
     lines += [".control", "save v(vdd) v(bor) v(reset_n)", f"tran 5u {span * 1e6:.1f}u",
