@@ -566,6 +566,63 @@ Each block's shortest bench was run once, outside CI, at six crossings of the sp
 
 The reset delay comes closest to its limit: 259 us at x_ff_wcs_cold against 300 us. The whole-circuit reset row is not run at the crossings.
 
+Model
+-----
+
+The Python model (``model/``) predicts the trimmed falling threshold of a die from the equation
+
+.. math::
+
+   V_{fall}(code, T) = \frac{V_{BG}(T) + V_{os}(T) - \sum_k b_k(code)\, w_k\, I_{LSB}(T)\, R_{par}(T)}{k_F}
+
+where b_k is bit k of the DAC code, w_k its weight in LSBs, I_LSB the mean unit current and R_par the resistance that the DAC current sees at the falling tap. The rising threshold is the same form at the rising tap (k_R, and the DAC's share there). The ``model`` bench (``benches/model.py``) fits every parameter at each corner from block runs of that corner, in the same netlists as the sign-off benches (bandgap and switch_sense schematic, bor_core extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Block run
+   * - VBG, IB_DAC, IB_CMP at -20, 27, 85 C
+     - bandgap at its working point, from a nodeset taken at the end of an 80 us power-up and checked against it
+   * - Sensitivity of VBG and IB_DAC to each device group
+     - one DC sweep of switched B-sources on the bandgap, one group per point (ngspice's ``.sens`` stops on the kit's compiled devices)
+   * - k_F, k_R, R_par, each bit's current
+     - extracted core driven by that VBG and those bias currents, a 40 us transient stepping the code from 0 to full scale
+   * - Comparator offset at each temperature
+     - DC sweep of VDD through the trip at code 0
+   * - Switch on-resistance, systematic sense error at 15 and 60 mA, ISENSE sensitivity to each MOS group
+     - switch_sense with its bandgap; a load sweep gives the drop detector's release
+   * - Threshold noise
+     - ``.noise`` of the bandgap and of the core at its trip point, referred to VDD and integrated from 100 Hz through the comparator's own response. This is an estimate from ``.noise``, because ngspice has no periodic noise. The bench checks that the rhigh resistors make noise (the bandgap's R1 gives up to 49% of VBG's noise density).
+
+Mismatch is drawn from the kit's own coefficients (its mismatch library: hv NMOS 7 mV um and 0.5% um, hv PMOS 4.5 mV um and 0.4% um, 3 nm per instance in width and length, rhigh 5% um, npn13G2 10% of area per instance), each draw turned into an equivalent voltage on its device and moved to the threshold by the slopes above. Every draw is shared by the three temperatures of a die. The bench draws 10,000 dies with a fixed seed, trims each at 27 C as the trim logic does (VDD forced to 2.90 V less half an LSB, MSB first, each decision the majority of three comparisons with the estimated noise), and prints the spare codes (``spare_lsb``), the share of dies within 2% at -20, 27 and 85 C (``yield_pct``), the noise, and the sense error at 15 and 60 mA with its three sigma. It then simulates the nominal die in transistors at the code that the model's search gives it, with the trim bench's 0.2 mV/us ramps at -20, 27 and 85 C, and prints the largest difference (``error_mv``). It writes its curves to ``model.json`` in its run folder for the datasheet.
+
+Untrimmed spread at tt, mid-scale code: the model gives a mean of -0.87% and a three sigma of 2.21% (-3.08% to +1.34%) over 10,000 dies; the 30-seed transistor run of the untrimmed_mismatch row in the clean-clone CI run of 2b2e072 gave -3.40% to +1.31% (mean -1.05%, three sigma 2.35%). The three-sigma values agree within the sampling error of a 30-die standard deviation (about 13%). The means differ by 0.17%, about the comparator's lag on that row's 0.6 mV/us ramp. The largest contributors are the ten 1x HBT units (13.6 mV sigma at VDD), then XM4, XM5 and XM2 of the bandgap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``.sens`` stopped with "node allocation in DEVsetup() during sensitivity analysis" (bandgap, tt).
+     - ngspice's sensitivity analysis does not serve the kit's compiled devices.
+     - Sensitivities come from one DC sweep of switched B-sources, one device group per point.
+   * - The DC operating point of bandgap and core together landed at VBG 1.474 V after about 18 s of gmin stepping (tt).
+     - A self-biased core has more than one DC solution, and gmin stepping found a wrong one.
+     - The blocks run separately, and the bandgap's operating point starts from a nodeset taken at the end of a power-up transient.
+   * - DC runs of the extracted core met singular matrices at the rhigh units' inner nodes; switching every bit at once failed at -20 C (tt), half-bit steps took up to 330 CPU-seconds.
+     - Newton from a far starting point on a string of 120 nodes fed by nanoamps.
+     - The code step is a 40 us transient from the code-0 operating point, and the trip sweep runs at code 0.
+   * - No noise contribution per device.
+     - ngspice gives them only with ``pts_per_summary`` and a save list hides them.
+     - The ``.noise`` runs come first, before any save, with one point per summary.
+   * - The model sits above the transistors by 4.5 to 6.5 mV at every corner.
+     - The model is static, as the trim search is, while the transistor check ramps at 0.2 mV/us and the comparator (4 to 6 kHz) lags the ramp by a few millivolts. For the same reason the model's hysteresis is 69.1 mV (static) against 78.3 mV from the trim bench's two ramps.
+     - None needed: within the 10 mV of the model_agreement row at every corner.
+
 Benches
 -------
 
