@@ -116,4 +116,12 @@ XCW16 bor_2 VSS cparasitic c=1f
 XCW17 release_mid VSS cparasitic c=1f
 XCW3 release_n VSS cparasitic c=5f
 XCW4 RSTN VSS cparasitic c=5f
+* output filters
+* 100 fF on each gate output that drives RESET_N or BOR. Without them, BELOW hovering at the falling
+* threshold while the tap switched pulsed RESET_N to VDD for about 1 ns six times (reset bench, tt),
+* and edges landing inside a long time step carried Newton's iterate to tens of volts on these
+* outputs, where the kit's MOS model returns NaN (design notes, Tools).
+XCF1 start_int VSS cap_cmim w=8u l=8u
+XCF2 bor_n VSS cap_cmim w=8u l=8u
+XCF3 release_n VSS cap_cmim w=8u l=8u
 .ends por_logic
