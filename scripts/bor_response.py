@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from fuse_sweep import SUPERVISOR, expected_threshold, pins  # noqa: E402
+from fuse_sweep import SUPERVISOR, expected_threshold, pins, write_record  # noqa: E402
 from spillway import measure  # noqa: E402
 from spillway.spice import write_spiceinit  # noqa: E402
 
@@ -145,14 +145,7 @@ def main():
             print(f"dip_{overdrive}mv_us = {asserting:g}")
             lines.append(f"{name} {overdrive} {quiet:g} {asserting:g} {delay:.2f}")
 
-    text = "\n".join(lines) + "\n"
-    if args.out:
-        out = pathlib.Path(args.out.replace("{corner}", name))
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
-        print(f"bor_response: wrote {out}", file=sys.stderr, flush=True)
-    else:
-        print(text, file=sys.stderr)
+    write_record(lines, args.out, name, "bor_response")
     return 0
 
 

@@ -38,7 +38,7 @@ CHARACTERISTICS = [
     ("RESET_N low level", "sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps",
      ["reset_low"], "V", EXTRACTED, "first"),
     ("Reset delay after the rising threshold", "0 to 3.3 V ramps of 10 us and 1 ms, every corner; "
-     "mismatch dies at ss_cold, 10 us ramp", ["reset_delay", "reset_delay_mismatch"], "us", EXTRACTED, "first"),
+     "mismatch dies at ss_hot, 10 us ramp", ["reset_delay", "reset_delay_mismatch"], "us", EXTRACTED, "first"),
     ("Sense current error against I_load/100", "60 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die",
      ["sense_ratio", "sense_ratio_mismatch"], "%", SCHEMATIC, "first"),
     ("Sense current error against I_load/100", "15 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die",
@@ -52,14 +52,25 @@ CHARACTERISTICS = [
     ("Peak gain of the bandgap loop", "every corner", ["bandgap_loop_peak"], "dB", SCHEMATIC, "first"),
     ("Trim code range left at the tighter end", "10,000 model dies a corner", ["trim_coverage"], "LSB", MODEL,
      "first"),
-    ("Trimmed dies within 2% of 2.90 V at -20, 27 and 85 C", "10,000 model dies a corner", ["model_yield"], "%",
+    ("Trimmed dies within 2% of 2.90 V at -20, 27 and 85 C", "10,000 model dies a corner", ["trimmed_yield"], "%",
      MODEL, "first"),
+    ("Untrimmed falling threshold, mean error against 2.90 V", "fuse code 0, 27 C, 10,000 model dies a corner",
+     ["model:untrimmed_mean_pct"], "%", MODEL, "first"),
+    ("Untrimmed falling threshold, three sigma", "fuse code 0, 27 C, 10,000 model dies a corner",
+     ["model:untrimmed_3sigma_pct"], "%", MODEL, "first"),
+    ("Trim step (LSB) at VDD", "27 C", ["model:lsb_mv"], "mV", MODEL, "first"),
     ("Threshold noise referred to VDD", "estimate from .noise over the comparator's bandwidth",
-     ["model_noise"], "mV rms", MODEL, "first"),
+     ["model:noise_mv_rms"], "mV rms", MODEL, "first"),
+    ("Sense error at 60 mA, three sigma of mismatch", "model, every corner", ["model:sense_3sigma_60ma_pct"], "%",
+     MODEL, "first"),
+    ("Drop detector release", "switch drop at which ISENSE turns on", ["model:detector_mv"], "mV", MODEL,
+     "first"),
     ("Model against transistors, trimmed falling threshold", "same code, -20, 27 and 85 C", ["model_agreement"],
      "mV", MODEL, "first"),
-    ("Trim logic setup and hold slack", "slow and fast standard-cell corners, 5% derate, 1 MHz",
-     ["logic_setup_slack", "logic_hold_slack"], "ns", "OpenROAD flow", "first"),
+    ("Trim logic setup slack", "slow and fast standard-cell corners, 5% derate, 1 MHz", ["logic_setup_slack"], "ns",
+     "OpenROAD flow", "first"),
+    ("Trim logic hold slack", "slow and fast standard-cell corners, 5% derate", ["logic_hold_slack"], "ns",
+     "OpenROAD flow", "first"),
 ]
 
 
@@ -96,11 +107,26 @@ def number(value):
     return "-" if value is None else f"{value:.4g}"
 
 
-def characteristics_table(values):
+def model_entries(model, name):
+    """Return a figure that the model bench printed, at each corner, as values.csv entries."""
+    entries = []
+    for corner in CORNERS:
+        figures = model["corners"][corner].get("figures", {})
+        if name in figures:
+            entries.append((corner, figures[name], "", MODEL))
+    return entries
+
+
+def characteristics_table(values, model):
     """Return the electrical characteristics as Markdown table lines."""
     lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
     for parameter, conditions, rows, unit, source, rule in CHARACTERISTICS:
-        entries = [entry for row in rows for entry in values.get(row, [])]
+        entries = []
+        for row in rows:
+            if row.startswith("model:"):
+                entries += model_entries(model, row.split(":", 1)[1])
+            else:
+                entries += values.get(row, [])
         if not entries:
             lines.append(f"| {parameter} | {conditions} | - | - | - | {unit} | not measured in this run |")
             continue
@@ -126,6 +152,15 @@ def record(run, name):
         if not source.exists():
             raise SystemExit(f"datasheet: {source} is missing")
         model["corners"][corner] = json.loads(source.read_text())
+        figures = {}
+        for line in (source.parent / "command.log").read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals and name.isidentifier():
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    continue
+        model["corners"][corner]["figures"] = figures
     (RECORD / "model.json").write_text(json.dumps(model, indent=1) + "\n")
     print(f"datasheet: recorded the model's output at {len(CORNERS)} corners", file=sys.stderr)
 
@@ -410,9 +445,10 @@ def write(folder):
         "",
         "Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at 3.6 V, each at -20 and "
         "85 C, with the passives at their matching extremes) and the fixed-seed mismatch dies where the row has "
-        f"them. Typ is the tt value (at 27 C, or the mean of the mismatch dies). Source: {run}.",
+        f"them; a mismatch row judged at three sigma enters as its mean less and plus three sigma. Typ is the tt "
+        f"value (at 27 C, or the mean of the mismatch dies). Source: {run}.",
         "",
-        *characteristics_table(values),
+        *characteristics_table(values, model),
         "",
         "## Typical characteristics",
         "",

@@ -125,6 +125,18 @@ def evaluate(code, folder, log, returncode, cpu):
     return code, measure.value_at(t, vdd, edge), "", cpu
 
 
+def write_record(lines, out, corner, tag):
+    """Write a sweep's record lines to out, with {corner} replaced, or to standard error without out."""
+    text = "\n".join(lines) + "\n"
+    if not out:
+        print(text, file=sys.stderr)
+        return
+    path = pathlib.Path(out.replace("{corner}", corner))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"{tag}: wrote {path}", file=sys.stderr, flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", default="0-63", help="codes, for example 0-63 or 2,36,40")
@@ -193,14 +205,7 @@ def main():
         print(f"step_max_mv = {steps.max():.4f}")
         print(f"inl_mv = {np.abs(inl).max():.4f}")
 
-    text = "\n".join(lines) + "\n"
-    if args.out:
-        out = pathlib.Path(args.out.replace("{corner}", name))
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
-        print(f"fuse_sweep: wrote {out}", file=sys.stderr, flush=True)
-    else:
-        print(text, file=sys.stderr)
+    write_record(lines, args.out, name, "fuse_sweep")
     print(f"codes_without_threshold = {failures}")
     return 1 if failures else 0
 
