@@ -357,9 +357,11 @@ def sense_runs(header, netlist, folder, supply):
     for load in reversed(SENSE_LOADS):
         control += [f"alter Iload dc={load:g}", "alter Vsweep dc=0", f"dc Vsweep 0 {points} 1",
                     f"wrdata sense_{round(load * 1e3)}ma.txt {' '.join(saves)}"]
+    # Sweep the load down from the released side: upward, Newton failed at the detector's trip (tt, 6 mA,
+    # reltol 2e-4)
     low, high, step = DETECTOR_SWEEP
     control += ["save i(Vpin) v(vdd) v(vout)", "alter Vsweep dc=0",
-                f"dc Iload {low:g} {high:g} {step:g}", "wrdata sense_detector.txt i(Vpin) v(vdd) v(vout)"]
+                f"dc Iload {high:g} {low:g} {-step:g}", "wrdata sense_detector.txt i(Vpin) v(vdd) v(vout)"]
     spice.run(deck("sense block", header, perturbed, main, "\n".join(control)), folder, "sense")
 
     # Read each load

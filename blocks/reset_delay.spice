@@ -52,6 +52,11 @@ XM16 done_n trip VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM17 DONE done_n VDD VDD sg13_hv_pmos w=1u l=0.45u
 XM18 DONE done_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
+* output filter
+* 100 fF on done_n. Without it the trip's snap carried Newton's iterate to -40 V there as a delay
+* restarted, and ngspice stopped (reset bench, tt, 10 us ramp, reltol 2e-4).
+XCF1 done_n VSS cap_cmim w=8u l=8u
+
 * wire loads
 XCW1 ramp VSS cparasitic c=5f
 XCW2 trip_n VSS cparasitic c=5f

@@ -313,6 +313,10 @@ XCW28 detect_charge VSS cparasitic c=5f
 XMD14 detect_low bias_p VDD VDD sg13_hv_pmos w=1.8u l=40u
 XMD15 detect_low detect_n VSS VSS sg13_hv_nmos w=2u l=400u
 XCW29 detect_low VSS cparasitic c=5f
+* 100 fF, so that the copy sink's nanoamps turn the kick off over a few microseconds. With 5 fF alone,
+* Newton's iterate ran to tens of kilovolts on this node and the kick's source node as the kick ended
+* (sense_idle bench, tt, mismatch sample 22, reltol 2e-4).
+XCF1 detect_low VSS cap_cmim w=8u l=8u
 
 * gate driver
 * 2.2 uA sink slews the gate over about 50 us, a fast pull-up turns the switch off

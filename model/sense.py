@@ -55,7 +55,7 @@ def isense_sigma(kit, groups):
 
 
 def detector_threshold(loads, isense, drops, share=0.5):
-    """Return the switch drop and load at which ISENSE first reaches share of I_load/100 on a rising load."""
+    """Return the switch drop and the lowest load of a sweep at which ISENSE reaches share of I_load/100."""
     loads = np.asarray(loads, dtype=float)
     isense = np.asarray(isense, dtype=float)
     drops = np.asarray(drops, dtype=float)
