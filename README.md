@@ -2,7 +2,7 @@
 
 spillway-guard is a supervisor hard macro for the 3.3 V rail of a power-management chip on IHP SG13G2. It holds a trimmed brown-out detector with power-on reset, and a load switch of up to 60 mA that reports its own current on a pin, within 12 uA of quiescent current.
 
-The switch also does the sensing. A 19 mm sg13_hv PMOS switch and a 1:100 replica of separate unit instances run in deep triode at the same drop, held there by a folded-cascode amplifier, and a PMOS cascode passes I_load/100 to ISENSE. A drop detector holds the cascode off while the switch drops less than about 1.7 mV, so no amplifier offset can pass sense current at no load; ISENSE reads from a few milliamps up and is specified from 15 mA. The brown-out comparator watches VDD through an rhigh divider against a current-mode bandgap, which starts from any supply ramp and after any dip through a start-up path that never switches off, and reports READY only once its output has settled. A 6-bit current DAC, set once at 27 C by an on-chip binary search, places the falling threshold at 2.90 V. Reset is never released while VDD is below the rising threshold, and the brown-out detector, reset and switch work with VDDD absent. The comparator, divider and DAC form the drawn core (bor_core), which every threshold bench simulates as extracted from its layout.
+The switch also does the sensing. A 19 mm sg13_hv PMOS switch and a 1:100 replica of separate unit instances run in deep triode at the same drop, held there by a folded-cascode amplifier, and a PMOS cascode passes I_load/100 to ISENSE. A drop detector holds the cascode off while the switch drops less than about 1.7 mV, so no amplifier offset can pass sense current at no load; ISENSE reads from a few milliamps up and is specified from 15 mA. The brown-out comparator watches VDD through an rhigh divider against a current-mode bandgap, which starts from any supply ramp and after any dip through a start-up path that never switches off, and reports READY only once its output has settled. A 6-bit current DAC, set once at 27 C by an on-chip binary search, places the falling threshold at 2.90 V. Reset is never released while VDD is below the rising threshold, and the brown-out detector, reset and switch work with VDDD absent. The comparator, divider and DAC form the drawn core (bor_core), which every threshold bench simulates as extracted from its layout. A Python model of the threshold and the sense error, fitted at each corner from block simulations of the same netlists, trims 10,000 simulated dies as the logic does and predicts the code range left and the yield. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
             +-----------+  VBG, bias   +--------------------------------+
@@ -113,7 +113,11 @@ make layout          # draw the brown-out core into build/layout/bor_core.gds
 make extracted       # extract it with Magic, for the benches that simulate it
 make layout-picture  # redraw doc/bor_core_layout.png
 make fuse-sweep      # falling threshold at all 64 fuse codes at tt and ss_cold, outside CI, into doc/fuse_sweep.txt
+make bor-response    # shortest supply dip that raises BOR at 10, 30 and 100 mV, tt and ss_cold, into doc/bor_response.txt
+make datasheet RUN=path/build/signoff NAME="run name"   # record a CI run's figures and redraw doc/datasheet.md
 ```
+
+Every deck and command bench runs at the sign-off configuration's one set of ngspice options, `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. Simulate the macro at these options in your own decks: at ngspice's default reltol of 1e-3 about two whole-macro power-ups in fifteen still stop with "timestep too small" (design notes, Tools; pending list).
 
 `make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` have a configuration of their own, `benches/blocks/blocks.toml`, which CI does not run: use `signoff sim benches/blocks/blocks.toml BLOCK --corner tt` (add `--samples N` for mismatch dies). It also holds the six crossed corners of process, passives, supply and temperature (`x_ss_cold_hv` and the others) named in the design notes.
 
@@ -127,6 +131,8 @@ make fuse-sweep      # falling threshold at all 64 fuse codes at tt and ss_cold,
 | flow/ | OpenROAD flow configuration, constraints and slack script of the trim logic |
 | benches/ | Sign-off benches (decks and their measurement scripts); `blocks/` holds block benches, `logic/` the trim logic benches |
 | spillway/ | Measurement and ngspice helpers used by the benches |
+| model/ | The Python model: threshold, mismatch, noise, sense, trim and yield |
+| scripts/ | The fuse sweep, the BOR response sweep and the datasheet generator |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design notes |
-| tests/ | pytest tests of the measurement code; `faults/` holds the planted faults |
+| doc/ | Datasheet and its plots, design review, design notes and the recorded sweeps |
+| tests/ | pytest tests of the measurement code and the model; `cases/` holds their inputs, `faults/` the planted faults |
