@@ -411,8 +411,16 @@ def ramp_check(header, netlist, folder, temp, code, expected):
                f"wrdata {name}.txt v(vdd) v(below)\n")
     spice.run(deck(f"model check at {temp} C", header, netlist, body, control, temp), folder, name)
     wave = read_table(folder / f"{name}.txt", ["time", "v(vdd)", "v(below)"])
-    return measure.threshold_from_ramp(wave["time"], wave["v(vdd)"], wave["v(below)"], trim.TARGET / 2,
-                                       "rise", start * 1e-6)
+    return window_threshold(wave["time"], wave["v(vdd)"], wave["v(below)"], start * 1e-6, end * 1e-6)
+
+
+def window_threshold(time, supply, below, start, end):
+    """Return the supply at BELOW's rising edge inside the slow window, or None when the threshold lies
+    outside it (BELOW already high at the window's top, or still low at its bottom)."""
+    level = trim.TARGET / 2
+    if measure.value_at(time, below, start) > level or measure.value_at(time, below, end) < level:
+        return None
+    return measure.threshold_from_ramp(time, supply, below, level, "rise", start)
 
 
 # Model
@@ -547,8 +555,17 @@ def main():
         measured = {temp: check.result() for temp, check in checks.items()}
 
     # Compare the nominal die with the transistors
-    errors = {temp: expected[temp] - measured[temp] for temp in TEMPS}
+    # A threshold outside the check's window differs from the model by more than the window's half-width,
+    # so that half-width is printed as a lower bound, which fails the row.
+    errors = {}
     for temp in TEMPS:
+        if measured[temp] is None:
+            errors[temp] = RAMP_WINDOW
+            log(f"{temp} C at code {code}: model {expected[temp]:.5f} V, transistors outside "
+                f"{expected[temp] - RAMP_WINDOW:.4f} to {expected[temp] + RAMP_WINDOW:.4f} V, error at least "
+                f"{RAMP_WINDOW * 1e3:.0f} mV")
+            continue
+        errors[temp] = expected[temp] - measured[temp]
         log(f"{temp} C at code {code}: model {expected[temp]:.5f} V, transistors {measured[temp]:.5f} V, "
             f"error {errors[temp] * 1e3:+.3f} mV")
     print(f"error_mv = {max(abs(error) for error in errors.values()) * 1e3:.4f}")

@@ -20,7 +20,7 @@ The pins of the architecture are unchanged. These blocks differ from its Blocks 
      - 1:8 area as 10 and 80 separate units, with the 1x side at four times the current, because the kit's per-instance emitter mismatch made a single 1x unit dominate VBG's spread.
    * - reset_delay
      - About 3.5 pF charged by about 50 nA into a Schmitt trigger
-     - 1.35 pF charged by about 28 nA into a PMOS trip detector with a 6 nA footed sink, tripping about 0.36 V below VDD, because a Schmitt trigger on a slow ramp draws microamps through most of the delay.
+     - 1.05 pF charged by about 29 nA into a PMOS trip detector with a 5 nA sink, tripping about 0.36 V below VDD, because a Schmitt trigger on a slow ramp draws microamps through most of the delay.
    * - por_logic
      - READY, the low-voltage POR and BELOW start the delay
      - HOLD also holds the delay discharged and RESET_N low, so reset stays asserted through the trim search.
@@ -118,6 +118,12 @@ switch_sense
    * - IB had no path while EN was low.
      - The first cut cut the bias branch off.
      - IB is diverted to VSS while EN is low.
+   * - The whole macro stopped ngspice with "timestep too small" 46 to 63 ns after EN fell under a 60 mA load (power_up bench at tt, ff_cold and ff_hot at reltol 2e-4; ff_hot at 1e-4), and the switch_sense block bench stopped at EN's fall at tt, ff_cold, ff_hot and two crossed corners.
+     - EN's fall discharged bias_n and bias_p within nanoseconds through 1 by 0.5 um devices, and the overlap of the large devices they bias kicked the small drains below them 0.4 V below VSS (gate_sink, start_kick, detect_kick) and the fold nodes 0.13 V above VDD, where Newton failed at every step size (bandgap with switch_sense at ff_hot, reltol 2e-4, EN falling at 150 us under 60 Ohm). A first mend, IB steered into a dummy diode instead of VSS, and a second, IB fed straight to the diode, changed nothing.
+     - The three discharge devices (XMB3, XMB9, XMB6) are 0.5 by 10 um, so the bias lines fall over about a microsecond; the drains then stay within 0.17 V of the rails. The same deck finishes at 1e-3 and 2e-4, the switch gate still reaches VDD within 0.5 us and ISENSE falls to 3 nA; the power_up bench finishes at tt, ff_cold and ff_hot (schematic, reltol 2e-4). Turn-on is unchanged: these devices are off while EN is high.
+   * - A sense_idle run stopped ngspice as the drop detector's kick ended (tt, mismatch sample 22, 54 us, clean-clone CI run at reltol 2e-4).
+     - The copy sink's node (detect_low) carries nanoamps on 5 fF, and as it switched the kick off Newton's iterate ran to tens of kilovolts there and on the kick's source node.
+     - 100 fF on detect_low, so that the kick turns off over a few microseconds. The run finishes; at tt the sense, sense_idle, sense_loop and power_up figures are unchanged (ISENSE at no load 41.2 pA, 60 mA error 0.135%, phase margin 71.6 deg).
 
 Drop detector
 -------------
@@ -373,6 +379,21 @@ reset_delay and por_logic
    * - por_logic runs stopped with "timestep too small" at ff_hot and at the crossing x_ff_wcs_cold in its block bench, as the low-voltage detector snapped.
      - Two causes. Newton accepted points whose nanoamp currents did not add up under the default abstol of 1 pA, and the Schmitt trigger's stack nodes carried only 1 fF, so its regenerative edge needed steps near 1e-19 s.
      - abstol of 1 fA for every run (see Benches), and 5 fF on each stack node, which joins three devices. The block bench then completes at all five corners and all six crossings.
+   * - The reset delay spread from 149 to 222 us over 30 mismatch dies at ss_cold (sigma 9.9%, reset_delay block bench), and the worst corner of the reset row was 253.6 us (ss_cold, 10 us ramp): with the seeds, a three-sigma die reached about 307 us against 300.
+     - The mirrors that set the charge current were small and in moderate inversion (gm/Id 17 to 20): XM6 against XM1 about 8% sigma, XM4 against XM7 3.5%, the bandgap's XM10 against XM11 2.4% (ss_cold, from the kit's 7 and 4.5 mV um, its 3 nm width term and 0.5 and 0.4% um current factor).
+     - Separate 0.5 by 80 um NMOS units (XM1 five, XM6 one) and 0.5 by 40 um PMOS units (XM4 one, XM7 three) near gm/Id 9.5, and XM10 and XM11 at 4.2 by 16 um, whose W/L keeps the currents of the bandgap's other copies of delay_p within 1%: about 2.2% sigma in all. The capacitor went from 1.35 to 1.05 pF to re-centre the delay. Block bench, 30 seeds at ss_cold: 119 to 131 us, sigma 2.4%. Reset bench, 30 seeds at ss_hot (now the slowest corner) on the 10 us ramp: 188 to 203 us, sigma 1.9% (schematic, bor_core extracted, solver line of that time).
+   * - With the reference switched by START, the larger mirror's gates would slew for tens of microseconds before the charge began, and 1 um wide PMOS units still added 14 us at ss_hot (START 30 us after a 10 us ramp).
+     - About 160 um2 of gate on bias_p, charged by 10 nA.
+     - The 10 nA reference runs at all times and the charge current flows into the discharge switch while START is low (about 39 nA during reset, none once the capacitor is charged); 0.5 um wide units bring the added delay to 3 us.
+   * - ngspice stopped at the reset delay's trip in 2 of 10 reset runs (tt and ff_cold, 10 us ramp).
+     - The 5 nA trip sink sat behind a START switch, leaving a small node between two devices.
+     - The 0.5 by 160 um sink hangs straight on the trip node; both runs finished.
+   * - At brown-out entry, BELOW hovered near the gates' switching level for about 20 ns while RSTN switched the comparator's tap, and RESET_N pulsed to VDD about six times for about 1 ns (reset bench, tt, 10 us ramp, in its dip).
+     - The tap switch kicks the comparator's output back, and nothing between BELOW and RESET_N filters a nanosecond pulse.
+     - 100 fF MIM capacitors on start_int, bor_n and release_n filter it; they also bound the iterates there (see Tools).
+   * - A reset run stopped ngspice as a delay restarted on the slow rise through the rising threshold (tt, 10 us ramp, 696 us, clean-clone CI run at reltol 2e-4).
+     - The trip's snap carried Newton's iterate to -40 V on done_n, a small node between two inverters.
+     - 100 fF on done_n; the run finishes with the same delay (139.6 us at tt).
 
 trim_interface
 --------------
@@ -552,7 +573,7 @@ Each block's shortest bench was run once, outside CI, at six crossings of the sp
      - Works at all six. Falling threshold at mid-scale and a fixed 1.2 V reference 2.7926 to 2.9638 V; the resistor corner sets the spread, which the trim takes out.
    * - switch_sense
      - sense, sense_loop; switch_sense block bench
-     - Works at all six; rerun with this revision's kick source. Phase margin 64.6 to 76.2 degrees. At x_ff_wcs_cold and x_ff_wcs_hot the gate slews for about 90 to 110 us, longer than the CI bench waits before its 60 mA step, so the bench reads low at 60 mA there (-97.9 and -19.6%; the previous kick source gave -98.7 and -20.7%); with the load stepped 100 us later the ratio is within 0.6% (see Sense at the crossed corners). x_ss_cold_hv reads +1.3%. The first drop detector held the cascode for over 100 us at x_ff_wcs_cold and x_ff_wcs_hot; its kick is now stopped by a copy sink. The block bench stops ngspice with "timestep too small" at EN's 5 ns fall at 400 us at x_ff_wcs_cold and x_ff_wcs_hot, and at tt, ff_cold and ff_hot too, with this kick source and the previous one alike; ngspice's debug output prints NaN there, as in the stops traced under Tools. Not mended: no CI bench takes EN low again, and the node where the iterate runs away is not found yet (more capacitance on IB and a bias source that fades near VDD did not change it). It stands in the pending list.
+     - Works at all six; rerun with this revision's kick source. Phase margin 64.6 to 76.2 degrees. At x_ff_wcs_cold and x_ff_wcs_hot the gate slews for about 90 to 110 us, longer than the CI bench waits before its 60 mA step, so the bench reads low at 60 mA there (-97.9 and -19.6%; the previous kick source gave -98.7 and -20.7%); with the load stepped 100 us later the ratio is within 0.6% (see Sense at the crossed corners). x_ss_cold_hv reads +1.3%. The first drop detector held the cascode for over 100 us at x_ff_wcs_cold and x_ff_wcs_hot; its kick is now stopped by a copy sink. The block bench stopped ngspice with "timestep too small" at EN's 5 ns fall at 400 us at x_ff_wcs_cold and x_ff_wcs_hot, and at tt, ff_cold and ff_hot; the cause was the fast discharge of the bias lines (see switch_sense). After the mend the block bench completes at ff_hot (blocks configuration, schematic); the other corners and the crossings were not rerun.
 
    * - reset_delay
      - reset_delay block bench
@@ -660,6 +681,12 @@ Benches
    * - Clean-clone CI runs of c4a73c6 and ff86572 took 27 and 24 minutes on 8 cores and 180 and 157 CPU-minutes, over the 150 that CI aims at.
      - The reset deck integrated by backward Euler at the default error tolerance (38 CPU-minutes for its ten runs, each 2.5 to 6.5 minutes, most of it before the measured ramp), and the whole circuit printed every 1 us.
      - The reset deck keeps backward Euler at 20 times the default error tolerance (21 CPU-minutes, reset delay within 2.4 us), and the whole circuit prints every 2 us. Clean clones' CI runs of f652a0f and 309a530 took 17 and 18 minutes and 109 and 113 CPU-minutes (README).
+   * - The trim ramps crossed each trimmed threshold in a 100 mV falling and a 110 mV rising window at 0.2 mV/us, most of each ramp's time.
+     - The windows were set before the search was in the bench.
+     - The search leaves the threshold within half an LSB of the target at 27 C, so each window spans 35 mV either side of the target (70 mV falling from 2.935 V, 90 mV rising from 2.935 V), wider than any drift with temperature and mismatch in the CI run of 2b2e072 (26 mV); a threshold outside its window fails the bench. A nominal die's three ramps took 10 to 13 CPU-seconds each at reltol 1e-3 (tt).
+   * - The reset bench read the rising threshold 80 to 230 us after power-up on a 2 mV/us ramp, before the DAC reference settled at the slow corners (2.988 V at ss_cold, about 2.94 V settled), so the 1 ms ramp's delay read up to 14 us short; and each corner's two runs simulated the same 400 us (slow rise and power-down) before their ramps.
+     - The deck measured the threshold first and in a hurry.
+     - The deck ramps 0 to 3.3 V in tramp, holds 320 us, dips to 2.7 V so that RESET_N asserts and the rising tap is in force, and crosses 2.84 to 3.08 V at 0.5 mV/us with the reference settled; the delay is timed from the first ramp's crossing of that threshold. Old against new reading (mV): tt 9.4, ss_hot 11.3, ss_cold 45.9, ff_cold 6.8, ff_hot 6.4, of which about 7.6 mV at tt is the comparator's lag on the old 2 mV/us ramp (reset bench, schematic, bor_core extracted, backward Euler of that time).
 
 Tools
 -----
@@ -673,7 +700,13 @@ Tools
      - Fix
    * - Runs stopped with "timestep too small" at every step size down to 2.5e-18 s, the trouble reported at the bandgap's HBT units or at node vdd: about half of the reset runs at reltol 1e-3 with gear integration, 2 of 30 trim dies with their ramps at 1e-3, one sense run in 120 (see bandgap and switch_sense).
      - At an edge inside a 1 to 2 us step, Newton's iterate flew to kilovolts on small nodes driven from one side, whose driver sat in saturation with almost no output conductance: por_logic's NOR stack nodes (up to 1.8 MV in a tt reset run), the bandgap's READY inverter node (-10 kV in a trim ramp), the drop detector's kick node. The kit's compiled PSP model has no voltage limiting and returned NaN there: a floating-point trap stopped ngspice inside psp103.osdi at the log of a negative number, and ngspice's debug output printed "non-convergence, node vdd is nan". ngspice starts each shorter retry from the failed iterate, so every retry held the NaN. The HBT instance that the message names was not where the NaN arose, so the HBT units and the current tolerance were wrong leads.
-     - Where one node was the cause, it is mended in the circuit (the drop detector's kick source, see switch_sense). Elsewhere each deck keeps a solver line with its reason. On the ten reset runs at reltol 1e-3 (bor_core extracted, the other blocks schematic), gear integration stopped 5 or 6, with 5 fF on the NOR stack nodes 5, with a 0.5 us step limit 4, with trtol=2 2, with trtol=1 1, with trtol=0.5 none (20.5 CPU-minutes); backward Euler stopped none at the default trtol (38 CPU-minutes) and none at trtol=20 (21 CPU-minutes), and the reset deck now uses the latter. Backward Euler at trtol=20 still stopped 1 of the 5 logic_supply runs and 1 of the 30 trim dies, and gear at 1e-3 stopped 3 of 5 and 2 of 30, so the trim ramps, iq and logic_supply keep reltol 1e-4.
+     - Where one node was the cause, it is mended in the circuit (the drop detector's kick source, see switch_sense). At the time each supervisor deck kept a solver line of its own (reltol 1e-4, or backward Euler for the reset deck); those lines are gone, see the next rows.
+   * - The whole macro stopped ngspice on a plain 20 us power-up at the configuration's options (reltol 1e-3) in 13 of 15 decks (tt, ff_cold, ff_hot, each at five print steps giving a maximum step of 1 to 3 us; trim pins idle, RESET_N sinking 10 uA, EN low).
+     - Traced by logging every evaluation of the kit's compiled MOS model from a preloaded library (a diagnostic outside the project): a logic edge lands inside a 1.4 to 3 us step and the first Newton iterate flies out on small nodes driven from one side, growing each iteration (12, 11, 4, 21, -88, 167, -742, -1399 V) until the model returns NaN. Origins seen: por_logic's NOR stack nodes (start_1 and bor_1 at 57 and 59 V as READY rose), its gate outputs start_int and bor_n (38 V), its low-voltage detector's snap, the bandgap's READY buffer (READY 9.8 V, ready_n -13.6 V) and, once, the comparator's second stage in the drawn core at a 3 us step. The npn13G2 units named in the messages were never the origin.
+     - Three recorded attempts, each on the same 15 decks at 1e-3 (schematic, bor_core extracted): (1) por_logic's stacks reordered so that READY's device sits next to the output, with a 0.5 by 4 um PMOS keeper from divider_top on every stack node (no current once released): 5 of 15 stopped; (2) weak feedback (0.5 by 20 um) from READY to ready_n, hysteresis on the bandgap's READY buffer: 10 of 15, and 3 or 4 of 15 with (1); (3) 100 fF filters on start_int, bor_n and release_n with (1) and (2): 1 of 15. A filter on ready_n or a slower READY driver with a filter on READY left 1 to 3 of 15; itl4=5 left 3. The mends stay, and the fall-back is one option set for every deck. On the attempt-3 circuit, reltol 2e-4 stopped none of the 15 (662 CPU-seconds against 370 at 1e-3), 5e-4 stopped 2 and 3e-4 stopped 3. A clean-clone CI run at 2e-4 (f16a405) then stopped three runs at edges elsewhere (the reset delay's done_n as a delay restarted, the drop detector's copy-sink node as its kick ended, a DC sweep of the model bench at the detector's trip), each mended since: 100 fF filters on done_n and on the copy-sink node, and the sweep taken downward. That run took 227 CPU-minutes, too much for a 2-core machine inside CI's 120 minutes. With every mend in place, the 15 decks stopped 2 at 1e-3 (349 CPU-seconds), none at 5e-4 (518) and none at 2e-4 (710, before the last two filters), so every deck runs at reltol 5e-4. The node is not mended everywhere, so it stands in the pending list with its best figure.
+   * - Every deck ran at its own solver options: reltol 1e-4 in the trim ramps, iq and logic_supply, backward Euler in the reset deck.
+     - Each line only dodged the stops above.
+     - The lines are gone; every deck and command bench runs at the configuration's one set, method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15, which an integrator's deck of the macro needs too (datasheet, integration notes).
    * - signoff refused switch_sense: "no .subckt Rparasitic".
      - signoff takes the kit's cparasitic as a wire load but has no Rparasitic subcircuit.
      - The bus metal is a plain resistor with Rparasitic's temperature coefficient of 3.53e-3 per K. The item stays in the pending list as a tool row.

@@ -461,7 +461,9 @@ def write(folder):
         "![Falling threshold against trim code](datasheet_fuse_codes.png)",
         "",
         "Falling threshold at 27 C against the DAC code: model lines and the transistor sweep of make fuse-sweep "
-        "(doc/fuse_sweep.txt, schematic core, its own run).",
+        "(doc/fuse_sweep.txt, schematic core, reltol 1e-4 of the block configuration). The sweep was recorded before "
+        "the changes of this revision, none of which touches the divider, the DAC, the comparator or the bandgap's "
+        "core.",
         "",
         "![Sense error against load](datasheet_sense.png)",
         "",
@@ -476,8 +478,9 @@ def write(folder):
         "",
         "![BOR response](datasheet_bor_response.png)",
         "",
-        "Shortest supply dip below the falling threshold that raises BOR, against the overdrive (make bor-response, "
-        "doc/bor_response.txt, schematic core, its own run).",
+        "Shortest supply dip below the falling threshold that raises BOR, against the overdrive, at fuse code 0 "
+        "(make bor-response, doc/bor_response.txt, schematic core, its own run named there). The dips have 1 us "
+        "edges and lengths in steps of about 1.4; the lower points are the longest dips that left BOR low.",
         "",
         "![Trimmed thresholds over model dies](datasheet_trimmed.png)",
         "",

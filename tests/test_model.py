@@ -379,3 +379,32 @@ def test_bench_garbled_block_output_fails(tmp_path):
     few.write_text("time vbg\n0 1.1\n1 1.2\n")
     with pytest.raises(bench.BenchError):
         bench.node_state(few)
+
+
+# Transistor check window
+def check_ramp(edge_time):
+    time = np.linspace(0, 100e-6, 101)
+    supply = 2.95 - 1e3 * time
+    below = np.where(time >= edge_time, 3.0, 0.0)
+    return time, supply, below
+
+
+def test_window_threshold_inside():
+    bench = load_bench()
+    time, supply, below = check_ramp(40.5e-6)
+    assert bench.window_threshold(time, supply, below, 10e-6, 90e-6) == pytest.approx(2.9095, abs=1e-3)
+
+
+@pytest.mark.parametrize("edge_time", [5e-6, 95e-6])
+def test_window_threshold_outside_is_none(edge_time):
+    bench = load_bench()
+    time, supply, below = check_ramp(edge_time)
+    assert bench.window_threshold(time, supply, below, 10e-6, 90e-6) is None
+
+
+def test_window_threshold_garbled_fails():
+    bench = load_bench()
+    time, supply, below = check_ramp(40.5e-6)
+    below[3] = np.nan
+    with pytest.raises(MeasureError):
+        bench.window_threshold(time, supply, below, 10e-6, 90e-6)
