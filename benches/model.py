@@ -357,12 +357,8 @@ def sense_runs(header, netlist, folder, supply):
     for load in reversed(SENSE_LOADS):
         control += [f"alter Iload dc={load:g}", "alter Vsweep dc=0", f"dc Vsweep 0 {points} 1",
                     f"wrdata sense_{round(load * 1e3)}ma.txt {' '.join(saves)}"]
-    # Sweep the load down from the released side: upward, Newton failed at the detector's trip (tt, 6 mA,
-    # reltol 2e-4)
-    low, high, step = DETECTOR_SWEEP
-    control += ["save i(Vpin) v(vdd) v(vout)", "alter Vsweep dc=0",
-                f"dc Iload {high:g} {low:g} {-step:g}", "wrdata sense_detector.txt i(Vpin) v(vdd) v(vout)"]
     spice.run(deck("sense block", header, perturbed, main, "\n".join(control)), folder, "sense")
+    detector_sweep(header, netlist, body + SENSE.format(supply=supply, load=SENSE_LOADS[-1], extra="") + nodeset, folder)
 
     # Read each load
     results = {}
@@ -385,6 +381,28 @@ def sense_runs(header, netlist, folder, supply):
         raise BenchError("the detector sweep has no load scale")
     detector["load"] = detector[sweep[0]]
     return results, detector
+
+
+def detector_sweep(header, netlist, body, folder):
+    """Sweep the load down through the drop detector's release into sense_detector.txt.
+
+    A DC sweep through the detector's trip can stop with 'timestep too small' on one grid and pass on
+    another (tt at 6 mA upward at reltol 2e-4; ff_cold downward with the model fault planted), so the
+    sweep is tried on grids shifted by a third of a step before the bench fails.
+    """
+    low, high, step = DETECTOR_SWEEP
+    control = "save i(Vpin) v(vdd) v(vout)\ndc Iload {top:g} {bottom:g} {step:g}\nset wr_vecnames\nset wr_singlescale\n" \
+              "wrdata sense_detector.txt i(Vpin) v(vdd) v(vout)"
+    failure = None
+    for shift in (0.0, step / 3, 2 * step / 3):
+        text = control.format(top=high - shift, bottom=max(low, 0.0), step=-step)
+        try:
+            spice.run(deck("drop detector sweep", header, netlist, body, text), folder, "sense_detector")
+            return
+        except spice.SimulationError as error:
+            failure = error
+            log(f"detector sweep from {(high - shift) * 1e3:.3f} mA stopped, trying the next grid")
+    raise failure
 
 
 # Transistor check

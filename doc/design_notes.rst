@@ -704,6 +704,9 @@ Tools
    * - The whole macro stopped ngspice on a plain 20 us power-up at the configuration's options (reltol 1e-3) in 13 of 15 decks (tt, ff_cold, ff_hot, each at five print steps giving a maximum step of 1 to 3 us; trim pins idle, RESET_N sinking 10 uA, EN low).
      - Traced by logging every evaluation of the kit's compiled MOS model from a preloaded library (a diagnostic outside the project): a logic edge lands inside a 1.4 to 3 us step and the first Newton iterate flies out on small nodes driven from one side, growing each iteration (12, 11, 4, 21, -88, 167, -742, -1399 V) until the model returns NaN. Origins seen: por_logic's NOR stack nodes (start_1 and bor_1 at 57 and 59 V as READY rose), its gate outputs start_int and bor_n (38 V), its low-voltage detector's snap, the bandgap's READY buffer (READY 9.8 V, ready_n -13.6 V) and, once, the comparator's second stage in the drawn core at a 3 us step. The npn13G2 units named in the messages were never the origin.
      - Three recorded attempts, each on the same 15 decks at 1e-3 (schematic, bor_core extracted): (1) por_logic's stacks reordered so that READY's device sits next to the output, with a 0.5 by 4 um PMOS keeper from divider_top on every stack node (no current once released): 5 of 15 stopped; (2) weak feedback (0.5 by 20 um) from READY to ready_n, hysteresis on the bandgap's READY buffer: 10 of 15, and 3 or 4 of 15 with (1); (3) 100 fF filters on start_int, bor_n and release_n with (1) and (2): 1 of 15. A filter on ready_n or a slower READY driver with a filter on READY left 1 to 3 of 15; itl4=5 left 3. The mends stay, and the fall-back is one option set for every deck. On the attempt-3 circuit, reltol 2e-4 stopped none of the 15 (662 CPU-seconds against 370 at 1e-3), 5e-4 stopped 2 and 3e-4 stopped 3. A clean-clone CI run at 2e-4 (f16a405) then stopped three runs at edges elsewhere (the reset delay's done_n as a delay restarted, the drop detector's copy-sink node as its kick ended, a DC sweep of the model bench at the detector's trip), each mended since: 100 fF filters on done_n and on the copy-sink node, and the sweep taken downward. That run took 227 CPU-minutes, too much for a 2-core machine inside CI's 120 minutes. With every mend in place, the 15 decks stopped 2 at 1e-3 (349 CPU-seconds), none at 5e-4 (518) and none at 2e-4 (710, before the last two filters), so every deck runs at reltol 5e-4. The node is not mended everywhere, so it stands in the pending list with its best figure.
+   * - At reltol 5e-4, 5 of the clean-clone CI run's runs still stopped (696c5bc): reset at tt (10 us ramp, 38 us) and ff_cold (1 ms ramp, 1337 us), logic_supply at tt (16.9 us) and ff_cold (1012 us), power_up at ff_cold (33 us).
+     - The same runaway. Traced in the two reset runs: as READY rose, por_logic's bor_n and start_int reached 24 V in the first iterate despite their 100 fF filters; as BELOW rose in the dip, the output of trim_interface's BELOW down-shifter (supplied from VDDD) reached -29 V. The logic_supply and power_up runs were not traced.
+     - Not mended: each mend so far moved the stops rather than ending them, and each node mended was followed by another logic edge. The five rows stand in the pending list with the figures of their other runs. The next step is to give each gate that can switch inside a long step a current-limited pull-up into about a picofarad.
    * - Every deck ran at its own solver options: reltol 1e-4 in the trim ramps, iq and logic_supply, backward Euler in the reset deck.
      - Each line only dodged the stops above.
      - The lines are gone; every deck and command bench runs at the configuration's one set, method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15, which an integrator's deck of the macro needs too (datasheet, integration notes).
