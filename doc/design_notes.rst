@@ -687,6 +687,9 @@ Benches
    * - The reset bench read the rising threshold 80 to 230 us after power-up on a 2 mV/us ramp, before the DAC reference settled at the slow corners (2.988 V at ss_cold, about 2.94 V settled), so the 1 ms ramp's delay read up to 14 us short; and each corner's two runs simulated the same 400 us (slow rise and power-down) before their ramps.
      - The deck measured the threshold first and in a hurry.
      - The deck ramps 0 to 3.3 V in tramp, holds 320 us, dips to 2.7 V so that RESET_N asserts and the rising tap is in force, and crosses 2.84 to 3.08 V at 0.5 mV/us with the reference settled; the delay is timed from the first ramp's crossing of that threshold. Old against new reading (mV): tt 9.4, ss_hot 11.3, ss_cold 45.9, ff_cold 6.8, ff_hot 6.4, of which about 7.6 mV at tt is the comparator's lag on the old 2 mV/us ramp (reset bench, schematic, bor_core extracted, backward Euler of that time).
+   * - The review's clean-clone CI run of 2b2e072 took 254 CPU-minutes on its machine, more than twice the README's figure; on this machine the same clone took 143 CPU-minutes (43 minutes on 8 cores, beside other simulations), and two thirds of that, 96, was the aim.
+     - The trim and reset benches spent most of their time outside the windows that they measure, and four decks solved tighter than the configuration.
+     - The trim ramps cross a 70 mV window and the reset bench runs one ramp. The fall-back solver option (reltol 5e-4 for every deck) and the added rows (30 reset dies, the power_up bench, the model and its fault) took the savings back: the clean-clone runs of 5c9a4e8 and 7808602 took 140 and 152 CPU-minutes and 20 and 22 minutes on 8 cores, the run of f16a405 at reltol 2e-4 took 227 (README, CI time). Wall time per bench, summed over its runs, in the run of 5c9a4e8 (minutes): trim 31 (35 runs), top 29 (5), reset 26 (40), sense 20 (131), sense_idle 5, power_up 4, model 3, logic_supply 3, the rest under 3 each. The aim is not met.
 
 Tools
 -----

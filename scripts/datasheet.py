@@ -26,6 +26,8 @@ MODEL = "model"
 
 # Electrical characteristics: (parameter, conditions, rows, unit, source, typical rule)
 # The typical rule picks the value at tt: 'first', 'middle' (of -20, 27 and 85 C) or 'mean' of the mismatch dies.
+RUN_BENCHES = ["reset", "logic_supply", "power_up"]
+
 CHARACTERISTICS = [
     ("Quiescent current, VDD pin", "3.3 V, 27 C, switch on, no load, ISENSE at 0 V",
      ["quiescent"], "uA", EXTRACTED, "first"),
@@ -35,10 +37,11 @@ CHARACTERISTICS = [
      ["hysteresis"], "mV", EXTRACTED, "middle"),
     ("Falling threshold at fuse code 0, error against 2.90 V", "27 C, every corner and mismatch die",
      ["untrimmed", "untrimmed_mismatch"], "%", EXTRACTED, "first"),
-    ("RESET_N low level", "sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps",
-     ["reset_low"], "V", EXTRACTED, "first"),
+    ("RESET_N low level", "sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps; runs that stopped "
+     "are left out (integration notes)", ["reset_low", "run:reset:vol_v"], "V", EXTRACTED, "first"),
     ("Reset delay after the rising threshold", "0 to 3.3 V ramps of 10 us and 1 ms, every corner; "
-     "mismatch dies at ss_hot, 10 us ramp", ["reset_delay", "reset_delay_mismatch"], "us", EXTRACTED, "first"),
+     "mismatch dies at ss_hot, 10 us ramp; runs that stopped are left out", ["reset_delay", "reset_delay_mismatch",
+     "run:reset:delay_us"], "us", EXTRACTED, "first"),
     ("Sense current error against I_load/100", "60 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die",
      ["sense_ratio", "sense_ratio_mismatch"], "%", SCHEMATIC, "first"),
     ("Sense current error against I_load/100", "15 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die",
@@ -117,7 +120,13 @@ def model_entries(model, name):
     return entries
 
 
-def characteristics_table(values, model):
+def run_entries(runs, bench, name):
+    """Return a figure of each finished run of a bench, as values.csv entries."""
+    return [(folder.replace("_tramp_", " tramp="), figures[name], "", EXTRACTED)
+            for folder, figures in runs.get(bench, {}).items() if name in figures]
+
+
+def characteristics_table(values, model, runs):
     """Return the electrical characteristics as Markdown table lines."""
     lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
     for parameter, conditions, rows, unit, source, rule in CHARACTERISTICS:
@@ -125,6 +134,8 @@ def characteristics_table(values, model):
         for row in rows:
             if row.startswith("model:"):
                 entries += model_entries(model, row.split(":", 1)[1])
+            elif row.startswith("run:"):
+                entries += run_entries(runs, *row.split(":")[1:])
             else:
                 entries += values.get(row, [])
         if not entries:
@@ -134,6 +145,19 @@ def characteristics_table(values, model):
         lines.append(f"| {parameter} | {conditions} | {number(min(numbers))} | {number(typical(entries, rule))} | "
                      f"{number(max(numbers))} | {unit} | {source} |")
     return lines
+
+
+def read_figures(path):
+    """Return the 'name = number' lines of a bench's log as a dict."""
+    figures = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.isidentifier():
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                continue
+    return figures
 
 
 def record(run, name):
@@ -146,22 +170,26 @@ def record(run, name):
     print(f"datasheet: recorded {spec / 'values.csv'}", file=sys.stderr)
 
     # Keep each corner's model curves
-    model = {"run": name, "corners": {}}
+    model = {"generated": "Copied by make datasheet (scripts/datasheet.py) from the model bench's model.json and "
+                          f"command.log at each corner of {name}", "run": name, "corners": {}}
     for corner in CORNERS:
         source = spec / "model" / corner / "model.json"
         if not source.exists():
             raise SystemExit(f"datasheet: {source} is missing")
         model["corners"][corner] = json.loads(source.read_text())
-        figures = {}
-        for line in (source.parent / "command.log").read_text().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals and name.isidentifier():
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    continue
-        model["corners"][corner]["figures"] = figures
+        model["corners"][corner]["figures"] = read_figures(source.parent / "command.log")
     (RECORD / "model.json").write_text(json.dumps(model, indent=1) + "\n")
+
+    # Keep the figures of each finished run of the benches whose rows lose their values when one run stops
+    runs = {"generated": f"Copied by make datasheet (scripts/datasheet.py) from the post.log of each run of {name}"}
+    for bench in RUN_BENCHES:
+        runs[bench] = {}
+        for folder in sorted((spec / bench).iterdir()):
+            log = folder / "post.log"
+            if "sample" in folder.name or not log.exists():
+                continue
+            runs[bench][folder.name] = read_figures(log)
+    (RECORD / "runs.json").write_text(json.dumps(runs, indent=1) + "\n")
     print(f"datasheet: recorded the model's output at {len(CORNERS)} corners", file=sys.stderr)
 
     # Plot the power-up timing from the reset bench's 1 ms ramp at tt
@@ -306,13 +334,18 @@ def plot_bor_response():
     """Plot the shortest dip that raises BOR against overdrive."""
     fig, axes = figure(5.0, 3.2)
     rows = read_bor_response()
-    for corner in sorted({row[0] for row in rows}):
+    from matplotlib.ticker import ScalarFormatter
+    for corner, colour in zip(sorted({row[0] for row in rows}), ["tab:blue", "black", "tab:red"]):
         mine = [row for row in rows if row[0] == corner]
         overdrive = [row[1] for row in mine]
-        axes.plot(overdrive, [row[3] for row in mine], "o-", label=f"{corner}, shortest dip that raises BOR")
-        axes.plot(overdrive, [row[2] for row in mine], "v:", label=f"{corner}, longest dip that does not")
+        axes.plot(overdrive, [row[3] for row in mine], "o-", color=colour,
+                  label=f"{corner}, shortest dip that raises BOR")
+        axes.plot(overdrive, [row[2] for row in mine], "v:", color=colour, label=f"{corner}, longest dip that does not")
     axes.set_xscale("log")
     axes.set_yscale("log")
+    for axis in (axes.xaxis, axes.yaxis):
+        axis.set_major_formatter(ScalarFormatter())
+        axis.set_minor_formatter(ScalarFormatter())
     axes.set_xlabel("Overdrive below the falling threshold (mV)")
     axes.set_ylabel("Dip length (us)")
     axes.set_title("BOR response against overdrive", fontsize=9)
@@ -448,7 +481,7 @@ def write(folder):
         f"them; a mismatch row judged at three sigma enters as its mean less and plus three sigma. Typ is the tt "
         f"value (at 27 C, or the mean of the mismatch dies). Source: {run}.",
         "",
-        *characteristics_table(values, model),
+        *characteristics_table(values, model, json.loads((folder / "runs.json").read_text())),
         "",
         "## Typical characteristics",
         "",
@@ -509,7 +542,10 @@ def write(folder):
         "",
         "## Integration notes",
         "",
-        f"- Simulate the macro at these ngspice options, which every sign-off bench uses: `{solver_options()}`.",
+        f"- Simulate the macro at these ngspice options, which every sign-off bench uses: `{solver_options()}`. "
+        "At ngspice's default reltol of 1e-3 a logic edge inside a long time step stops about two whole-macro "
+        "power-ups in fifteen with 'timestep too small', and at these options a few runs of the sign-off still "
+        "stop (the items below).",
         "- The trim DAC's reference settles for up to about 230 us after VDD reaches its level (slow, cold). Until "
         "then the falling threshold in force sits high by up to the DAC code's whole share, so a supply held "
         "between 2.9 and about 3.1 V can read as a brown-out during that time.",

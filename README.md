@@ -49,52 +49,67 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision 309a530 on this machine on 2026-12-20 (8 cores, 18 minutes for the whole run and 113 CPU-minutes, exit 0); the run of f652a0f, with the same circuits and benches, gave the same table in 17 minutes and 109 CPU-minutes. Its last line was `SIGNOFF OPEN`: the rows that failed are the model's two, which stand in `signoff/pending`, and the stretch row of the untrimmed spread over mismatch is missed, which gates nothing. `signoff/bor_core.toml` ended `SIGNOFF PASS` in the same run. Only `SIGNOFF PASS` is signed off.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision 7808602 on this machine on 2026-12-21 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF OPEN spillway (not signed off)`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
 
-bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. Rows below the trim logic's are the project's own, except the stretch rows. The model's two rows are not measured, because the model is not written yet.
+bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply, power-up, model and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. The model rows are the Python model's, with its parameters fitted from block simulations of the same netlists at each corner. Rows below the trim logic's are the project's own, except the stretch rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent current, VDD pin, switch on, no load | at most 12 | 6.0726 | uA | tt | 6.0726 | 6.0726 | met on the schematic |
+| Quiescent current, VDD pin, switch on, no load | at most 12 | 6.0728 | uA | tt | 6.0728 | 6.0728 | met on the schematic |
 | Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8829 | V | ss_hot | 2.8829 | 2.9113 | met on the schematic |
-| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.8746 | V | tt sample 24 | 2.8746 | 2.9195 | met on the schematic |
-| Rising minus falling threshold after trim | at least 40, at most 100 | 80.015 | mV | ss_hot | 77.078 | 80.015 | met on the schematic |
-| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01621 | V | ss_hot tramp=10u | 0.00754 | 0.01621 | met on the schematic |
-| Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 96.03 | us | ff_hot tramp=1m | 96.03 | 253.62 | met on the schematic |
-| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.28535 | % | ff_hot vpin=0 | 0.046113 | 0.28535 | met on the schematic |
-| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 4.1497 | % | ff_cold vpin=0, 3sigma of 30 samples | -3.7431 | 4.1497 | met on the schematic |
+| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.871 | V | tt sample 24 | 2.871 | 2.9194 | met on the schematic |
+| Rising minus falling threshold after trim | at least 40, at most 100 | 80.016 | mV | ss_hot | 77.08 | 80.016 | met on the schematic |
+| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 |  | V |  |  |  | not measured |
+| Reset release after VDD crosses the rising threshold | at least 50, at most 300 |  | us |  |  |  | not measured |
+| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.28534 | % | ff_hot vpin=0 | 0.04245 | 0.28534 | met on the schematic |
+| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 4.5309 | % | ff_cold vpin=0, 3sigma of 30 samples | -3.9571 | 4.5309 | met on the schematic |
 | VDD to VOUT drop at 60 mA | at most 30 | 27.082 | mV | ss_hot vdd=3.0 | 27.082 | 27.082 | met on the schematic |
-| Untrimmed threshold spread inside the code range, spare codes on the tighter side (model) | at least 1 |  | LSB |  |  |  | not measured |
+| Untrimmed threshold spread inside the code range, spare codes on the tighter side (model) | at least 1 | 17 | LSB | tt | 17 | 18 | met on the schematic |
 | Whole circuit with the trim logic: power-up, trim, load, brown-out and recovery | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole circuit with the trim logic at every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Phase margin of the bandgap loop | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
 | Phase margin of the sense loop over load | at least 45 | 67.85 | deg | ss_cold | 67.85 | 73.3 | met on the schematic |
-| Reference within 1% of final after the supply ramp ends | at most 20 | 16.788 | us | ss_cold tramp=10u | 0 | 16.788 | met on the schematic |
-| Model against transistors, trimmed falling threshold at the same code | at most 10 |  | mV |  |  |  | not measured |
+| Reference within 1% of final after the supply ramp ends | at most 20 | 16.771 | us | ss_cold tramp=10u | 0 | 16.771 | met on the schematic |
+| Model against transistors, trimmed falling threshold at the same code | at most 10 | 6.5409 | mV | ss_hot | 4.5668 | 6.5409 | met on the schematic |
 | Trim logic self-checking and reset benches, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic setup slack, slow and fast corners, 5% derate | at least 0 | 77.937 | ns | tt | 77.937 | 77.937 | met |
 | Trim logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.2218 | ns | tt | 0.2218 | 0.2218 | met |
 | Trim logic routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sense current error at 15 mA | at least -25, at most 25 | -0.64593 | % | tt vpin=1.5 | -0.64593 | 0.026293 | met on the schematic (stretch) |
-| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | -15.789 | % | ff_cold vpin=1.5, 3sigma of 30 samples | -15.789 | 15.68 | met on the schematic (stretch) |
+| Sense current error at 15 mA | at least -25, at most 25 | -0.64589 | % | tt vpin=1.5 | -0.64589 | 0.02638 | met on the schematic (stretch) |
+| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | 17.129 | % | ff_cold vpin=0, 3sigma of 30 samples | -16.731 | 17.129 | met on the schematic (stretch) |
 | Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.2432 | % | tt | -1.2432 | -1.0128 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.3987 | % | tt, 3sigma of 30 samples | -3.3987 | 1.3067 | missed on the schematic (stretch) |
-| ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.04121 | nA | tt sample 7 | 0.041123 | 0.04121 | met on the schematic |
-| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.45 | % | ss_cold | 0.743 | 3.45 | met on the schematic |
+| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.4062 | % | tt, 3sigma of 30 samples | -3.4062 | 1.2524 | missed on the schematic (stretch) |
+| Trimmed falling threshold within 2% of 2.90 V at -20, 27 and 85 C, share of 10,000 model dies | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
+| ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.041228 | nA | tt sample 27 | 0.041126 | 0.041228 | met on the schematic |
+| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.423 | % | ss_cold | 0.7382 | 3.423 | met on the schematic |
 | ISENSE turning points more than 1% of 600 uA from the settled value after the load steps | at most 1 | 1 |  | tt | 0 | 1 | met on the schematic |
-| Brown-out, reset and release with VDDD at 0 V, then VDDD rising, checkpoints missed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Falling threshold with VDDD present against VDDD absent | at most 1 | 0.008 | mV | ff_hot | 0.0006 | 0.008 | met on the schematic |
+| Reset release after VDD crosses the rising threshold, every mismatch die at the slowest corner | at least 50, at most 300 | 208.96 | us | ss_hot tramp=10u sample 7 | 192.06 | 208.96 | met on the schematic |
+| Brown-out, reset and release with VDDD at 0 V, then VDDD rising, checkpoints missed | at most 0 |  |  |  |  |  | not measured |
+| Falling threshold with VDDD present against VDDD absent | at most 1 |  | mV |  |  |  | not measured |
+| Whole macro from a 20 us power-up at the configuration's options: checkpoints missed | at most 0 |  |  |  |  |  | not measured |
 | Reference within 1% of final after a 100 ms supply ramp | at most 20 | 0 | us | tt tramp=100m | 0 | 0 | met on the schematic |
-| Largest VBG error while READY is high, from VDD of 1.2 V on the last rise | at most 1 | 0.7017 | % | ff_hot tramp=100m | 0.0873 | 0.7017 | met on the schematic |
+| Largest VBG error while READY is high, from VDD of 1.2 V on the last rise | at most 1 | 0.7021 | % | ff_hot tramp=100m | 0.0869 | 0.7021 | met on the schematic |
 | Reference within 1% of final after a dip to 0.1 V and a 10 ms return | at most 20 | 0 | us | tt tramp=10m | 0 | 0 | met on the schematic |
-| Largest VBG error while READY is high after a dip to 0.1 V and a 10 ms return | at most 1 | 0.6724 | % | ff_hot tramp=10m | 0.067 | 0.6724 | met on the schematic |
+| Largest VBG error while READY is high after a dip to 0.1 V and a 10 ms return | at most 1 | 0.6738 | % | ff_hot tramp=10m | 0.0665 | 0.6738 | met on the schematic |
 | Sign changes of the VBG error after a 0.3 V supply step in 1 us and back (no ringing) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Peak gain of the bandgap loop over frequency | at most -6 | -8.797 | dB | ff_hot | -10.009 | -8.797 | met on the schematic |
-| Reference within 1% of final after a 200 us dip to vdip and a 10 us return | at most 20 | 14.605 | us | ss_cold tramp=10u vdip=0.5 | 4.021 | 14.605 | met on the schematic |
-| Largest VBG error while READY is high after a 200 us dip to vdip and a 10 us return | at most 1 | 0.32 | % | ff_cold tramp=10u vdip=0.5 | 0.1864 | 0.32 | met on the schematic |
+| Reference within 1% of final after a 200 us dip to vdip and a 10 us return | at most 20 | 14.601 | us | ss_cold tramp=10u vdip=0.5 | 3.992 | 14.601 | met on the schematic |
+| Largest VBG error while READY is high after a 200 us dip to vdip and a 10 us return | at most 1 | 0.323 | % | ff_cold tramp=10u vdip=0.5 | 0.1831 | 0.323 | met on the schematic |
 | False BELOW pulses on a 250 mV fall in 15 us from 3.2 V to 2.95 V, 250 us after power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The whole CI run took 17 and 18 minutes on 8 cores in the two runs, inside its aim of 30, and 109 and 113 CPU-minutes, inside its aim of 150; by that count a 2-core machine would take about 57 minutes, inside CI's limit of 120. Most of it is the trim bench (35 dies, each a search and three ramps), the reset bench, the whole circuit at five corners and the sense bench (131 runs). Every bench solves to ngspice's default reltol of 1e-3, except the trim ramps, the quiescent and logic-supply decks (reltol 1e-4) and the reset deck (backward Euler), where runs of the supervisor stopped with "timestep too small". The cause is known: at an edge inside a long time step, Newton's iterate runs away on a small node driven from one side, the kit's compiled MOS model returns NaN there, and ngspice starts every shorter retry from that iterate (design notes, Tools).
+### CI time
+
+Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time -v` over `.ci/run`) of clean clones with an empty HOME on this 8-core machine, one after the other on the evening of 2026-12-20 and the night after:
+
+| Revision | Wall | CPU-minutes | Solver options | Exit | Beside it |
+|---|---|---|---|---|---|
+| 2b2e072 (before this work) | 43 min 2 s | 143.4 | reltol 1e-3, with reltol 1e-4 and backward Euler in four decks | 0 | simulations of this work |
+| f16a405 | 33 min 4 s | 226.9 | reltol 2e-4 in every deck | 2 (three runs stopped) | make bor-response at low priority |
+| 696c5bc | 21 min 12 s | 146.5 | reltol 5e-4 in every deck | 2 (five runs stopped, model fault not caught) | make bor-response at low priority |
+| 5c9a4e8 | 19 min 38 s | 140.0 | reltol 5e-4 in every deck | 2 (model fault not caught) | single model runs |
+| 7808602 | 21 min 51 s | 151.6 | reltol 5e-4 in every deck | 0 | the datasheet script |
+
+The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). By its CPU time a 2-core machine needs about 76 minutes of simulation, inside CI's 120. The aim of two thirds of the CPU time of 2b2e072 is not met (design review, row 24).
 
 ## Layout
 
