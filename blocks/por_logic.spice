@@ -47,8 +47,9 @@ XM18 start_int BELOW VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XM19 start_int HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * start stack keepers
-* A quarter of the divider current holds each stack node at VDD whatever the inputs, so no node
-* floats between two off devices and then meets a turning-on device from one side.
+* A quarter of the divider current (about 30 nA) pulls each stack node toward VDD, so no node floats
+* between two off devices and then meets a turning-on device from one side. Once the macro is
+* released every stack node sits at VDD and the keepers carry nothing.
 XM44 start_1 divider_top VDD VDD sg13_hv_pmos w=0.5u l=4u
 XM45 start_2 divider_top VDD VDD sg13_hv_pmos w=0.5u l=4u
 XM46 start_3 divider_top VDD VDD sg13_hv_pmos w=0.5u l=4u
