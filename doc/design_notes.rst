@@ -319,7 +319,7 @@ bandgap
      - The pull-up is a mirrored share of a 60 um device's current, whose charge current is a few percent of its DC current.
    * - At reltol 1e-3 the supervisor benches that run the whole supervisor, reset and logic_supply, still stopped in 7 to 10 of their 15 runs, at comparator decisions, at the power-up and at ramp corners, with the trouble again at the HBT units; at 1e-4, 1 in 15. abstol of 1e-12 or 1e-13, gmin 1e-10, rshunt 1e12, a clamp on the reset delay's cut-off bias node and a near-ideal supply did not change that; trapezoidal integration stopped 11; backward Euler stopped none but took twice as long as 1e-4.
      - NaN from the MOS model at runaway Newton iterates on small one-sided nodes, most of them in por_logic (see Tools); the HBT units named in the message were not the cause.
-     - The logic_supply and iq decks and the trim bench set reltol 1e-4 for themselves (at 1e-3 the trim bench still stopped 2 of 35 runs at power-up and the iq run once), and the reset deck integrates by backward Euler (gear of order 1), which finished all ten where gear 2 at 1e-4 stopped one (now with trtol=20, see Tools); each deck gives its reason beside the line. Every other bench runs at the configuration's 1e-3. The one sense run in 120 that still stopped is mended at its node (switch_sense).
+     - The logic_supply and iq decks and the trim bench set reltol 1e-4 for themselves (at 1e-3 the trim bench still stopped 2 of 35 runs at power-up and the iq run once), and the reset deck integrates by backward Euler (gear of order 1), which finished all ten where gear 2 at 1e-4 stopped one (now with trtol=20, see Tools); each deck gives its reason beside the line. Every other bench runs at the configuration's 1e-3. The one sense run in 120 that still stopped is mended at its node (switch_sense). Superseded since: every deck runs at the configuration's one option set (see Tools).
 
 Bandgap loop
 ~~~~~~~~~~~~
@@ -680,7 +680,7 @@ Benches
      - reltol 1e-3 wherever runs finish at it (the bandgap rework made that possible for most benches); a mismatch die crosses its falling thresholds only, since no row takes its hysteresis; the reset bench starts its ramp at 400 us and ends 400 us after it. The CI run of this revision is in the README.
    * - Clean-clone CI runs of c4a73c6 and ff86572 took 27 and 24 minutes on 8 cores and 180 and 157 CPU-minutes, over the 150 that CI aims at.
      - The reset deck integrated by backward Euler at the default error tolerance (38 CPU-minutes for its ten runs, each 2.5 to 6.5 minutes, most of it before the measured ramp), and the whole circuit printed every 1 us.
-     - The reset deck keeps backward Euler at 20 times the default error tolerance (21 CPU-minutes, reset delay within 2.4 us), and the whole circuit prints every 2 us. Clean clones' CI runs of f652a0f and 309a530 took 17 and 18 minutes and 109 and 113 CPU-minutes (README).
+     - The reset deck keeps backward Euler at 20 times the default error tolerance (21 CPU-minutes, reset delay within 2.4 us), and the whole circuit prints every 2 us. Clean clones' CI runs of f652a0f and 309a530 took 17 and 18 minutes and 109 and 113 CPU-minutes (README). Superseded since: every deck runs at the configuration's one option set (see Tools).
    * - The trim ramps crossed each trimmed threshold in a 100 mV falling and a 110 mV rising window at 0.2 mV/us, most of each ramp's time.
      - The windows were set before the search was in the bench.
      - The search leaves the threshold within half an LSB of the target at 27 C, so each window spans 35 mV either side of the target (70 mV falling from 2.935 V, 90 mV rising from 2.935 V), wider than any drift with temperature and mismatch in the CI run of 2b2e072 (26 mV); a threshold outside its window fails the bench. A nominal die's three ramps took 10 to 13 CPU-seconds each at reltol 1e-3 (tt).
