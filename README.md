@@ -108,8 +108,9 @@ Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time 
 | 696c5bc | 21 min 12 s | 146.5 | reltol 5e-4 in every deck | 2 (five runs stopped, model fault not caught) | make bor-response at low priority |
 | 5c9a4e8 | 19 min 38 s | 140.0 | reltol 5e-4 in every deck | 2 (model fault not caught) | single model runs |
 | 7808602 | 21 min 51 s | 151.6 | reltol 5e-4 in every deck | 0 | the datasheet script |
+| 6a72cb0 (7808602 with text changes and one comment in por_logic) | 20 min 41 s | 144.2 | reltol 5e-4 in every deck | 0, the same table | nothing heavy |
 
-The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). By its CPU time a 2-core machine needs about 76 minutes of simulation, inside CI's 120. The aim of two thirds of the CPU time of 2b2e072 is not met (design review, row 24).
+The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). By its CPU time a 2-core machine needs about 76 minutes of simulation, inside CI's 120. Two runs of the same circuit differed by 5% in CPU time. The aim of two thirds of the CPU time of 2b2e072 is not met (design review, row 24).
 
 ## Layout
 
