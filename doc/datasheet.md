@@ -144,7 +144,7 @@ Items still open in this revision (signoff/pending):
 | Item | Reason |
 |---|---|
 | rparasitic | tool: signoff takes the kit's cparasitic but has no Rparasitic subcircuit, so the metal of the 60 mA path is a plain resistor with Rparasitic's temperature coefficient of 3.53e-3 per K |
-| supervisor_runaway_nodes | at ngspice's default reltol of 1e-3, a logic edge inside a long time step still carries Newton's iterate to tens of volts on a small node driven from one side (the bandgap's READY buffer, por_logic's gate outputs), where the kit's MOS model returns NaN; after three recorded attempts (stack keepers, READY hysteresis, output filters) the best figure is 2 of 15 whole-macro power-ups stopped at 1e-3 with every mend in place, so the configuration runs every deck at reltol 5e-4 (0 of 15) as the fall-back, at about 1.5 times the CPU time; at 5e-4, 5 runs of the CI run still stop, in the reset, logic_supply and power_up rows below (design notes, Tools) |
+| supervisor_runaway_nodes | at ngspice's default reltol of 1e-3, a logic edge inside a long time step still carries Newton's iterate to tens of volts on a small node driven from one side (the bandgap's READY buffer, por_logic's gate outputs, trim_interface's BELOW down-shifter, and once the comparator's second stage in the drawn core at a 3 us step), where the kit's MOS model returns NaN; after three recorded attempts (stack keepers, READY hysteresis, output filters) the best figure is 2 of 15 whole-macro power-ups stopped at 1e-3 with every mend in place, so the configuration runs every deck at reltol 5e-4 (0 of 15) as the fall-back, at about 1.5 times the CPU time; at 5e-4, 5 runs of the CI run still stop, in the reset, logic_supply and power_up rows below (design notes, Tools) |
 | spillway:spec:reset_low | 2 of the 10 reset runs stop ngspice with 'timestep too small' at reltol 5e-4 (tt 10 us ramp at 38 us, as READY rises: por_logic's bor_n and start_int run away; ff_cold 1 ms ramp at 1337 us, as BELOW rises in the bench's dip: trim_interface's BELOW down-shifter runs away), so the row has no value; the other 8 runs give RESET_N at most 16.2 mV (schematic, bor_core extracted; design notes, Tools) |
 | spillway:spec:reset_delay | the same 2 of 10 reset runs stop (see reset_low); the other 8 give 79.9 to 198.7 us, and the 30 mismatch dies of reset_delay_mismatch 192.1 to 209.0 us at ss_hot, all inside 50 to 300 us |
 | spillway:spec:logic_supply_absent | 2 of the 5 logic_supply runs stop ngspice at reltol 5e-4 (tt at 16.9 us in the power-up, ff_cold at 1012 us as VDD falls through the falling threshold with VDDD present; nodes not traced), so the row has no value; the other 3 miss no checkpoint |
