@@ -184,6 +184,11 @@ XMK3 bias_ready bias_p VDD VDD sg13_hv_pmos w=2u l=40u
 XMK4 bias_ready bias_n VSS VSS sg13_hv_nmos w=1u l=40u
 XCW19 start_kick VSS cparasitic c=5f
 XCW20 bias_ready VSS cparasitic c=5f
+* kick filters
+* The kick's decision node and its drain each carry 100 fF; at 5 fF the decision, taken inside a
+* long time step as EN rose, carried Newton's iterate to 16 V there (design notes, Tools).
+XCF2 start_kick VSS cap_cmim w=8u l=8u
+XCF3 bias_ready VSS cap_cmim w=8u l=8u
 
 * NMOS cascode bias
 * 200 nA into a mirror-type diode, 0.15 V above it for 0.3 V across the mirror

@@ -124,6 +124,9 @@ switch_sense
    * - A sense_idle run stopped ngspice as the drop detector's kick ended (tt, mismatch sample 22, 54 us, clean-clone CI run at reltol 2e-4).
      - The copy sink's node (detect_low) carries nanoamps on 5 fF, and as it switched the kick off Newton's iterate ran to tens of kilovolts there and on the kick's source node.
      - 100 fF on detect_low, so that the kick turns off over a few microseconds. The run finishes; at tt the sense, sense_idle, sense_loop and power_up figures are unchanged (ISENSE at no load 41.2 pA, 60 mA error 0.135%, phase margin 71.6 deg).
+   * - After the bandgap's READY mend (cb89ced), 3 of the 62 sense runs at ff_cold stopped ngspice 33 to 41 us in, as the fold bias came up (mismatch samples 7, 8 and 21; clean-clone CI run of cb89ced).
+     - The fold bias start-up decides on bias_ready, a ratioed node of two 40 um long devices with 5 fF, and drives start_kick, a 5 fF drain node; the decision, taken inside a long step, carried Newton's first iterate to -6.5 V on start_kick and 16 V on bias_ready (traced with the preloaded logger, sample 7).
+     - 100 fF MIM capacitors on start_kick and bias_ready. All 62 sense runs at ff_cold then finish, and the sense rows there are met (signoff sim sense --corner ff_cold: ratio error over 30 dies -3.94 to +4.11% at 60 mA).
 
 Drop detector
 -------------
@@ -308,6 +311,9 @@ bandgap
    * - The whole circuit stopped ngspice with "timestep too small" in 25 of 64 runs of a 1 mV/us falling threshold ramp at tt (one run per fuse code, TRIM low, EN low), almost all at the HBT arrays (xqa1 or xq10a): 18 as the comparator switched, 5 just after the 20 us supply ramp, 2 at 177 us.
      - Newton's absolute current tolerance (abstol, 1 pA by default) is close to the HBT base currents (about 90 pA per 1x unit) and to the subthreshold currents at the start-up and READY nodes. A point was accepted whose currents did not balance there, and the next step then failed at every size, so any fast edge elsewhere (a comparator decision, a ramp corner, the READY edge) could end a run. Changes of the circuit or of other options only moved the failure: on a set of 15 bandgap start-up runs (five corners, 10, 30 and 100 ms ramps) with a start-up variant that failed 9 of them, rshunt=1e12 left 6 failing, maxord=1 left 1 and abstol=1e-14 none, and itl4=50 did not help the one case tried. This reading of the cause was wrong: the stops are NaN from the MOS model at runaway Newton iterates (see Tools). The smaller abstol moved the iterates and did not remove the hazard.
      - The sign-off configuration's [spice] options add abstol=1e-15, for every bench. ``make fuse-sweep`` then completed all 64 codes at tt and at ss_cold, and every bandgap bench completed at every corner and crossed corner. abstol=1e-14 still stopped fuse code 40 at its crossing with a 5 us print step. The sweep's results are below.
+   * - READY's rise stopped whole-macro runs at reltol 5e-4 in the power-up (power_up at ff_cold in the CI run of 7808602; 5 of 60 runs of a wider population, see Tools).
+     - The buffer flips inside a step of about 0.12 us, and its 1 by 0.45 um PMOS into about 30 fF carried Newton's first iterate to 100 V on READY and -15 V on ready_n, where the kit's MOS model returns NaN.
+     - READY is driven by a 0.5 by 4 um PMOS and a 0.5 by 2 um NMOS into a 0.4 pF MIM capacitor, with 100 fF on ready_n. READY still rises in under 0.1 us. None of the same 60 runs stopped in the power-up; the startup rows at tt (12.6 us settling, READY error at most 0.45%) and the startup_dip rows at ss_cold (restart within 14.6 us) are as before (signoff sim, schematic).
    * - A supply dip to 0.5 V for 200 us with a 10 us return left VBG at 3 mV and READY high at ss_cold (0.47 V at ff_cold); dips to 0.9 V and more recovered (bandgap with its next-stage loads, schematic).
      - READY cut the start-up current off, and READY itself survived the dip: the READY delay node was clamped only to VDD plus a junction drop and was lifted again by the well capacitance of its PMOS switches as VDD returned. With the core stopped and READY high, nothing restarted it.
      - The start-up no longer depends on READY (next row). Dips to 0.5, 1.0 and 1.5 V for 200 us with a 10 us return restart the core at every corner within 4.0 to 14.6 us, and READY stays honest (startup_dip bench, rows bandgap_dip_restart and bandgap_dip_ready).
@@ -709,7 +715,10 @@ Tools
      - Three recorded attempts, each on the same 15 decks at 1e-3 (schematic, bor_core extracted): (1) por_logic's stacks reordered so that READY's device sits next to the output, with a 0.5 by 4 um PMOS keeper from divider_top on every stack node (no current once released): 5 of 15 stopped; (2) weak feedback (0.5 by 20 um) from READY to ready_n, hysteresis on the bandgap's READY buffer: 10 of 15, and 3 or 4 of 15 with (1); (3) 100 fF filters on start_int, bor_n and release_n with (1) and (2): 1 of 15. A filter on ready_n or a slower READY driver with a filter on READY left 1 to 3 of 15; itl4=5 left 3. The mends stay, and the fall-back is one option set for every deck. On the attempt-3 circuit, reltol 2e-4 stopped none of the 15 (662 CPU-seconds against 370 at 1e-3), 5e-4 stopped 2 and 3e-4 stopped 3. A clean-clone CI run at 2e-4 (f16a405) then stopped three runs at edges elsewhere (the reset delay's done_n as a delay restarted, the drop detector's copy-sink node as its kick ended, a DC sweep of the model bench at the detector's trip), each mended since: 100 fF filters on done_n and on the copy-sink node, and the sweep taken downward. That run took 227 CPU-minutes, too much for a 2-core machine inside CI's 120 minutes. With every mend in place, the 15 decks stopped 2 at 1e-3 (349 CPU-seconds), none at 5e-4 (518) and none at 2e-4 (710, before the last two filters), so every deck runs at reltol 5e-4. The node is not mended everywhere, so it stands in the pending list with its best figure.
    * - At reltol 5e-4, 5 of the clean-clone CI run's runs still stopped (696c5bc): reset at tt (10 us ramp, 38 us) and ff_cold (1 ms ramp, 1337 us), logic_supply at tt (16.9 us) and ff_cold (1012 us), power_up at ff_cold (33 us).
      - The same runaway. Traced in the two reset runs: as READY rose, por_logic's bor_n and start_int reached 24 V in the first iterate despite their 100 fF filters; as BELOW rose in the dip, the output of trim_interface's BELOW down-shifter (supplied from VDDD) reached -29 V. The logic_supply and power_up runs were not traced.
-     - Not mended: each mend so far moved the stops rather than ending them, and each node mended was followed by another logic edge. The five rows stand in the pending list with the figures of their other runs. The next step is to give each gate that can switch inside a long step a current-limited pull-up into about a picofarad.
+     - Not mended at the time: each mend so far moved the stops rather than ending them, and each node mended was followed by another logic edge. See the next row.
+   * - The five stopped runs of the CI run of 7808602, and 11 of 60 runs of a wider population at reltol 5e-4: the reset, logic_supply and power_up decks of the CI run at every corner, each at its own print step and at 1.3 and 3 us (the print step sets ngspice's largest step), on the circuit of f60850a.
+     - All five traced with the preloaded logger. Three at READY's edge: the bandgap's READY buffer flipped inside a 0.12 us step and its minimum-size driver carried the first iterate to 100 V on READY and -15 V on its ready_n (power_up ff_cold), and por_logic's start_int and bor_n followed (reset tt). Two at BELOW's edge in a supply dip, where VDD moves at 1 mV/us and ngspice takes its largest step (2 us in logic_supply): the comparator tripped inside one step, BELOW's 0.5 by 0.45 um pull-downs in por_logic took start_int, bor_n and their stack nodes to -17 V (logic_supply tt), and trim_interface's down-shifter output to -29 V (reset ff_cold). Five of the 11 stops of the population were in the first 45 us, at the power-up; six at BELOW's edge in the dips or on the slow rise.
+     - Kept: READY driven by a 0.5 by 4 um PMOS into 0.4 pF with 100 fF on ready_n (bandgap). On the same 60 runs 9 stopped, none in the power-up; every stop left is at BELOW's edge (schematic, bor_core extracted, circuit of cb89ced). Tried on the 20 runs at the CI print steps and not kept, each on top of the READY mend: 1 pF on BELOW, 2 of the five traced runs stopped, and as many with the down-shifter's devices made long and 100 fF on its output as well; the kit's clamp diodes (dantenna and dpantenna, 2 by 2 um) on 24 logic nodes made each run about ten times slower, and one of the first two runs to finish stopped, the comparator's second stage in the drawn core running to 7.5 V instead (at reltol 1e-3, three of three); every por_logic gate made long-channel, 3 of 20 at about 1.5 times the CPU time, the NOR stack nodes running to -500 V; only BELOW's pull-downs made 0.5 by 8 um, 3 of 20. Options tried: backward Euler at reltol 1e-3 ran more than five times as long as the configuration's options and was stopped; reltol 1e-3 with a 0.5 us largest step stopped 4 of the first 14 and cost more. The comparator's trip inside a long step is the origin left; it lies in the drawn core (the second stage's PMOS pull-up onto a few femtofarads), and a bounded second stage there is the next step. The rows that lose a run stand in the pending list.
    * - Every deck ran at its own solver options: reltol 1e-4 in the trim ramps, iq and logic_supply, backward Euler in the reset deck.
      - Each line only dodged the stops above.
      - The lines are gone; every deck and command bench runs at the configuration's one set, method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15, which an integrator's deck of the macro needs too (datasheet, integration notes).
