@@ -695,7 +695,7 @@ Benches
      - The deck ramps 0 to 3.3 V in tramp, holds 320 us, dips to 2.7 V so that RESET_N asserts and the rising tap is in force, and crosses 2.84 to 3.08 V at 0.5 mV/us with the reference settled; the delay is timed from the first ramp's crossing of that threshold. Old against new reading (mV): tt 9.4, ss_hot 11.3, ss_cold 45.9, ff_cold 6.8, ff_hot 6.4, of which about 7.6 mV at tt is the comparator's lag on the old 2 mV/us ramp (reset bench, schematic, bor_core extracted, backward Euler of that time).
    * - The review's clean-clone CI run of 2b2e072 took 254 CPU-minutes on its machine, more than twice the README's figure; on this machine the same clone took 143 CPU-minutes (43 minutes on 8 cores, beside other simulations), and two thirds of that, 96, was the aim.
      - The trim and reset benches spent most of their time outside the windows that they measure, and four decks solved tighter than the configuration.
-     - The trim ramps cross a 70 mV window and the reset bench runs one ramp. The fall-back solver option (reltol 5e-4 for every deck) and the added rows (30 reset dies, the power_up bench, the model and its fault) took the savings back: the clean-clone runs of 5c9a4e8 and 7808602 took 140 and 152 CPU-minutes and 20 and 22 minutes on 8 cores, the run of f16a405 at reltol 2e-4 took 227 (README, CI time). Wall time per bench, summed over its runs, in the run of 5c9a4e8 (minutes): trim 31 (35 runs), top 29 (5), reset 26 (40), sense 20 (131), sense_idle 5, power_up 4, model 3, logic_supply 3, the rest under 3 each. The aim is not met.
+     - The trim ramps cross a 70 mV window and the reset bench runs one ramp. The fall-back solver option (reltol 5e-4 for every deck) and the added rows (30 reset dies, the power_up bench, the model and its fault) took the savings back: the clean-clone runs of 5c9a4e8, 7808602 and ca32c68 took 140, 152 and 156 CPU-minutes and 20, 22 and 22 minutes on 8 cores, the run of f16a405 at reltol 2e-4 took 227 (README, CI time). Wall time per bench, summed over its runs, in the run of 5c9a4e8 (minutes): trim 31 (35 runs), top 29 (5), reset 26 (40), sense 20 (131), sense_idle 5, power_up 4, model 3, logic_supply 3, the rest under 3 each. The aim is not met.
 
 Tools
 -----
@@ -718,7 +718,7 @@ Tools
      - Not mended at the time: each mend so far moved the stops rather than ending them, and each node mended was followed by another logic edge. See the next row.
    * - The five stopped runs of the CI run of 7808602, and 11 of 60 runs of a wider population at reltol 5e-4: the reset, logic_supply and power_up decks of the CI run at every corner, each at its own print step and at 1.3 and 3 us (the print step sets ngspice's largest step), on the circuit of f60850a.
      - All five traced with the preloaded logger. Three at READY's edge: the bandgap's READY buffer flipped inside a 0.12 us step and its minimum-size driver carried the first iterate to 100 V on READY and -15 V on its ready_n (power_up ff_cold), and por_logic's start_int and bor_n followed (reset tt). Two at BELOW's edge in a supply dip, where VDD moves at 1 mV/us and ngspice takes its largest step (2 us in logic_supply): the comparator tripped inside one step, BELOW's 0.5 by 0.45 um pull-downs in por_logic took start_int, bor_n and their stack nodes to -17 V (logic_supply tt), and trim_interface's down-shifter output to -29 V (reset ff_cold). Five of the 11 stops of the population were in the first 45 us, at the power-up; six at BELOW's edge in the dips or on the slow rise.
-     - Kept: READY driven by a 0.5 by 4 um PMOS into 0.4 pF with 100 fF on ready_n (bandgap). On the same 60 runs 9 stopped, none in the power-up; every stop left is at BELOW's edge (schematic, bor_core extracted, circuit of cb89ced). Tried on the 20 runs at the CI print steps and not kept, each on top of the READY mend: 1 pF on BELOW, 2 of the five traced runs stopped, and as many with the down-shifter's devices made long and 100 fF on its output as well; the kit's clamp diodes (dantenna and dpantenna, 2 by 2 um) on 24 logic nodes made each run about ten times slower, and one of the first two runs to finish stopped, the comparator's second stage in the drawn core running to 7.5 V instead (at reltol 1e-3, three of three); every por_logic gate made long-channel, 3 of 20 at about 1.5 times the CPU time, the NOR stack nodes running to -500 V; only BELOW's pull-downs made 0.5 by 8 um, 3 of 20. Options tried: backward Euler at reltol 1e-3 ran more than five times as long as the configuration's options and was stopped; reltol 1e-3 with a 0.5 us largest step stopped 4 of the first 14 and cost more. The comparator's trip inside a long step is the origin left; it lies in the drawn core (the second stage's PMOS pull-up onto a few femtofarads), and a bounded second stage there is the next step. The rows that lose a run stand in the pending list.
+     - Kept: READY driven by a 0.5 by 4 um PMOS into 0.4 pF with 100 fF on ready_n (bandgap). On the same 60 runs 9 stopped, none in the power-up; every stop left is at BELOW's edge (schematic, bor_core extracted, circuit of cb89ced). In the clean-clone CI run of ca32c68 (with the kick mend of switch_sense) the power_up row is met at every corner and 3 runs stop: reset at ff_cold with the 10 us ramp and logic_supply at tt and ff_hot, the runs that the population predicted. Tried on the 20 runs at the CI print steps and not kept, each on top of the READY mend: 1 pF on BELOW, 2 of the five traced runs stopped, and as many with the down-shifter's devices made long and 100 fF on its output as well; the kit's clamp diodes (dantenna and dpantenna, 2 by 2 um) on 24 logic nodes made each run about ten times slower, and one of the first two runs to finish stopped, the comparator's second stage in the drawn core running to 7.5 V instead (at reltol 1e-3, three of three); every por_logic gate made long-channel, 3 of 20 at about 1.5 times the CPU time, the NOR stack nodes running to -500 V; only BELOW's pull-downs made 0.5 by 8 um, 3 of 20. Options tried: backward Euler at reltol 1e-3 ran more than five times as long as the configuration's options and was stopped; reltol 1e-3 with a 0.5 us largest step stopped 4 of the first 14 and cost more. The comparator's trip inside a long step is the origin left; it lies in the drawn core (the second stage's PMOS pull-up onto a few femtofarads), and a bounded second stage there is the next step. The rows that lose a run stand in the pending list.
    * - Every deck ran at its own solver options: reltol 1e-4 in the trim ramps, iq and logic_supply, backward Euler in the reset deck.
      - Each line only dodged the stops above.
      - The lines are gone; every deck and command bench runs at the configuration's one set, method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15, which an integrator's deck of the macro needs too (datasheet, integration notes).

@@ -543,9 +543,10 @@ def write(folder):
         "## Integration notes",
         "",
         f"- Simulate the macro at these ngspice options, which every sign-off bench uses: `{solver_options()}`. "
-        "At ngspice's default reltol of 1e-3 a logic edge inside a long time step stops about two whole-macro "
-        "power-ups in fifteen with 'timestep too small', and at these options a few runs of the sign-off still "
-        "stop (the items below).",
+        "At ngspice's default reltol of 1e-3 a logic edge inside a long time step stopped about two whole-macro "
+        "power-ups in fifteen with 'timestep too small'. At these options about one whole-macro run in five "
+        "that takes the supply through a threshold after the power-up still stops, as the comparator trips inside a step of "
+        "microseconds (the items below).",
         "- The trim DAC's reference settles for up to about 230 us after VDD reaches its level (slow, cold). Until "
         "then the falling threshold in force sits high by up to the DAC code's whole share, so a supply held "
         "between 2.9 and about 3.1 V can read as a brown-out during that time.",

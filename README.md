@@ -49,57 +49,57 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision 7808602 on this machine on 2026-12-21 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF OPEN spillway (not signed off)`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision ca32c68 on this machine on 2026-12-21 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF OPEN spillway (not signed off)`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply, power-up, model and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. The model rows are the Python model's, with its parameters fitted from block simulations of the same netlists at each corner. Rows below the trim logic's are the project's own, except the stretch rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent current, VDD pin, switch on, no load | at most 12 | 6.0728 | uA | tt | 6.0728 | 6.0728 | met on the schematic |
+| Quiescent current, VDD pin, switch on, no load | at most 12 | 6.0729 | uA | tt | 6.0729 | 6.0729 | met on the schematic |
 | Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8829 | V | ss_hot | 2.8829 | 2.9113 | met on the schematic |
-| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.871 | V | tt sample 24 | 2.871 | 2.9194 | met on the schematic |
+| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.8745 | V | tt sample 24 | 2.8745 | 2.9209 | met on the schematic |
 | Rising minus falling threshold after trim | at least 40, at most 100 | 80.016 | mV | ss_hot | 77.08 | 80.016 | met on the schematic |
 | RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 |  | V |  |  |  | not measured |
 | Reset release after VDD crosses the rising threshold | at least 50, at most 300 |  | us |  |  |  | not measured |
-| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.28534 | % | ff_hot vpin=0 | 0.04245 | 0.28534 | met on the schematic |
-| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 4.5309 | % | ff_cold vpin=0, 3sigma of 30 samples | -3.9571 | 4.5309 | met on the schematic |
+| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.28561 | % | ff_hot vpin=0 | 0.043661 | 0.28561 | met on the schematic |
+| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 4.1106 | % | ff_cold vpin=0, 3sigma of 30 samples | -3.9429 | 4.1106 | met on the schematic |
 | VDD to VOUT drop at 60 mA | at most 30 | 27.082 | mV | ss_hot vdd=3.0 | 27.082 | 27.082 | met on the schematic |
 | Untrimmed threshold spread inside the code range, spare codes on the tighter side (model) | at least 1 | 17 | LSB | tt | 17 | 18 | met on the schematic |
 | Whole circuit with the trim logic: power-up, trim, load, brown-out and recovery | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole circuit with the trim logic at every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Phase margin of the bandgap loop | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
 | Phase margin of the sense loop over load | at least 45 | 67.85 | deg | ss_cold | 67.85 | 73.3 | met on the schematic |
-| Reference within 1% of final after the supply ramp ends | at most 20 | 16.771 | us | ss_cold tramp=10u | 0 | 16.771 | met on the schematic |
+| Reference within 1% of final after the supply ramp ends | at most 20 | 16.796 | us | ss_cold tramp=10u | 0 | 16.796 | met on the schematic |
 | Model against transistors, trimmed falling threshold at the same code | at most 10 | 6.5409 | mV | ss_hot | 4.5668 | 6.5409 | met on the schematic |
 | Trim logic self-checking and reset benches, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic setup slack, slow and fast corners, 5% derate | at least 0 | 77.937 | ns | tt | 77.937 | 77.937 | met |
 | Trim logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.2218 | ns | tt | 0.2218 | 0.2218 | met |
 | Trim logic routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sense current error at 15 mA | at least -25, at most 25 | -0.64589 | % | tt vpin=1.5 | -0.64589 | 0.02638 | met on the schematic (stretch) |
-| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | 17.129 | % | ff_cold vpin=0, 3sigma of 30 samples | -16.731 | 17.129 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.2432 | % | tt | -1.2432 | -1.0128 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.4062 | % | tt, 3sigma of 30 samples | -3.4062 | 1.2524 | missed on the schematic (stretch) |
+| Sense current error at 15 mA | at least -25, at most 25 | -0.64585 | % | tt vpin=1.5 | -0.64585 | 0.026362 | met on the schematic (stretch) |
+| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | -16.582 | % | ff_cold vpin=1.5, 3sigma of 30 samples | -16.582 | 15.35 | met on the schematic (stretch) |
+| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.2432 | % | tt | -1.2432 | -1.0129 | met on the schematic (stretch) |
+| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.4251 | % | tt, 3sigma of 30 samples | -3.4251 | 1.2037 | missed on the schematic (stretch) |
 | Trimmed falling threshold within 2% of 2.90 V at -20, 27 and 85 C, share of 10,000 model dies | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
-| ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.041228 | nA | tt sample 27 | 0.041126 | 0.041228 | met on the schematic |
-| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.423 | % | ss_cold | 0.7382 | 3.423 | met on the schematic |
+| ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.041213 | nA | tt sample 30 | 0.041131 | 0.041213 | met on the schematic |
+| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.425 | % | ss_cold | 0.7405 | 3.425 | met on the schematic |
 | ISENSE turning points more than 1% of 600 uA from the settled value after the load steps | at most 1 | 1 |  | tt | 0 | 1 | met on the schematic |
-| Reset release after VDD crosses the rising threshold, every mismatch die at the slowest corner | at least 50, at most 300 | 208.96 | us | ss_hot tramp=10u sample 7 | 192.06 | 208.96 | met on the schematic |
+| Reset release after VDD crosses the rising threshold, every mismatch die at the slowest corner | at least 50, at most 300 | 212.23 | us | ss_hot tramp=10u sample 2 | 194.21 | 212.23 | met on the schematic |
 | Brown-out, reset and release with VDDD at 0 V, then VDDD rising, checkpoints missed | at most 0 |  |  |  |  |  | not measured |
 | Falling threshold with VDDD present against VDDD absent | at most 1 |  | mV |  |  |  | not measured |
-| Whole macro from a 20 us power-up at the configuration's options: checkpoints missed | at most 0 |  |  |  |  |  | not measured |
+| Whole macro from a 20 us power-up at the configuration's options: checkpoints missed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Reference within 1% of final after a 100 ms supply ramp | at most 20 | 0 | us | tt tramp=100m | 0 | 0 | met on the schematic |
-| Largest VBG error while READY is high, from VDD of 1.2 V on the last rise | at most 1 | 0.7021 | % | ff_hot tramp=100m | 0.0869 | 0.7021 | met on the schematic |
+| Largest VBG error while READY is high, from VDD of 1.2 V on the last rise | at most 1 | 0.7028 | % | ff_hot tramp=100m | 0.0859 | 0.7028 | met on the schematic |
 | Reference within 1% of final after a dip to 0.1 V and a 10 ms return | at most 20 | 0 | us | tt tramp=10m | 0 | 0 | met on the schematic |
-| Largest VBG error while READY is high after a dip to 0.1 V and a 10 ms return | at most 1 | 0.6738 | % | ff_hot tramp=10m | 0.0665 | 0.6738 | met on the schematic |
+| Largest VBG error while READY is high after a dip to 0.1 V and a 10 ms return | at most 1 | 0.6738 | % | ff_hot tramp=10m | 0.0664 | 0.6738 | met on the schematic |
 | Sign changes of the VBG error after a 0.3 V supply step in 1 us and back (no ringing) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Peak gain of the bandgap loop over frequency | at most -6 | -8.797 | dB | ff_hot | -10.009 | -8.797 | met on the schematic |
-| Reference within 1% of final after a 200 us dip to vdip and a 10 us return | at most 20 | 14.601 | us | ss_cold tramp=10u vdip=0.5 | 3.992 | 14.601 | met on the schematic |
+| Reference within 1% of final after a 200 us dip to vdip and a 10 us return | at most 20 | 14.57 | us | ss_cold tramp=10u vdip=0.5 | 3.967 | 14.57 | met on the schematic |
 | Largest VBG error while READY is high after a 200 us dip to vdip and a 10 us return | at most 1 | 0.323 | % | ff_cold tramp=10u vdip=0.5 | 0.1831 | 0.323 | met on the schematic |
 | False BELOW pulses on a 250 mV fall in 15 us from 3.2 V to 2.95 V, 250 us after power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 ### CI time
 
-Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time -v` over `.ci/run`) of clean clones with an empty HOME on this 8-core machine, one after the other on the evening of 2026-12-20 and the night after:
+Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time -v` over `.ci/run`) of clean clones with an empty HOME on this 8-core machine, one after the other on the evening of 2026-12-20, the night after and the next morning:
 
 | Revision | Wall | CPU-minutes | Solver options | Exit | Beside it |
 |---|---|---|---|---|---|
@@ -109,8 +109,10 @@ Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time 
 | 5c9a4e8 | 19 min 38 s | 140.0 | reltol 5e-4 in every deck | 2 (model fault not caught) | single model runs |
 | 7808602 | 21 min 51 s | 151.6 | reltol 5e-4 in every deck | 0 | the datasheet script |
 | 6a72cb0 (7808602 with text changes and one comment in por_logic) | 20 min 41 s | 144.2 | reltol 5e-4 in every deck | 0, the same table | nothing heavy |
+| cb89ced (READY's driver weakened into 0.4 pF) | 22 min 18 s | 158.8 | reltol 5e-4 in every deck | 2 (three sense runs stopped) | one short ngspice trace |
+| ca32c68 (and the fold-bias kick's nodes filtered) | 21 min 58 s | 156.3 | reltol 5e-4 in every deck | 0 | nothing heavy |
 
-The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). By its CPU time a 2-core machine needs about 76 minutes of simulation, inside CI's 120. Two runs of the same circuit differed by 5% in CPU time. The aim of two thirds of the CPU time of 2b2e072 is not met (design review, row 24).
+The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). By the CPU time of ca32c68 a 2-core machine needs about 78 minutes of simulation, inside CI's 120. Two runs of the same circuit differed by 5% in CPU time. The aim of two thirds of the CPU time of 2b2e072 is not met (design review, row 24).
 
 ## Layout
 
@@ -133,7 +135,7 @@ make bor-response    # shortest supply dip that raises BOR at 10, 30 and 100 mV,
 make datasheet RUN=path/build/signoff NAME="run name"   # record a CI run's figures and redraw doc/datasheet.md
 ```
 
-Every deck and command bench runs at the sign-off configuration's one set of ngspice options, `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. Simulate the macro at these options in your own decks: at ngspice's default reltol of 1e-3 about two whole-macro power-ups in fifteen still stop with "timestep too small" (design notes, Tools; pending list).
+Every deck and command bench runs at the sign-off configuration's one set of ngspice options, `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. Simulate the macro at these options in your own decks: at ngspice's default reltol of 1e-3 about two whole-macro power-ups in fifteen stopped with "timestep too small", and at these options about one whole-macro run in five that takes the supply through a threshold after the power-up still stops as the comparator trips (design notes, Tools; pending list).
 
 `make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` have a configuration of their own, `benches/blocks/blocks.toml`, which CI does not run: use `signoff sim benches/blocks/blocks.toml BLOCK --corner tt` (add `--samples N` for mismatch dies). It also holds the six crossed corners of process, passives, supply and temperature (`x_ss_cold_hv` and the others) named in the design notes.
 
