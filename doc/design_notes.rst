@@ -274,6 +274,8 @@ The sense and sense_loop benches were run once at each crossing of process with 
 
 The loop is stable with at least 64.6 degrees at every crossing. The three failing ratios in the table were start-up faults, not sense errors (see the switch_sense table): at x_ss_cold_hv the switch gate is still slewing when the bench steps the load, and at x_ff_wcs_cold and x_ff_wcs_hot the first detector kick held the cascode for over 100 us. With the kick stopped by its copy sink and the load stepped 100 us later, all three read within 0.6% at 60 mA and 1.4% at 15 mA.
 
+The sense and sense_loop benches were run again at the six crossings on the circuit of ca32c68 (READY's weak driver, the fold-bias kick's filters), with the block configuration's 30 mismatch dies at each pin voltage; every run finished. Nominal die at 60 mA: x_ss_cold_hv +1.42 / +1.33%, x_ff_hot_lv 0.11%, x_ss_bcs_cold 0.03%, x_ss_bcs_hot 0.06%, and at 15 mA -0.10 to -0.80% at those four. x_ff_wcs_cold and x_ff_wcs_hot still read -97.1 and -15.5% at 60 mA, the start-up fault above, with 15 mA read after it within 1.3%; at a VDD of 3.0 V they read -1.46 and +0.42%. Over the mismatch dies at the four other crossings the 60 mA error spans -1.93 to +3.23% and the 15 mA error -8.57 to +7.18%. sense_loop: phase margin 64.6 to 76.2 degrees, crossover 27.7 to 74.7 kHz, step overshoot 0.08 to 6.9% with at most one turning point (blocks configuration, schematic).
+
 bandgap
 -------
 
@@ -573,13 +575,13 @@ Each block's shortest bench was run once, outside CI, at six crossings of the sp
      - Result at the six crossings
    * - bandgap
      - startup (10 us and 100 ms ramps), startup_dip (dips to 0.5, 1.0 and 1.5 V, 10 us return), bandgap_loop
-     - Works at all six with the start-up of this revision (rerun after its rework). Settling after a 10 us ramp 11.3 to 15.2 us (limit 20), 0 after 100 ms, after a dip 0 to 13.3 us; VBG error while READY is high 0.09 to 0.74% (limit 1%); loop peak gain -8.7 to -10.1 dB.
+     - Works at all six with the start-up of this revision (rerun after its rework). Settling after a 10 us ramp 11.3 to 15.2 us (limit 20), 0 after 100 ms, after a dip 0 to 13.3 us; VBG error while READY is high 0.09 to 0.74% (limit 1%); loop peak gain -8.7 to -10.1 dB. Rerun on ca32c68 with READY's weak driver: startup at 10 us and 1 ms ramps (settling 11.3 to 15.2 us after 10 us, 0 after 1 ms), startup_dip at its own dip to 0.1 V with a 10 ms return (settling 0), VBG error while READY is high 0.10 to 0.71%, loop peak gain -8.7 to -10.1 dB; the 100 ms ramps and the dips with a 10 us return were not rerun.
    * - bor_core
      - core (extracted)
      - Works at all six. Falling threshold at mid-scale and a fixed 1.2 V reference 2.7926 to 2.9638 V; the resistor corner sets the spread, which the trim takes out.
    * - switch_sense
      - sense, sense_loop; switch_sense block bench
-     - Works at all six; rerun with this revision's kick source. Phase margin 64.6 to 76.2 degrees. At x_ff_wcs_cold and x_ff_wcs_hot the gate slews for about 90 to 110 us, longer than the CI bench waits before its 60 mA step, so the bench reads low at 60 mA there (-97.9 and -19.6%; the previous kick source gave -98.7 and -20.7%); with the load stepped 100 us later the ratio is within 0.6% (see Sense at the crossed corners). x_ss_cold_hv reads +1.3%. The first drop detector held the cascode for over 100 us at x_ff_wcs_cold and x_ff_wcs_hot; its kick is now stopped by a copy sink. The block bench stopped ngspice with "timestep too small" at EN's 5 ns fall at 400 us at x_ff_wcs_cold and x_ff_wcs_hot, and at tt, ff_cold and ff_hot; the cause was the fast discharge of the bias lines (see switch_sense). After the mend the block bench completes at ff_hot (blocks configuration, schematic); the other corners and the crossings were not rerun.
+     - Works at all six; rerun with this revision's kick source. Phase margin 64.6 to 76.2 degrees. At x_ff_wcs_cold and x_ff_wcs_hot the gate slews for about 90 to 110 us, longer than the CI bench waits before its 60 mA step, so the bench reads low at 60 mA there (-97.9 and -19.6%; the previous kick source gave -98.7 and -20.7%); with the load stepped 100 us later the ratio is within 0.6% (see Sense at the crossed corners). x_ss_cold_hv reads +1.3%. The first drop detector held the cascode for over 100 us at x_ff_wcs_cold and x_ff_wcs_hot; its kick is now stopped by a copy sink. The block bench stopped ngspice with "timestep too small" at EN's 5 ns fall at 400 us at x_ff_wcs_cold and x_ff_wcs_hot, and at tt, ff_cold and ff_hot; the cause was the fast discharge of the bias lines (see switch_sense). After the mend the block bench completes at ff_hot (blocks configuration, schematic). Rerun at the six crossings on ca32c68 (with the kick filters): it completes at all six; 60 mA error 0.03 to 0.27%, 15 mA after the 60 mA step -0.57 to +0.05%, gate slew 38 to 57 us; the first 15 mA reading, taken before the sense loop has closed, reads -100% at x_ff_wcs_cold and x_ff_wcs_hot (the start-up fault of Sense at the crossed corners) and -1.42 to -0.42% at the other four. The locked corners of the block bench were not rerun.
 
    * - reset_delay
      - reset_delay block bench
