@@ -719,8 +719,8 @@ Tools
      - The same runaway. Traced in the two reset runs: as READY rose, por_logic's bor_n and start_int reached 24 V in the first iterate despite their 100 fF filters; as BELOW rose in the dip, the output of trim_interface's BELOW down-shifter (supplied from VDDD) reached -29 V. The logic_supply and power_up runs were not traced.
      - Not mended at the time: each mend so far moved the stops rather than ending them, and each node mended was followed by another logic edge. See the next row.
    * - The five stopped runs of the CI run of 7808602, and 11 of 60 runs of a wider population at reltol 5e-4: the reset, logic_supply and power_up decks of the CI run at every corner, each at its own print step and at 1.3 and 3 us (the print step sets ngspice's largest step), on the circuit of f60850a.
-     - All five traced with the preloaded logger. Three at READY's edge: the bandgap's READY buffer flipped inside a 0.12 us step and its minimum-size driver carried the first iterate to 100 V on READY and -15 V on its ready_n (power_up ff_cold), and por_logic's start_int and bor_n followed (reset tt). Two at BELOW's edge in a supply dip, where VDD moves at 1 mV/us and ngspice takes its largest step (2 us in logic_supply): the comparator tripped inside one step, BELOW's 0.5 by 0.45 um pull-downs in por_logic took start_int, bor_n and their stack nodes to -17 V (logic_supply tt), and trim_interface's down-shifter output to -29 V (reset ff_cold). Five of the 11 stops of the population were in the first 45 us, at the power-up; six at BELOW's edge in the dips or on the slow rise.
-     - Kept: READY driven by a 0.5 by 4 um PMOS into 0.4 pF with 100 fF on ready_n (bandgap). On the same 60 runs 9 stopped, none in the power-up; every stop left is at BELOW's edge (schematic, bor_core extracted, circuit of cb89ced). In the clean-clone CI run of ca32c68 (with the kick mend of switch_sense) the power_up row is met at every corner and 3 runs stop: reset at ff_cold with the 10 us ramp and logic_supply at tt and ff_hot, the runs that the population predicted. Tried on the 20 runs at the CI print steps and not kept, each on top of the READY mend: 1 pF on BELOW, 2 of the five traced runs stopped, and as many with the down-shifter's devices made long and 100 fF on its output as well; the kit's clamp diodes (dantenna and dpantenna, 2 by 2 um) on 24 logic nodes made each run about ten times slower, and one of the first two runs to finish stopped, the comparator's second stage in the drawn core running to 7.5 V instead (at reltol 1e-3, three of three); every por_logic gate made long-channel, 3 of 20 at about 1.5 times the CPU time, the NOR stack nodes running to -500 V; only BELOW's pull-downs made 0.5 by 8 um, 3 of 20. Options tried: backward Euler at reltol 1e-3 ran more than five times as long as the configuration's options and was stopped; reltol 1e-3 with a 0.5 us largest step stopped 4 of the first 14 and cost more. The comparator's trip inside a long step is the origin left; it lies in the drawn core (the second stage's PMOS pull-up onto a few femtofarads), and a bounded second stage there is the next step. The rows that lose a run stand in the pending list.
+     - Traced with the preloaded logger: the power_up ff_cold run (this time) and both reset runs (before). At READY's edge in the power-up, the bandgap's READY buffer flipped inside a 0.12 us step and its minimum-size driver carried the first iterate to 100 V on READY and -15 V on its ready_n (power_up ff_cold), and por_logic's start_int and bor_n followed (reset tt). At BELOW's edge in the reset bench's dip, trim_interface's down-shifter output reached -29 V (reset ff_cold). The two logic_supply runs were not traced; the tt one stopped at 16.9 us, in the power-up. Of the population's 11 stops, 5 were in the first 45 us, at the power-up, and 6 in the dips or on the slow rise, as VDD crossed a threshold; one of the latter, traced on the circuit with the READY mend below (logic_supply tt, 436.8 us, a 2 us step at VDD falling 1 mV/us), shows the comparator tripping inside the step and BELOW's 0.5 by 0.45 um pull-downs in por_logic taking start_int, bor_n and their stack nodes to -17 V; a reset run at ff_cold (346 us, 1.3 us print step) shows the same.
+     - Kept: READY driven by a 0.5 by 4 um PMOS into 0.4 pF with 100 fF on ready_n (bandgap). On the same 60 runs 9 stopped, none in the power-up; every stop left comes in a dip or on the slow rise as VDD crosses a threshold (schematic, bor_core extracted, circuit of cb89ced). In the clean-clone CI run of ca32c68 (with the kick mend of switch_sense) the power_up row is met at every corner and 3 runs stop: reset at ff_cold with the 10 us ramp and logic_supply at tt and ff_hot, the runs that the population predicted. Tried on the 20 runs at the CI print steps and not kept, each on top of the READY mend: 1 pF on BELOW, 2 of the five traced runs stopped, and as many with the down-shifter's devices made long and 100 fF on its output as well; the kit's clamp diodes (dantenna and dpantenna, 2 by 2 um) on 24 logic nodes made each run about ten times slower, and one of the first two runs to finish stopped, the comparator's second stage in the drawn core running to 7.5 V instead (at reltol 1e-3, three of three); every por_logic gate made long-channel, 3 of 20 at about 1.5 times the CPU time, the NOR stack nodes running to -500 V; only BELOW's pull-downs made 0.5 by 8 um, 3 of 20. Options tried: backward Euler at reltol 1e-3 ran more than five times as long as the configuration's options and was stopped; reltol 1e-3 with a 0.5 us largest step stopped 4 of the first 14 and cost more. The comparator's trip inside a long step is the origin left where traced; it lies in the drawn core (the second stage's PMOS pull-up onto a few femtofarads), and a bounded second stage there is the next step. The rows that lose a run stand in the pending list.
    * - Every deck ran at its own solver options: reltol 1e-4 in the trim ramps, iq and logic_supply, backward Euler in the reset deck.
      - Each line only dodged the stops above.
      - The lines are gone; every deck and command bench runs at the configuration's one set, method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15, which an integrator's deck of the macro needs too (datasheet, integration notes).

@@ -151,7 +151,7 @@ The drawn core was read and run again with the whole macro in ordinary decks, wi
    * - 22
      - The whole macro (trim pins idle, RESET_N sinking 10 uA, VDD from 0 V in 20 us through 0.1 Ohm) stops ngspice 11 to 21 us after the ramp in 7 of 7 runs to 3.3 or 3.6 V at the configuration's options, while the iq, logic_supply and trim decks carry reltol 1e-4 and the reset deck backward Euler to dodge it. EN falling under 60 mA stops it too.
      - blocking
-     - The runaway iterates were traced to por_logic's stack nodes and gate outputs and the bandgap's READY buffer (design notes, Tools). por_logic's stacks have keepers and READY's device next to the output, the READY buffer has hysteresis, and 100 fF filters sit on the gate outputs that drive RESET_N and BOR; switch_sense discharges its bias lines over about a microsecond when EN falls. The reset delay's done_n and the drop detector's copy-sink node have filters too. With the mends 2 of 15 power-ups still stop at reltol 1e-3, so every deck runs at one option set, reltol 5e-4 (none of 15), and the node stands in the pending list (supervisor_runaway_nodes). Since then READY's driver is weak and loaded with 0.4 pF, and the fold-bias kick's nodes in switch_sense carry 100 fF: no run of a 60-run population stops in the power-up any more, while 9 of 60 still stop as the comparator trips in a supply dip or on a slow rise (design notes, Tools).
+     - The runaway iterates were traced to por_logic's stack nodes and gate outputs and the bandgap's READY buffer (design notes, Tools). por_logic's stacks have keepers and READY's device next to the output, the READY buffer has hysteresis, and 100 fF filters sit on the gate outputs that drive RESET_N and BOR; switch_sense discharges its bias lines over about a microsecond when EN falls. The reset delay's done_n and the drop detector's copy-sink node have filters too. With the mends 2 of 15 power-ups still stop at reltol 1e-3, so every deck runs at one option set, reltol 5e-4 (none of 15), and the node stands in the pending list (supervisor_runaway_nodes). Since then READY's driver is weak and loaded with 0.4 pF, and the fold-bias kick's nodes in switch_sense carry 100 fF: no run of a 60-run population stops in the power-up any more, while 9 of 60 still stop in a supply dip or on a slow rise, as VDD crosses a threshold (design notes, Tools).
      - power_up bench, row ``power_up`` (reset, release window, ISENSE at 60 mA, EN low under load and on again: met at every corner in the CI run of ca32c68); every deck of the CI run at the configuration's options, where 3 runs still stop, reset at ff_cold (10 us ramp) and logic_supply at tt and ff_hot (pending list)
    * - 23
      - The reset delay has no mismatch run, and 30 seeds of the reset_delay block at ss_cold spread 149 to 222 us (sigma 9.9%), which on the row's worst corner (253.6 us) puts a three-sigma die near 307 us. The reset bench read the rising threshold before the DAC reference settled (2.988 V at ss_cold against about 2.94 V settled).

@@ -135,7 +135,7 @@ make bor-response    # shortest supply dip that raises BOR at 10, 30 and 100 mV,
 make datasheet RUN=path/build/signoff NAME="run name"   # record a CI run's figures and redraw doc/datasheet.md
 ```
 
-Every deck and command bench runs at the sign-off configuration's one set of ngspice options, `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. Simulate the macro at these options in your own decks: at ngspice's default reltol of 1e-3 about two whole-macro power-ups in fifteen stopped with "timestep too small", and at these options about one whole-macro run in five that takes the supply through a threshold after the power-up still stops as the comparator trips (design notes, Tools; pending list).
+Every deck and command bench runs at the sign-off configuration's one set of ngspice options, `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. Simulate the macro at these options in your own decks: at ngspice's default reltol of 1e-3 about two whole-macro power-ups in fifteen stopped with "timestep too small", and at these options about one whole-macro run in five that takes the supply through a threshold after the power-up still stops there (design notes, Tools; pending list).
 
 `make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` have a configuration of their own, `benches/blocks/blocks.toml`, which CI does not run: use `signoff sim benches/blocks/blocks.toml BLOCK --corner tt` (add `--samples N` for mismatch dies). It also holds the six crossed corners of process, passives, supply and temperature (`x_ss_cold_hv` and the others) named in the design notes.
 
