@@ -111,8 +111,10 @@ Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time 
 | 6a72cb0 (7808602 with text changes and one comment in por_logic) | 20 min 41 s | 144.2 | reltol 5e-4 in every deck | 0, the same table | nothing heavy |
 | cb89ced (READY's driver weakened into 0.4 pF) | 22 min 18 s | 158.8 | reltol 5e-4 in every deck | 2 (three sense runs stopped) | one short ngspice trace |
 | ca32c68 (and the fold-bias kick's nodes filtered) | 21 min 58 s | 156.3 | reltol 5e-4 in every deck | 0 | nothing heavy |
+| 2794a23 (ca32c68 with the pending list and documents) | 25 min 36 s | 161.4 | reltol 5e-4 in every deck | 0, the same table | bandgap and sense benches at the crossed corners, at nice 10 |
+| 7bb092e (the same, with text changes) | 23 min 22 s | 168.4 | reltol 5e-4 in every deck | 0, the same table | nothing heavy |
 
-The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). By the CPU time of ca32c68 a 2-core machine needs about 78 minutes of simulation, inside CI's 120. Two runs of the same circuit differed by 5% in CPU time. The aim of two thirds of the CPU time of 2b2e072 is not met (design review, row 24).
+The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). By the CPU time of ca32c68 a 2-core machine needs about 78 minutes of simulation, inside CI's 120. Runs of the same circuit differed by up to 8% in CPU time (ca32c68, 2794a23 and 7bb092e). The aim of two thirds of the CPU time of 2b2e072 is not met (design review, row 24).
 
 ## Layout
 
