@@ -200,12 +200,15 @@ XQ11 headroom_e headroom_e VSS VSS npn13G2 Nx=1 selft=0
 * long devices to limit the crossover current on the slow edge
 XM17 ready_n ready_delay VDD VDD sg13_hv_pmos w=0.5u l=4u
 XM18 ready_n ready_delay VSS VSS sg13_hv_nmos w=0.5u l=4u
-* READY's driver is weak and loaded, about 20 uA into 0.4 pF, so it still rises in under 0.1 us.
-* A minimum driver into 30 fF carried Newton's first iterate to 100 V on READY when the buffer
-* flipped inside a 0.12 us step, and the kit's MOS model returned NaN there (design notes, Tools).
+* READY's driver is weak and loaded with 0.4 pF, so READY rises over 0.13 to 0.24 us (10 to 90%,
+* startup bench, 10 us ramp, ff_cold to ss_cold). A minimum driver into 30 fF carried Newton's first
+* iterate to 100 V on READY when the buffer flipped inside a 0.12 us step, and the kit's MOS model
+* returned NaN there (design notes, Tools).
 XM19 READY ready_n VDD VDD sg13_hv_pmos w=0.5u l=4u
+* long NMOS for the same bound on READY's fall
 XM20 READY ready_n VSS VSS sg13_hv_nmos w=0.5u l=2u
 XC4 READY VSS cap_cmim w=16u l=16u
+* 100 fF on ready_n, which ran to -15 V in the same iterate
 XC5 ready_n VSS cap_cmim w=8u l=8u
 * weak feedback for hysteresis
 * READY holds ready_n where it is, so the slowly charged delay node must overcome a 0.5 by 20 um

@@ -126,7 +126,7 @@ switch_sense
      - 100 fF on detect_low, so that the kick turns off over a few microseconds. The run finishes; at tt the sense, sense_idle, sense_loop and power_up figures are unchanged (ISENSE at no load 41.2 pA, 60 mA error 0.135%, phase margin 71.6 deg).
    * - After the bandgap's READY mend (cb89ced), 3 of the 62 sense runs at ff_cold stopped ngspice 33 to 41 us in, as the fold bias came up (mismatch samples 7, 8 and 21; clean-clone CI run of cb89ced).
      - The fold bias start-up decides on bias_ready, a ratioed node of two 40 um long devices with 5 fF, and drives start_kick, a 5 fF drain node; the decision, taken inside a long step, carried Newton's first iterate to -6.5 V on start_kick and 16 V on bias_ready (traced with the preloaded logger, sample 7).
-     - 100 fF MIM capacitors on start_kick and bias_ready. All 62 sense runs at ff_cold then finish, and the sense rows there are met (signoff sim sense --corner ff_cold: ratio error over 30 dies -3.94 to +4.11% at 60 mA).
+     - 100 fF MIM capacitors on start_kick and bias_ready. All 62 sense runs at ff_cold then finish, and the sense rows there are met (signoff sim sense --corner ff_cold, schematic: ratio error over 30 dies -3.94 to +4.11% at 60 mA).
 
 Drop detector
 -------------
@@ -315,7 +315,7 @@ bandgap
      - The sign-off configuration's [spice] options add abstol=1e-15, for every bench. ``make fuse-sweep`` then completed all 64 codes at tt and at ss_cold, and every bandgap bench completed at every corner and crossed corner. abstol=1e-14 still stopped fuse code 40 at its crossing with a 5 us print step. The sweep's results are below.
    * - READY's rise stopped whole-macro runs at reltol 5e-4 in the power-up (power_up at ff_cold in the CI run of 7808602; 5 of 60 runs of a wider population, see Tools).
      - The buffer flips inside a step of about 0.12 us, and its 1 by 0.45 um PMOS into about 30 fF carried Newton's first iterate to 100 V on READY and -15 V on ready_n, where the kit's MOS model returns NaN.
-     - READY is driven by a 0.5 by 4 um PMOS and a 0.5 by 2 um NMOS into a 0.4 pF MIM capacitor, with 100 fF on ready_n. READY still rises in under 0.1 us. None of the same 60 runs stopped in the power-up; the startup rows at tt (12.6 us settling, READY error at most 0.45%) and the startup_dip rows at ss_cold (restart within 14.6 us) are as before (signoff sim, schematic).
+     - READY is driven by a 0.5 by 4 um PMOS and a 0.5 by 2 um NMOS into a 0.4 pF MIM capacitor, with 100 fF on ready_n. READY rises over 0.13 to 0.24 us, 10 to 90% (startup bench, 10 us ramp, ff_cold, tt and ss_cold, schematic, circuit of 7bb092e). None of the same 60 runs stopped in the power-up; the startup rows at tt (12.6 us settling, READY error at most 0.45%) and the startup_dip rows at ss_cold (restart within 14.6 us) are as before (signoff sim, schematic).
    * - A supply dip to 0.5 V for 200 us with a 10 us return left VBG at 3 mV and READY high at ss_cold (0.47 V at ff_cold); dips to 0.9 V and more recovered (bandgap with its next-stage loads, schematic).
      - READY cut the start-up current off, and READY itself survived the dip: the READY delay node was clamped only to VDD plus a junction drop and was lifted again by the well capacitance of its PMOS switches as VDD returned. With the core stopped and READY high, nothing restarted it.
      - The start-up no longer depends on READY (next row). Dips to 0.5, 1.0 and 1.5 V for 200 us with a 10 us return restart the core at every corner within 4.0 to 14.6 us, and READY stays honest (startup_dip bench, rows bandgap_dip_restart and bandgap_dip_ready).
@@ -720,7 +720,7 @@ Tools
      - Not mended at the time: each mend so far moved the stops rather than ending them, and each node mended was followed by another logic edge. See the next row.
    * - The five stopped runs of the CI run of 7808602, and 11 of 60 runs of a wider population at reltol 5e-4: the reset, logic_supply and power_up decks of the CI run at every corner, each at its own print step and at 1.3 and 3 us (the print step sets ngspice's largest step), on the circuit of f60850a.
      - Traced with the preloaded logger: the power_up ff_cold run (this time) and both reset runs (before). At READY's edge in the power-up, the bandgap's READY buffer flipped inside a 0.12 us step and its minimum-size driver carried the first iterate to 100 V on READY and -15 V on its ready_n (power_up ff_cold), and por_logic's start_int and bor_n followed (reset tt). At BELOW's edge in the reset bench's dip, trim_interface's down-shifter output reached -29 V (reset ff_cold). The two logic_supply runs were not traced; the tt one stopped at 16.9 us, in the power-up. Of the population's 11 stops, 5 were in the first 45 us, at the power-up, and 6 in the dips or on the slow rise, as VDD crossed a threshold; one of the latter, traced on the circuit with the READY mend below (logic_supply tt, 436.8 us, a 2 us step at VDD falling 1 mV/us), shows the comparator tripping inside the step and BELOW's 0.5 by 0.45 um pull-downs in por_logic taking start_int, bor_n and their stack nodes to -17 V; a reset run at ff_cold (346 us, 1.3 us print step) shows the same.
-     - Kept: READY driven by a 0.5 by 4 um PMOS into 0.4 pF with 100 fF on ready_n (bandgap). On the same 60 runs 9 stopped, none in the power-up; every stop left comes in a dip or on the slow rise as VDD crosses a threshold (schematic, bor_core extracted, circuit of cb89ced). In the clean-clone CI run of ca32c68 (with the kick mend of switch_sense) the power_up row is met at every corner and 3 runs stop: reset at ff_cold with the 10 us ramp and logic_supply at tt and ff_hot, the runs that the population predicted. Tried on the 20 runs at the CI print steps and not kept, each on top of the READY mend: 1 pF on BELOW, 2 of the five traced runs stopped, and as many with the down-shifter's devices made long and 100 fF on its output as well; the kit's clamp diodes (dantenna and dpantenna, 2 by 2 um) on 24 logic nodes made each run about ten times slower, and one of the first two runs to finish stopped, the comparator's second stage in the drawn core running to 7.5 V instead (at reltol 1e-3, three of three); every por_logic gate made long-channel, 3 of 20 at about 1.5 times the CPU time, the NOR stack nodes running to -500 V; only BELOW's pull-downs made 0.5 by 8 um, 3 of 20. Options tried: backward Euler at reltol 1e-3 ran more than five times as long as the configuration's options and was stopped; reltol 1e-3 with a 0.5 us largest step stopped 4 of the first 14 and cost more. The comparator's trip inside a long step is the origin left where traced; it lies in the drawn core (the second stage's PMOS pull-up onto a few femtofarads), and a bounded second stage there is the next step. The rows that lose a run stand in the pending list.
+     - Kept: READY driven by a 0.5 by 4 um PMOS into 0.4 pF with 100 fF on ready_n (bandgap). On the same 60 runs 9 stopped, none in the power-up; every stop left comes in a dip or on the slow rise as VDD crosses a threshold (schematic, bor_core extracted, circuit of cb89ced). In the clean-clone CI run of ca32c68 (with the kick mend of switch_sense) the power_up row is met at every corner and 3 runs stop: reset at ff_cold with the 10 us ramp and logic_supply at tt and ff_hot, the runs that the population predicted. Tried on the 20 runs at the CI print steps and not kept, each on top of the READY mend: 1 pF on BELOW, 2 of the five runs that had stopped in the CI run of 7808602 stopped, and as many with the down-shifter's devices made long and 100 fF on its output as well; the kit's clamp diodes (dantenna and dpantenna, 2 by 2 um) on 24 logic nodes made each run about ten times slower, and one of the first two runs to finish stopped, the comparator's second stage in the drawn core running to 7.5 V instead (at reltol 1e-3, three of three); every por_logic gate made long-channel, 3 of 20 at about 1.5 times the CPU time, the NOR stack nodes running to -500 V; only BELOW's pull-downs made 0.5 by 8 um, 3 of 20. Options tried: backward Euler at reltol 1e-3 ran more than five times as long as the configuration's options and was stopped; reltol 1e-3 with a 0.5 us largest step stopped 4 of the first 14 and cost more. The comparator's trip inside a long step is the origin left where traced; it lies in the drawn core (the second stage's PMOS pull-up onto a few femtofarads), and a bounded second stage there is the next step. The rows that lose a run stand in the pending list.
    * - Every deck ran at its own solver options: reltol 1e-4 in the trim ramps, iq and logic_supply, backward Euler in the reset deck.
      - Each line only dodged the stops above.
      - The lines are gone; every deck and command bench runs at the configuration's one set, method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15, which an integrator's deck of the macro needs too (datasheet, integration notes).

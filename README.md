@@ -49,7 +49,7 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision ca32c68 on this machine on 2026-12-21 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF OPEN spillway (not signed off)`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision ca32c68 on this machine on 2026-12-21 (8 cores, empty HOME, exit 0; the later runs of 2794a23, 7bb092e and the last revision gave the same table). Its last line was `SIGNOFF OPEN spillway (not signed off)`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply, power-up, model and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. The model rows are the Python model's, with its parameters fitted from block simulations of the same netlists at each corner. Rows below the trim logic's are the project's own, except the stretch rows.
 
@@ -137,7 +137,7 @@ make bor-response    # shortest supply dip that raises BOR at 10, 30 and 100 mV,
 make datasheet RUN=path/build/signoff NAME="run name"   # record a CI run's figures and redraw doc/datasheet.md
 ```
 
-Every deck and command bench runs at the sign-off configuration's one set of ngspice options, `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. Simulate the macro at these options in your own decks: at ngspice's default reltol of 1e-3 about two whole-macro power-ups in fifteen stopped with "timestep too small", and at these options about one whole-macro run in five that takes the supply through a threshold after the power-up still stops there (design notes, Tools; pending list).
+Every deck and command bench runs at the sign-off configuration's one set of ngspice options, `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. Simulate the macro at these options in your own decks: at ngspice's default reltol of 1e-3 about two whole-macro power-ups in fifteen stopped with "timestep too small", and at these options about one whole-macro run in five that takes the supply through a threshold after the power-up still stops there (45 runs of the reset and logic_supply decks rerun outside CI, schematic with bor_core extracted; design notes, Tools; pending list).
 
 `make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` have a configuration of their own, `benches/blocks/blocks.toml`, which CI does not run: use `signoff sim benches/blocks/blocks.toml BLOCK --corner tt` (add `--samples N` for mismatch dies). It also holds the six crossed corners of process, passives, supply and temperature (`x_ss_cold_hv` and the others) named in the design notes.
 

@@ -144,7 +144,7 @@ Items still open in this revision (signoff/pending):
 | Item | Reason |
 |---|---|
 | rparasitic | tool: signoff takes the kit's cparasitic but has no Rparasitic subcircuit, so the metal of the 60 mA path is a plain resistor with Rparasitic's temperature coefficient of 3.53e-3 per K |
-| supervisor_runaway_nodes | at ngspice's default reltol of 1e-3, a logic edge inside a long time step still carries Newton's iterate to tens of volts on a small node driven from one side, where the kit's MOS model returns NaN; after three recorded attempts (stack keepers, READY hysteresis, output filters) the best figure was 2 of 15 whole-macro power-ups stopped at 1e-3, so every deck runs at reltol 5e-4 as the fall-back, at about 1.5 times the CPU time; with READY's driver and the fold-bias kick mended since, 9 of 60 whole-macro runs of a wider population still stop at 5e-4, none in the power-up, all in a supply dip or on a slow rise as VDD crosses a threshold, where ngspice takes steps of up to 5 us (the two traced: the comparator trips inside one step and BELOW's pull-downs take por_logic's NOR outputs to -17 V); four further circuit attempts and two option sets did not lower that, and the CI run of ca32c68 loses 3 runs to it in the reset and logic_supply rows below; the next step is a bounded second stage in the drawn comparator (design notes, Tools) |
+| supervisor_runaway_nodes | at ngspice's default reltol of 1e-3, a logic edge inside a long time step still carries Newton's iterate to tens of volts on a small node driven from one side, where the kit's MOS model returns NaN; after three recorded attempts (stack keepers, READY hysteresis, output filters) the best figure was 2 of 15 whole-macro power-ups stopped at 1e-3, so every deck runs at reltol 5e-4 as the fall-back, at about 1.5 times the CPU time; with READY's driver mended since, 9 of 60 whole-macro runs of a wider population (reset, logic_supply and power_up decks, circuit of cb89ced) still stop at 5e-4, none in the power-up, all in a supply dip or on a slow rise as VDD crosses a threshold, where ngspice takes steps of up to 5 us (the two traced: the comparator trips inside one step and BELOW's pull-downs take por_logic's NOR outputs to -17 V); four further circuit attempts and two option sets did not lower that, and the CI run of ca32c68 loses 3 runs to it in the reset and logic_supply rows below; the next step is a bounded second stage in the drawn comparator (design notes, Tools) |
 | spillway:spec:reset_low | 1 of the 10 reset runs stops ngspice at reltol 5e-4 (ff_cold, 10 us ramp, at 578.7 us, as VDD crosses the rising threshold on the slow rise; not traced; supervisor_runaway_nodes), so the row has no value; the other 9 give RESET_N at most 16.2 mV (CI run of ca32c68, schematic, bor_core extracted) |
 | spillway:spec:reset_delay | the same 1 of 10 reset runs stops (see reset_low); the other 9 give 71.8 to 199.2 us, and the 30 mismatch dies of reset_delay_mismatch 194.2 to 212.2 us at ss_hot, all inside 50 to 300 us (CI run of ca32c68) |
 | spillway:spec:logic_supply_absent | 2 of the 5 logic_supply runs stop ngspice at reltol 5e-4 (tt at 436.8 us and ff_hot at 414.6 us, as VDD falls through the falling threshold in the first dip with VDDD at 0 V; the tt run traced: BELOW's pull-downs took por_logic's start_int, bor_n and their stack nodes to -17 V; supervisor_runaway_nodes), so the row has no value; the other 3 miss no checkpoint (CI run of ca32c68) |
