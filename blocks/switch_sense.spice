@@ -18,107 +18,21 @@ RRW8 source_center source_tap 1 tc1=3.53e-3
 XCW21 source_tap VSS cparasitic c=10f
 
 * switch array
-* 100 instances of 16 fingers of 11.875 um at 0.45 um, 19 mm in all, 17 mV at 60 mA typical
-XS000 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS001 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS002 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS003 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS004 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS005 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS006 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS007 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS008 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS009 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS010 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS011 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS012 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS013 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS014 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS015 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS016 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS017 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS018 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS019 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS020 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS021 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS022 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS023 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS024 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS025 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS026 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS027 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS028 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS029 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS030 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS031 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS032 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS033 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS034 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS035 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS036 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS037 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS038 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS039 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS040 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS041 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS042 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS043 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS044 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS045 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS046 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS047 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS048 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS049 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS050 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS051 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS052 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS053 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS054 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS055 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS056 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS057 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS058 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS059 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS060 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS061 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS062 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS063 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS064 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS065 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS066 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS067 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS068 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS069 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS070 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS071 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS072 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS073 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS074 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS075 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS076 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS077 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS078 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS079 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS080 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS081 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS082 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS083 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS084 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS085 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS086 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS087 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS088 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS089 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS090 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS091 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS092 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS093 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS094 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS095 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS096 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS097 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS098 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
-XS099 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16
+* 100 units of 16 fingers of 11.875 um at 0.45 um, 19 mm in all, 17 mV at 60 mA typical
+* Each half's 50 units are five instances of m=10. The kit scales an instance's threshold and
+* mobility mismatch by the square root of m, so the array keeps its spread for a tenth of the
+* model evaluations; only the 3 nm width and length spread is per instance, which adds under
+* 0.2% to the array's current spread.
+XS0 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
+XS1 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
+XS2 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
+XS3 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
+XS4 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
+XS5 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
+XS6 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
+XS7 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
+XS8 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
+XS9 drain_right gate source_right VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
 
 * replica
 * 16 single fingers of the switch's unit, 8 in each half, so 1:100 with identical geometry

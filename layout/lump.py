@@ -10,7 +10,12 @@
 # - the dummies, whose terminals are all on one net (netgen drops them too).
 # - the nets that Magic leaves floating: the rhigh bodies, whose capacitance the
 #   kit's rhigh model already carries, and the buried layer under the well ties.
-# Devices, names and couplings of 0.1 fF and more stay as Magic wrote them.
+# It also writes identical MOS units on the same four nets as one instance with m set
+# to their count: the DAC's 79 units become 7 and the comparator's two pairs of bias
+# sinks one each. The kit scales an instance's threshold and mobility mismatch by the
+# square root of m, so each group keeps its spread, and the benches evaluate the kit's
+# MOS model 74 fewer times per Newton iteration.
+# Device names and couplings of 0.1 fF and more stay as Magic wrote them.
 
 import collections
 import pathlib
@@ -29,6 +34,24 @@ def terminals(words):
         if word.startswith(("sg13_", "rhigh", "rppd", "rsil")):
             return words[1:index]
     return []
+
+
+def merge_units(lines, counts):
+    """Return lines with identical MOS units on the same nets written as one instance with m."""
+    groups = collections.OrderedDict()
+    for index, line in enumerate(lines):
+        words = line.split()
+        is_mos = line.startswith("X") and any(word.startswith("sg13_hv_") for word in words)
+        key = " ".join(words[1:]) if is_mos and not any(word.startswith("m=") for word in words) else index
+        groups.setdefault(key, []).append(line)
+    merged = []
+    for key, members in groups.items():
+        if len(members) > 1:
+            counts["merged"] += len(members) - 1
+            merged.append(f"{members[0]} m={len(members)}")
+        else:
+            merged.append(members[0])
+    return merged
 
 
 def main():
@@ -69,15 +92,19 @@ def main():
                 continue
         kept.append(line)
 
+    # Merge identical parallel MOS units
+    kept = merge_units(kept, counts)
+
     # Add one capacitance to VSS per net before the end of the subcircuit
     end = max(index for index, line in enumerate(kept) if line.startswith(".ends"))
     added = [f"Clumped{index} {net} {GROUND} {value:.6g}" for index, (net, value) in enumerate(sorted(lumped.items()))]
     kept[end:end] = added
-    kept[0] = "* bor_core, extracted by Magic; small couplings lumped, dummies and floating nets dropped"
+    kept[0] = "* bor_core, extracted by Magic; small couplings lumped, dummies and floating nets dropped, parallel units merged"
     TARGET.write_text("\n".join(kept) + "\n")
     print(f"lump: {counts['small']} couplings of {moved * 1e15:.1f} fF moved to VSS on {len(lumped)} nets; "
           f"{counts['dummies']} dummies and {len(floating)} floating nets with {counts['floating']} "
-          f"capacitances of {dropped * 1e15:.1f} fF dropped; {total * 1e15:.1f} fF in Magic's netlist")
+          f"capacitances of {dropped * 1e15:.1f} fF dropped; {counts['merged']} parallel MOS units merged; "
+          f"{total * 1e15:.1f} fF in Magic's netlist")
     print(f"lump: wrote {TARGET.relative_to(ROOT)}")
     return 0
 
