@@ -131,7 +131,14 @@ def flatten(text, top):
                 inner.setdefault("0", "0")
                 walk(model, f"{prefix}{name}.", inner)
             elif model in KINDS:
-                devices.append(Device(prefix + name, KINDS[model], model, nets, params))
+                # Count an instance with m=N as its N units
+                units = params.pop("m", "1")
+                count = round(value(units))
+                if count < 1 or abs(value(units) - count) > 1e-9:
+                    raise CircuitError(f"{prefix}{name} has m={units}, not a whole number of units")
+                for unit in range(count):
+                    path = prefix + name if count == 1 else f"{prefix}{name}#{unit}"
+                    devices.append(Device(path, KINDS[model], model, nets, dict(params)))
 
     ports = cells[top][0]
     walk(top, "", {port: port for port in ports} | {"0": "0"})
@@ -253,9 +260,13 @@ def find_comparator(devices, reference_net="vbg"):
 
 
 def instance_path(device, instance_name):
-    """Return ngspice's name of the kit model inside a device, as used in @name[gm]."""
+    """Return ngspice's name of the kit model inside a device, as used in @name[gm].
+
+    A unit of an instance with m=N takes the instance's name, whose gm and ids are N times the unit's,
+    so their ratio is the unit's.
+    """
     inner = "n" + device.model if device.kind in ("nmos", "pmos") else "nr1"
-    return f"n.{instance_name}.{device.path}.{inner}"
+    return f"n.{instance_name}.{device.path.partition('#')[0]}.{inner}"
 
 
 def perturbed(text, cell, index_port="perturb_index", step=1e-3):
@@ -283,12 +294,22 @@ def perturbed(text, cell, index_port="perturb_index", step=1e-3):
     sources = []
     for number, group in enumerate(found, start=1):
         device = group[0]
-        line = lines[names[device.path]]
-        words = line.split()
+        name, _, _ = device.path.partition("#")
+        words = lines[names[name]].split()
         terminal = {"nmos": 2, "pmos": 2, "npn": 2, "rhigh": 1}[device.kind]
         original = words[terminal]
+        # Split one unit out of an instance that holds several
+        if "#" in device.path:
+            others = [word for word in words if not word.lower().startswith("m=")]
+            count = round(value(next(word for word in words if word.lower().startswith("m=")).partition("=")[2]))
+            rest = others + ([f"m={count - 1}"] if count > 2 else [])
+            lines[names[name]] = " ".join(rest)
+            words = [f"{others[0]}_unit"] + others[1:]
+            lines.append("")
+            names[f"{name}_unit"] = len(lines) - 1
+            name = f"{name}_unit"
         words[terminal] = f"perturb_node_{number}"
-        lines[names[device.path]] = " ".join(words)
+        lines[names[name]] = " ".join(words)
         sources.append(f"Bperturb_{number} perturb_node_{number} {original} "
                        f"v={step:g}*(abs(v({index_port})-{number})<0.5)")
     header = start.group(0).rstrip() + f" {index_port}"

@@ -320,6 +320,23 @@ def test_perturbed_copy_moves_one_device_per_group():
     assert ".subckt tiny VDD VSS VBG IB_DAC perturb_index" in copy
 
 
+def test_an_instance_with_m_counts_as_its_units():
+    text = (CASES / "model_divider.spice").read_text()
+    flat = (text.replace("XU1 VDD n1 unit", "XR1 VDD n1 VSS rhigh w=1u l=28u")
+            .replace("XU2 n1 fall unit", "XR2 n1 fall VSS rhigh w=1u l=28u")
+            .replace("XU3 fall n2 unit", "XR3 fall n2 VSS rhigh w=1u l=28u")
+            .replace("XMP1 out out VDD VDD sg13_hv_pmos w=2u l=1u", "XMP1 out out VDD VDD sg13_hv_pmos w=2u l=1u m=3"))
+    devices = circuit.flatten(flat, "tiny")
+    assert [d.path for d in devices if d.kind == "pmos"] == ["xmp1#0", "xmp1#1", "xmp1#2", "xmp2"]
+    assert circuit.instance_path(devices[5], "xcore") == "n.xcore.xmp1.nsg13_hv_pmos"
+    copy, found = circuit.perturbed(flat, "tiny")
+    assert sorted(len(group) for group in found) == [1, 1, 1, 1, 1, 1, 4]
+    assert "XMP1 out out VDD VDD sg13_hv_pmos w=2u l=1u m=2" in copy
+    assert "XMP1_unit out perturb_node_6 VDD VDD sg13_hv_pmos w=2u l=1u" in copy
+    with pytest.raises(circuit.CircuitError):
+        circuit.flatten(flat.replace("m=3", "m=2.5"), "tiny")
+
+
 def test_perturbed_refuses_a_hierarchical_cell():
     with pytest.raises(circuit.CircuitError):
         circuit.perturbed((CASES / "model_divider.spice").read_text(), "tiny")
