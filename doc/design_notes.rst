@@ -698,6 +698,9 @@ Benches
    * - The review's clean-clone CI run of 2b2e072 took 254 CPU-minutes on its machine, more than twice the README's figure; on this machine the same clone took 143 CPU-minutes (43 minutes on 8 cores, beside other simulations), and two thirds of that, 96, was the aim.
      - The trim and reset benches spent most of their time outside the windows that they measure, and four decks solved tighter than the configuration.
      - The trim ramps cross a 70 mV window and the reset bench runs one ramp. The fall-back solver option (reltol 5e-4 for every deck) and the added rows (30 reset dies, the power_up bench, the model and its fault) took the savings back: the clean-clone runs of 5c9a4e8, 7808602 and ca32c68 took 140, 152 and 156 CPU-minutes and 20, 22 and 22 minutes on 8 cores, the run of f16a405 at reltol 2e-4 took 227 (README, CI time). Wall time per bench, summed over its runs, in the run of 5c9a4e8 (minutes): trim 31 (35 runs), top 29 (5), reset 26 (40), sense 20 (131), sense_idle 5, power_up 4, model 3, logic_supply 3, the rest under 3 each. The aim is not met.
+   * - The clean-clone CI runs of ca32c68 to 446508c took 156 to 176 CPU-minutes against the aim of 96, two thirds of 2b2e072's 143.
+     - ngspice spends about three quarters of a whole-macro run evaluating the device models (power_up at tt: 59 of 78 s in loading the matrix, 14 s in factoring and solving it, by ngspice's rusage), once per instance and Newton iteration. The switch array was written as 100 identical instances on the same four nets, and the extracted DAC as 79 units, so a whole-macro deck evaluated the kit's MOS model about 160 times more per Newton iteration than the circuit needs.
+     - The switch array is ten instances of m=10 (switch_sense) and the extracted core's identical parallel units are merged into one instance each (layout/lump.py: DAC 79 units to 7, the comparator's bias sinks 4 to 2); the model counts an instance with m=N as N units. The kit scales an instance's threshold and mobility mismatch with the square root of m, so the spreads keep their size; only the 3 nm width and length spread is per instance. A sense deck at tt took 6.0 instead of 11.3 CPU-seconds with the same ISENSE error within 0.0001 percentage points, and the model's agreement at tt read 5.8453 against 5.8452 mV. The clean-clone CI run of 2c9e655 took 119.9 CPU-minutes and 17 minutes 28 seconds, and a run of 446508c right after it 155.3 and 21 minutes 40 seconds; the aim is not met. Not kept: ngspice's KLU solver (factoring and solving fell from 14 to 8 s of 78 in the power_up deck, while the loading, three quarters of the time, stays, and any change of the solver moves the stops), and the tester's clock stopped outside the trim window (the whole-circuit deck kept its 10,900 time points: the clock adds none).
 
 Tools
 -----
@@ -721,6 +724,9 @@ Tools
    * - The five stopped runs of the CI run of 7808602, and 11 of 60 runs of a wider population at reltol 5e-4: the reset, logic_supply and power_up decks of the CI run at every corner, each at its own print step and at 1.3 and 3 us (the print step sets ngspice's largest step), on the circuit of f60850a.
      - Traced with the preloaded logger: the power_up ff_cold run (this time) and both reset runs (before). At READY's edge in the power-up, the bandgap's READY buffer flipped inside a 0.12 us step and its minimum-size driver carried the first iterate to 100 V on READY and -15 V on its ready_n (power_up ff_cold), and por_logic's start_int and bor_n followed (reset tt). At BELOW's edge in the reset bench's dip, trim_interface's down-shifter output reached -29 V (reset ff_cold). The two logic_supply runs were not traced; the tt one stopped at 16.9 us, in the power-up. Of the population's 11 stops, 5 were in the first 45 us, at the power-up, and 6 in the dips or on the slow rise, as VDD crossed a threshold; one of the latter, traced on the circuit with the READY mend below (logic_supply tt, 436.8 us, a 2 us step at VDD falling 1 mV/us), shows the comparator tripping inside the step and BELOW's 0.5 by 0.45 um pull-downs in por_logic taking start_int, bor_n and their stack nodes to -17 V; a reset run at ff_cold (346 us, 1.3 us print step) shows the same.
      - Kept: READY driven by a 0.5 by 4 um PMOS into 0.4 pF with 100 fF on ready_n (bandgap). On the same 60 runs 9 stopped, none in the power-up; every stop left comes in a dip or on the slow rise as VDD crosses a threshold (schematic, bor_core extracted, circuit of cb89ced). In the clean-clone CI run of ca32c68 (with the kick mend of switch_sense) the power_up row is met at every corner and 3 runs stop: reset at ff_cold with the 10 us ramp and logic_supply at tt and ff_hot, the runs that the population predicted. Tried on the 20 runs at the CI print steps and not kept, each on top of the READY mend: 1 pF on BELOW, 2 of the five runs that had stopped in the CI run of 7808602 stopped, and as many with the down-shifter's devices made long and 100 fF on its output as well; the kit's clamp diodes (dantenna and dpantenna, 2 by 2 um) on 24 logic nodes made each run about ten times slower, and one of the first two runs to finish stopped, the comparator's second stage in the drawn core running to 7.5 V instead (at reltol 1e-3, three of three); every por_logic gate made long-channel, 3 of 20 at about 1.5 times the CPU time, the NOR stack nodes running to -500 V; only BELOW's pull-downs made 0.5 by 8 um, 3 of 20. Options tried: backward Euler at reltol 1e-3 ran more than five times as long as the configuration's options and was stopped; reltol 1e-3 with a 0.5 us largest step stopped 4 of the first 14 and cost more. The comparator's trip inside a long step is the origin left where traced; it lies in the drawn core (the second stage's PMOS pull-up onto a few femtofarads), and a bounded second stage there is the next step. The rows that lose a run stand in the pending list.
+   * - On the circuit of ca32c68, 10 of 54 runs of the same population stopped at reltol 5e-4 (3 of the 14 run at the CI print steps, 7 of 40 at 1.3 and 3 us), and 8 of the first 22 at reltol 1e-3.
+     - Traced with the preloaded logger: the reset run at ff_cold with the 10 us ramp, at 578.7 us, as VDD crossed the rising threshold: the drawn comparator's second stage reached 6.4 V in the first iterate, then por_logic's start_int and bor_n 106 V. After each attempt below the runaway began at the next small node that switched inside a long step (traced each time): the slow BELOW stage's own inner nodes, por_logic's ready_n in the power-up, the reset delay's Schmitt trigger, the bandgap's start-up path. The kit's MOS model is PSP 103.6.0, with no voltage limiting. A one-device check of both hv devices at up to 300 V on a terminal and 18 V of forward body bias returned finite currents, so the NaN comes from iterates beyond that, as logged before (kilovolts).
+     - Tried and not kept, each on the 60 runs unless said (schematic blocks, bor_core extracted): (1) BELOW slowed for por_logic's gates by two current-starved inverters of about 50 nA into 100 fF each: 10 of the first 44 to finish stopped; (2) npn13G2 junctions from ten por_logic nodes to VSS and to VDD: 4 of the 5 runs tried still stopped, one of them now in the power-up, the clamped nodes reaching 42 V, because every device is evaluated at the same iterate; (3) the bounded second stage named before: XM5's source through a 400 nA PMOS limiter biased from the mirror node, and 0.4 pF on the second stage's output. With the schematic core, 6 of 60 runs stopped against 20 of 60 without it; with the extracted core (the limiter and the capacitor written into the extracted netlist, not drawn), 7 of 60 against 10 of 54, the stops then starting in the reset delay and the bandgap. A drawn 0.4 pF capacitor for a change of that size, within what any circuit change moves, was not kept. The netlists of 2c9e655 (the switch array as ten instances of m=10, the extracted core's parallel units merged, see Benches) stop 7 of the 60; its CI run lost the reset runs at ff_cold (at the reset delay's trigger on the slow rise, and at READY's edge on the 1 ms ramp) and the logic_supply run at ff_cold (the comparator's trip, then por_logic's bor_n), each traced in a rerun.
    * - Every deck ran at its own solver options: reltol 1e-4 in the trim ramps, iq and logic_supply, backward Euler in the reset deck.
      - Each line only dodged the stops above.
      - The lines are gone; every deck and command bench runs at the configuration's one set, method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15, which an integrator's deck of the macro needs too (datasheet, integration notes).

@@ -4,7 +4,7 @@
 
 spillway-guard is a supervisor hard macro for the 3.3 V rail of a power-management chip on IHP SG13G2. It holds a brown-out detector with power-on reset, trimmed once at 27 C to a falling threshold of 2.90 V, and a load switch of up to 60 mA that reports its own current on a pin. A 1:100 replica of the switch runs at the same drop, held there by a folded-cascode amplifier, and a PMOS cascode passes I_load/100 to ISENSE. A drop detector holds ISENSE at zero at light load, so no amplifier offset passes current there. Reset, brown-out detection and the switch work with VDDD absent.
 
-Every figure below comes from the clean-clone CI run of ca32c68 on 2026-12-21, except the curves marked as from the model or from a make target. The comparator, divider and trim DAC (bor_core) are simulated as extracted from their layout; the other analog blocks are schematic transistors.
+Every figure below comes from the clean-clone CI run of 2c9e655 on 2026-12-21, except the curves marked as from the model or from a make target. The comparator, divider and trim DAC (bor_core) are simulated as extracted from their layout; the other analog blocks are schematic transistors.
 
 ## Block diagram
 
@@ -57,18 +57,18 @@ Every figure below comes from the clean-clone CI run of ca32c68 on 2026-12-21, e
 
 ## Electrical characteristics
 
-Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at 3.6 V, each at -20 and 85 C, with the passives at their matching extremes) and the fixed-seed mismatch dies where the row has them; a mismatch row judged at three sigma enters as its mean less and plus three sigma. Typ is the tt value (at 27 C, or the mean of the mismatch dies). Source: clean-clone CI run of ca32c68 on 2026-12-21.
+Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at 3.6 V, each at -20 and 85 C, with the passives at their matching extremes) and the fixed-seed mismatch dies where the row has them; a mismatch row judged at three sigma enters as its mean less and plus three sigma. Typ is the tt value (at 27 C, or the mean of the mismatch dies). Source: clean-clone CI run of 2c9e655 on 2026-12-21.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Quiescent current, VDD pin | 3.3 V, 27 C, switch on, no load, ISENSE at 0 V | 6.073 | 6.073 | 6.073 | uA | extracted core, other blocks schematic |
-| Falling threshold after trim | trimmed at 27 C, -20 to 85 C, every corner and mismatch die | 2.874 | 2.898 | 2.921 | V | extracted core, other blocks schematic |
+| Falling threshold after trim | trimmed at 27 C, -20 to 85 C, every corner and mismatch die | 2.877 | 2.898 | 2.922 | V | extracted core, other blocks schematic |
 | Hysteresis, rising minus falling threshold | after trim, -20 to 85 C, every corner | 77.08 | 78.62 | 80.02 | mV | extracted core, other blocks schematic |
-| Falling threshold at fuse code 0, error against 2.90 V | 27 C, every corner and mismatch die | -3.425 | -1.243 | 1.204 | % | extracted core, other blocks schematic |
-| RESET_N low level | sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps; runs that stopped are left out (integration notes) | 0.0077 | 0.0111 | 0.01621 | V | extracted core, other blocks schematic |
-| Reset delay after the rising threshold | 0 to 3.3 V ramps of 10 us and 1 ms, every corner; mismatch dies at ss_hot, 10 us ramp; runs that stopped are left out | 71.8 | 139.3 | 212.2 | us | extracted core, other blocks schematic |
-| Sense current error against I_load/100 | 60 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -3.943 | 0.1353 | 4.111 | % | schematic |
-| Sense current error against I_load/100 | 15 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -16.58 | -0.5809 | 15.35 | % | schematic |
+| Falling threshold at fuse code 0, error against 2.90 V | 27 C, every corner and mismatch die | -3.356 | -1.243 | 1.222 | % | extracted core, other blocks schematic |
+| RESET_N low level | sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps; runs that stopped are left out (integration notes) | 0.01079 | 0.0111 | 0.01602 | V | extracted core, other blocks schematic |
+| Reset delay after the rising threshold | 0 to 3.3 V ramps of 10 us and 1 ms, every corner; mismatch dies at ss_hot, 10 us ramp; runs that stopped are left out | 79.67 | 139.7 | 210.9 | us | extracted core, other blocks schematic |
+| Sense current error against I_load/100 | 60 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -4.325 | 0.1354 | 5.032 | % | schematic |
+| Sense current error against I_load/100 | 15 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -17.69 | -0.5808 | 18.22 | % | schematic |
 | VDD to VOUT drop | 60 mA, VDD 3.0 V, ss, 85 C | 27.08 | - | 27.08 | mV | schematic |
 | ISENSE at no load | switch on, 30 mismatch dies at tt | 0.04113 | 0.04117 | 0.04121 | nA | schematic |
 | Reference settling after the supply ramp | 10 us, 1 ms and 100 ms ramps | 0 | 12.59 | 16.8 | us | schematic |
@@ -81,7 +81,7 @@ Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at
 | Trim step (LSB) at VDD | 27 C | 7.33 | 7.338 | 7.378 | mV | model |
 | Threshold noise referred to VDD | estimate from .noise over the comparator's bandwidth | 0.3093 | 0.3231 | 0.3303 | mV rms | model |
 | Sense error at 60 mA, three sigma of mismatch | model, every corner | 2.018 | 3.087 | 4.268 | % | model |
-| Drop detector release | switch drop at which ISENSE turns on | 1.792 | 1.872 | 1.893 | mV | model |
+| Drop detector release | switch drop at which ISENSE turns on | 1.792 | 1.812 | 1.893 | mV | model |
 | Model against transistors, trimmed falling threshold | same code, -20, 27 and 85 C | 4.567 | 5.845 | 6.541 | mV | model |
 | Trim logic setup slack | slow and fast standard-cell corners, 5% derate, 1 MHz | 77.94 | 77.94 | 77.94 | ns | OpenROAD flow |
 | Trim logic hold slack | slow and fast standard-cell corners, 5% derate | 0.2218 | 0.2218 | 0.2218 | ns | OpenROAD flow |
@@ -98,7 +98,7 @@ Falling threshold at 27 C against the DAC code: model lines and the transistor s
 
 ![Sense error against load](datasheet_sense.png)
 
-Sense error against load at tt and ff_cold: the model with its three-sigma band over mismatch, and the transistor sense bench at 15 and 60 mA (ISENSE at 0 and 1.5 V). Below the shaded load the drop detector holds ISENSE at zero (tt 6.2 mA, ss_hot 3.8 mA, ss_cold 4.6 mA, ff_cold 8.8 mA, ff_hot 7.0 mA, model).
+Sense error against load at tt and ff_cold: the model with its three-sigma band over mismatch, and the transistor sense bench at 15 and 60 mA (ISENSE at 0 and 1.5 V). Below the shaded load the drop detector holds ISENSE at zero (tt 6.0 mA, ss_hot 3.8 mA, ss_cold 4.6 mA, ff_cold 8.8 mA, ff_hot 7.0 mA, model).
 
 ![Power-up](datasheet_power_up.png)
 
@@ -134,9 +134,9 @@ The search takes about 0.42 ms at 1 MHz, so one die needs about 0.7 ms of trim t
 
 ## Integration notes
 
-- Simulate the macro at these ngspice options, which every sign-off bench uses: `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. At ngspice's default reltol of 1e-3 a logic edge inside a long time step stopped about two whole-macro power-ups in fifteen with 'timestep too small'. At these options about one whole-macro run in five that takes the supply through a threshold after the power-up still stops there, where ngspice's time step is microseconds long (the items below).
+- Simulate the macro at these ngspice options, which every sign-off bench uses: `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. At ngspice's default reltol of 1e-3 a logic edge inside a long time step stopped about two whole-macro power-ups in fifteen with 'timestep too small'. At these options about one whole-macro run in six that takes the supply through a threshold after the power-up still stops there, where ngspice's time step is microseconds long (the items below). The kit's MOS model (PSP 103.6.0) has no voltage limiting, so Newton's iterate can run away on a small node that switches inside such a step.
 - The trim DAC's reference settles for up to about 230 us after VDD reaches its level (slow, cold). Until then the falling threshold in force sits high by up to the DAC code's whole share, so a supply held between 2.9 and about 3.1 V can read as a brown-out during that time.
-- ISENSE reads zero below a load of a few milliamps (tt 6.2 mA, ss_hot 3.8 mA, ss_cold 4.6 mA, ff_cold 8.8 mA, ff_hot 7.0 mA, model) and is specified from 15 mA.
+- ISENSE reads zero below a load of a few milliamps (tt 6.0 mA, ss_hot 3.8 mA, ss_cold 4.6 mA, ff_cold 8.8 mA, ff_hot 7.0 mA, model) and is specified from 15 mA.
 - RESET_N, BOR, the threshold and the switch depend on VDD alone; VDDD may come up last or stay off.
 
 Items still open in this revision (signoff/pending):
@@ -144,8 +144,8 @@ Items still open in this revision (signoff/pending):
 | Item | Reason |
 |---|---|
 | rparasitic | tool: signoff takes the kit's cparasitic but has no Rparasitic subcircuit, so the metal of the 60 mA path is a plain resistor with Rparasitic's temperature coefficient of 3.53e-3 per K |
-| supervisor_runaway_nodes | at ngspice's default reltol of 1e-3, a logic edge inside a long time step still carries Newton's iterate to tens of volts on a small node driven from one side, where the kit's MOS model returns NaN; after three recorded attempts (stack keepers, READY hysteresis, output filters) the best figure was 2 of 15 whole-macro power-ups stopped at 1e-3, so every deck runs at reltol 5e-4 as the fall-back, at about 1.5 times the CPU time; with READY's driver mended since, 9 of 60 whole-macro runs of a wider population (reset, logic_supply and power_up decks, circuit of cb89ced) still stop at 5e-4, none in the power-up, all in a supply dip or on a slow rise as VDD crosses a threshold, where ngspice takes steps of up to 5 us (the two traced: the comparator trips inside one step and BELOW's pull-downs take por_logic's NOR outputs to -17 V); four further circuit attempts and two option sets did not lower that, and the CI run of ca32c68 loses 3 runs to it in the reset and logic_supply rows below; the next step is a bounded second stage in the drawn comparator (design notes, Tools) |
-| spillway:spec:reset_low | 1 of the 10 reset runs stops ngspice at reltol 5e-4 (ff_cold, 10 us ramp, at 578.7 us, as VDD crosses the rising threshold on the slow rise; not traced; supervisor_runaway_nodes), so the row has no value; the other 9 give RESET_N at most 16.2 mV (CI run of ca32c68, schematic, bor_core extracted) |
-| spillway:spec:reset_delay | the same 1 of 10 reset runs stops (see reset_low); the other 9 give 71.8 to 199.2 us, and the 30 mismatch dies of reset_delay_mismatch 194.2 to 212.2 us at ss_hot, all inside 50 to 300 us (CI run of ca32c68) |
-| spillway:spec:logic_supply_absent | 2 of the 5 logic_supply runs stop ngspice at reltol 5e-4 (tt at 436.8 us and ff_hot at 414.6 us, as VDD falls through the falling threshold in the first dip with VDDD at 0 V; the tt run traced: BELOW's pull-downs took por_logic's start_int, bor_n and their stack nodes to -17 V; supervisor_runaway_nodes), so the row has no value; the other 3 miss no checkpoint (CI run of ca32c68) |
-| spillway:spec:logic_supply_threshold | the same 2 of 5 logic_supply runs stop (see logic_supply_absent); the other 3 give a shift of at most 0.0008 mV against 1 mV (CI run of ca32c68) |
+| supervisor_runaway_nodes | at ngspice's default reltol of 1e-3, a logic edge inside a long time step still carries Newton's iterate to tens of volts on a small node driven from one side, where the kit's MOS model (PSP 103.6.0, which has no voltage limiting) returns NaN once the iterates reach kilovolts; after three recorded attempts (stack keepers, READY hysteresis, output filters) the best figure was 2 of 15 whole-macro power-ups stopped at 1e-3, so every deck runs at reltol 5e-4 as the fall-back, at about 1.5 times the CPU time; with READY's driver mended since, 7 of 60 whole-macro runs of a wider population (reset, logic_supply and power_up decks at every corner and three print steps, circuit of 2c9e655) still stop at 5e-4, none in the power-up, all in a supply dip or on a ramp as VDD crosses a threshold, where ngspice takes steps of microseconds; seven circuit attempts in all (this time a slowed BELOW for por_logic, junction clamps on its nodes and a bounded comparator second stage) and three option sets did not end them, each moving the runaway to the next small node that switches inside a long step, and the CI run of 2c9e655 loses 3 runs to it in the reset and logic_supply rows below (design notes, Tools) |
+| spillway:spec:reset_low | 2 of the 10 reset runs stop ngspice at reltol 5e-4 (ff_cold: the 10 us ramp at 647.4 us on the slow rise, where the reset delay's trigger switches, and the 1 ms ramp at 759.6 us, at READY's edge on the ramp at about 2.5 V; traced in reruns with a preloaded logger of the kit's MOS model: the trigger's nodes and por_logic's release gate, and the bandgap's READY buffer, ran to tens of volts; supervisor_runaway_nodes), so the row has no value; the other 8 give RESET_N at most 16.0 mV (CI run of 2c9e655, schematic, bor_core extracted) |
+| spillway:spec:reset_delay | the same 2 of 10 reset runs stop (see reset_low); the other 8 give 79.7 to 199.9 us, and the 30 mismatch dies of reset_delay_mismatch 193.2 to 210.9 us at ss_hot, all inside 50 to 300 us (CI run of 2c9e655) |
+| spillway:spec:logic_supply_absent | 1 of the 5 logic_supply runs stops ngspice at reltol 5e-4 (ff_cold at 442.2 us, as VDD falls through the falling threshold in the first dip with VDDD at 0 V; traced in a rerun: the comparator's second stage reached 7.1 V as it tripped inside the step, then BELOW's pull-downs took por_logic's bor_n and its stack nodes to -13 V; supervisor_runaway_nodes), so the row has no value; the other 4 miss no checkpoint (CI run of 2c9e655) |
+| spillway:spec:logic_supply_threshold | the same 1 of 5 logic_supply runs stops (see logic_supply_absent); the other 4 give a shift of at most 0.0042 mV against 1 mV (CI run of 2c9e655) |
