@@ -151,7 +151,7 @@ The drawn core was read and run again with the whole macro in ordinary decks, wi
    * - 22
      - The whole macro (trim pins idle, RESET_N sinking 10 uA, VDD from 0 V in 20 us through 0.1 Ohm) stops ngspice 11 to 21 us after the ramp in 7 of 7 runs to 3.3 or 3.6 V at the configuration's options, while the iq, logic_supply and trim decks carry reltol 1e-4 and the reset deck backward Euler to dodge it. EN falling under 60 mA stops it too.
      - blocking
-     - The runaway iterates were traced to por_logic's stack nodes and gate outputs and the bandgap's READY buffer (design notes, Tools). por_logic's stacks have keepers and READY's device next to the output, the READY buffer has hysteresis, and 100 fF filters sit on the gate outputs that drive RESET_N and BOR; switch_sense discharges its bias lines over about a microsecond when EN falls. The reset delay's done_n and the drop detector's copy-sink node have filters too. With the mends 2 of 15 power-ups still stop at reltol 1e-3, so every deck runs at one option set, reltol 5e-4 (none of 15), and the node stands in the pending list (supervisor_runaway_nodes). Since then READY's driver is weak and loaded with 0.4 pF, and the fold-bias kick's nodes in switch_sense carry 100 fF: no run of a 60-run population stops in the power-up any more, while 7 of 60 still stop in a supply dip or on a ramp, as VDD crosses a threshold (circuit of 2c9e655); three more circuit attempts did not end them (design notes, Tools).
+     - The runaway iterates were traced to por_logic's stack nodes and gate outputs and the bandgap's READY buffer (design notes, Tools). por_logic's stacks have keepers and READY's device next to the output, the READY buffer has hysteresis, and 100 fF filters sit on the gate outputs that drive RESET_N and BOR; switch_sense discharges its bias lines over about a microsecond when EN falls. The reset delay's done_n and the drop detector's copy-sink node have filters too. With the mends 2 of 15 power-ups still stop at reltol 1e-3, so every deck runs at one option set, reltol 5e-4 (none of 15), and the node stands in the pending list (supervisor_runaway_nodes). Since then READY's driver is weak and loaded with 0.4 pF, and the fold-bias kick's nodes in switch_sense carry 100 fF: no run of a 60-run population stops in a 20 us power-up any more, while 7 of 60 still stop on a 1 ms ramp, in a supply dip or on a slow rise, as VDD crosses a threshold or READY rises (circuit of 2c9e655); three more circuit attempts did not end them (design notes, Tools).
      - power_up bench, row ``power_up`` (reset, release window, ISENSE at 60 mA, EN low under load and on again: met at every corner in the CI runs of ca32c68 and 2c9e655); every deck of the CI run at the configuration's options, where 3 runs of 2c9e655 still stop, reset at ff_cold (both ramps) and logic_supply at ff_cold (pending list)
    * - 23
      - The reset delay has no mismatch run, and 30 seeds of the reset_delay block at ss_cold spread 149 to 222 us (sigma 9.9%), which on the row's worst corner (253.6 us) puts a three-sigma die near 307 us. The reset bench read the rising threshold before the DAC reference settled (2.988 V at ss_cold against about 2.94 V settled).
@@ -161,8 +161,8 @@ The drawn core was read and run again with the whole macro in ordinary decks, wi
    * - 24
      - A clean clone's CI of 2b2e072 took 36 minutes on 8 cores and 254 CPU-minutes on the review machine, where the README gave 18 and 113; a 2-core machine as fast would pass CI's 120-minute stop.
      - major
-     - The trim ramps cross each threshold in a 70 mV window around the target; the reset bench simulates one ramp, not a slow rise and a power-down before it. The fall-back solver option of row 22 (reltol 5e-4 for every deck) costs about 1.5 times the CPU of 1e-3, and the new rows (power_up, the model and its fault, 30 reset dies) add their own; the clean-clone runs of 7808602 and ca32c68 took 152 and 156 CPU-minutes against 143 for 2b2e072 on the same machine. The switch array is now ten instances of m=10 and the extracted core's parallel units are merged, so each Newton iteration evaluates the kit's MOS model about 160 times fewer: the run of 2c9e655 took 119.9 CPU-minutes, against 155.3 for a run of 446508c right after it (175.8 the session before), so the aim of two thirds (96) is still not met (README, CI time).
-     - .ci/run of 2b2e072, 7808602, ca32c68, 446508c and 2c9e655 on clean clones, one machine, user plus system time from /usr/bin/time -v (README, CI time)
+     - The trim ramps cross each threshold in a 70 mV window around the target; the reset bench simulates one ramp, not a slow rise and a power-down before it. The fall-back solver option of row 22 (reltol 5e-4 for every deck) costs about 1.5 times the CPU of 1e-3, and the new rows (power_up, the model and its fault, 30 reset dies) add their own; the clean-clone runs of 7808602 and ca32c68 took 152 and 156 CPU-minutes against 143 for 2b2e072 on the same machine. The switch array is now ten instances of m=10 and the extracted core's parallel units are merged, so each Newton iteration evaluates the kit's MOS model about 160 times fewer: the run of 2c9e655 took 119.9 CPU-minutes, against 155.3 for a run of 446508c right after it (175.8 the session before). A run of 2b2e072 right after cc980d8, with nothing beside it, took 115.7 CPU-minutes against 118.3 for cc980d8 (its first run, 143.4, had simulations beside it): the run with its added rows costs about what 2b2e072 cost, and the aim of two thirds, about 77, is not met (README, CI time).
+     - .ci/run of 2b2e072 (twice), 7808602, ca32c68, 446508c, 2c9e655 and cc980d8 on clean clones, one machine, user plus system time from /usr/bin/time -v (README, CI time)
    * - 25
      - The README's CI figures were not reproduced: its total was not the sum of its runs.
      - minor

@@ -117,8 +117,10 @@ Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time 
 | 1964a1f (the switch array as ten instances of m=10, the extracted core's parallel units merged) | 16 min 17 s | 111.7 | reltol 5e-4 in every deck | 2 (the model bench could not read the merged DAC, so its three rows and its fault failed early) | nothing heavy |
 | 2c9e655 (the model counts an instance with m=N as N units) | 17 min 28 s | 119.9 | reltol 5e-4 in every deck | 0 | nothing heavy |
 | 446508c again, right after 2c9e655 | 21 min 40 s | 155.3 | reltol 5e-4 in every deck | 0, the same table as before | nothing heavy |
+| cc980d8 (2c9e655 with the documents and one comment) | 17 min 1 s | 118.3 | reltol 5e-4 in every deck | 0, the same table as 2c9e655 | nothing heavy |
+| 2b2e072 again, right after cc980d8 | 17 min 43 s | 115.7 | reltol 1e-3, with reltol 1e-4 and backward Euler in four decks | 0 | nothing heavy |
 
-The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). Since 2c9e655 each Newton iteration evaluates the kit's MOS model about 160 times fewer (design notes, Benches), and by its CPU time a 2-core machine needs about 60 minutes of simulation, inside CI's 120. Runs of the same circuit differed by up to 13% in CPU time (ca32c68 to 446508c, and 446508c's two runs); side by side, 2c9e655 took 23% less than 446508c. The aim of two thirds of the CPU time of 2b2e072, 96 CPU-minutes, is not met (design review, row 24).
+The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). Since 2c9e655 each Newton iteration evaluates the kit's MOS model about 160 times fewer (design notes, Benches), and by its CPU time a 2-core machine needs about 60 minutes of simulation, inside CI's 120. Runs of the same circuit differed by up to 13% in CPU time (ca32c68 to 446508c, and 446508c's two runs); side by side, 2c9e655 took 23% less than 446508c. Run right after cc980d8 with nothing beside it, 2b2e072 took 115.7 CPU-minutes against cc980d8's 118.3; its first run (143.4) had simulations of this work beside it. So the run, with its added rows and every deck at reltol 5e-4, costs about what 2b2e072 cost, and the aim of two thirds of that, about 77 CPU-minutes, is not met (design review, row 24).
 
 ## Layout
 
