@@ -144,7 +144,7 @@ Items still open in this revision (signoff/pending):
 | Item | Reason |
 |---|---|
 | rparasitic | tool: signoff takes the kit's cparasitic but has no Rparasitic subcircuit, so the metal of the 60 mA path is a plain resistor with Rparasitic's temperature coefficient of 3.53e-3 per K |
-| supervisor_runaway_nodes | at ngspice's default reltol of 1e-3, a logic edge inside a long time step still carries Newton's iterate to tens of volts on a small node driven from one side, where the kit's MOS model (PSP 103.6.0, which has no voltage limiting) returns NaN once the iterates reach kilovolts; after three recorded attempts (stack keepers, READY hysteresis, output filters) the best figure was 2 of 15 whole-macro power-ups stopped at 1e-3, so every deck runs at reltol 5e-4 as the fall-back, at about 1.5 times the CPU time; with READY's driver mended since, 7 of 60 whole-macro runs of a wider population (reset, logic_supply and power_up decks at every corner and three print steps, circuit of 2c9e655) still stop at 5e-4, none in a 20 us power-up, all on a 1 ms ramp, in a supply dip or on a slow rise as VDD crosses a threshold or READY rises, where ngspice takes steps of microseconds; seven circuit attempts in all (this time a slowed BELOW for por_logic, junction clamps on its nodes and a bounded comparator second stage) and three option sets did not end them, each moving the runaway to the next small node that switches inside a long step, and the CI run of 2c9e655 loses 3 runs to it in the reset and logic_supply rows below (design notes, Tools) |
+| supervisor_runaway_nodes | at ngspice's default reltol of 1e-3, a logic edge inside a long time step still carries Newton's iterate to tens of volts on a small node driven from one side, where the kit's MOS model (PSP 103.6.0, which has no voltage limiting) returns NaN once the iterates reach kilovolts; after three recorded attempts (stack keepers, READY hysteresis, output filters) the best figure was 2 of 15 whole-macro power-ups stopped at 1e-3, so every deck runs at reltol 5e-4 as the fall-back, at about 1.5 times the CPU time; with READY's driver mended since, 7 of 60 whole-macro runs of a wider population (reset, logic_supply and power_up decks at every corner and three print steps, circuit of 2c9e655) still stop at 5e-4, none in a 20 us power-up, all on a 1 ms ramp, in a supply dip or on a slow rise as VDD crosses a threshold or READY rises, where ngspice takes steps of microseconds; ten circuit attempts in all (three this time: a slowed BELOW for por_logic, junction clamps on its nodes and a bounded comparator second stage) and three option sets did not end them, each moving the runaway to the next small node that switches inside a long step, and the CI run of 2c9e655 loses 3 runs to it in the reset and logic_supply rows below (design notes, Tools) |
 | spillway:spec:reset_low | 2 of the 10 reset runs stop ngspice at reltol 5e-4 (ff_cold: the 10 us ramp at 647.4 us on the slow rise, where the reset delay's trigger switches, and the 1 ms ramp at 759.6 us, at READY's edge on the ramp at about 2.5 V; traced in reruns with a preloaded logger of the kit's MOS model: the trigger's nodes and por_logic's release gate, and the bandgap's READY buffer, ran to tens of volts; supervisor_runaway_nodes), so the row has no value; the other 8 give RESET_N at most 16.0 mV (CI run of 2c9e655, schematic, bor_core extracted) |
 | spillway:spec:reset_delay | the same 2 of 10 reset runs stop (see reset_low); the other 8 give 79.7 to 199.9 us, and the 30 mismatch dies of reset_delay_mismatch 193.2 to 210.9 us at ss_hot, all inside 50 to 300 us (CI run of 2c9e655) |
 | spillway:spec:logic_supply_absent | 1 of the 5 logic_supply runs stops ngspice at reltol 5e-4 (ff_cold at 442.2 us, as VDD falls through the falling threshold in the first dip with VDDD at 0 V; traced in a rerun: the comparator's second stage reached 7.1 V as it tripped inside the step, then BELOW's pull-downs took por_logic's bor_n and its stack nodes to -13 V; supervisor_runaway_nodes), so the row has no value; the other 4 miss no checkpoint (CI run of 2c9e655) |
