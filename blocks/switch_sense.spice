@@ -21,8 +21,8 @@ XCW21 source_tap VSS cparasitic c=10f
 * 100 units of 16 fingers of 11.875 um at 0.45 um, 19 mm in all, 17 mV at 60 mA typical
 * Each half's 50 units are five instances of m=10. The kit scales an instance's threshold and
 * mobility mismatch by the square root of m, so the array keeps its spread for a tenth of the
-* model evaluations. Only the 3 nm length spread is drawn per instance, so it moves the array's
-* current by 0.21% sigma instead of 0.07%.
+* model evaluations. The 3 nm length and width spread is drawn per instance; its length part
+* moves the array's current by 0.21% sigma instead of 0.07%.
 XS0 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
 XS1 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10
 XS2 drain_left gate source_left VDD sg13_hv_pmos w=190u l=0.45u ng=16 m=10

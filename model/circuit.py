@@ -262,8 +262,8 @@ def find_comparator(devices, reference_net="vbg"):
 def instance_path(device, instance_name):
     """Return ngspice's name of the kit model inside a device, as used in @name[gm].
 
-    A unit of an instance with m=N takes the instance's name, whose gm and ids are N times the unit's,
-    so their ratio is the unit's.
+    A unit of an instance with m=N takes the instance's name. The model reads gm over ids there,
+    which the N identical units share.
     """
     inner = "n" + device.model if device.kind in ("nmos", "pmos") else "nr1"
     return f"n.{instance_name}.{device.path.partition('#')[0]}.{inner}"
@@ -301,15 +301,14 @@ def perturbed(text, cell, index_port="perturb_index", step=1e-3):
         # Split one unit out of an instance that holds several
         if "#" in device.path:
             others = [word for word in words if not word.lower().startswith("m=")]
-            count = round(value(next(word for word in words if word.lower().startswith("m=")).partition("=")[2]))
-            rest = others + ([f"m={count - 1}"] if count > 2 else [])
-            lines[names[name]] = " ".join(rest)
+            count = sum(1 for unit in group if unit.path.startswith(name + "#"))
+            lines[names[name]] = " ".join(others + ([f"m={count - 1}"] if count > 2 else []))
             words = [f"{others[0]}_unit"] + others[1:]
-            lines.append("")
-            names[f"{name}_unit"] = len(lines) - 1
-            name = f"{name}_unit"
-        words[terminal] = f"perturb_node_{number}"
-        lines[names[name]] = " ".join(words)
+            words[terminal] = f"perturb_node_{number}"
+            lines.append(" ".join(words))
+        else:
+            words[terminal] = f"perturb_node_{number}"
+            lines[names[name]] = " ".join(words)
         sources.append(f"Bperturb_{number} perturb_node_{number} {original} "
                        f"v={step:g}*(abs(v({index_port})-{number})<0.5)")
     header = start.group(0).rstrip() + f" {index_port}"

@@ -546,8 +546,9 @@ def write(folder):
         "At ngspice's default reltol of 1e-3 a logic edge inside a long time step stopped about two whole-macro "
         "power-ups in fifteen with 'timestep too small'. At these options about one whole-macro run in six "
         "that takes the supply slowly through a threshold (a 1 ms ramp, a dip or a slow rise) still stops there, "
-        "where ngspice's time step is microseconds long (the items below). The kit's MOS model (PSP 103.6.0) has no voltage limiting, so "
-        "Newton's iterate can run away on a small node that switches inside such a step.",
+        "where ngspice's time step is microseconds long (the items below). The kit's MOS model (PSP 103.6.0) "
+        "has no voltage limiting, so Newton's iterate can run away on a small node that switches inside such "
+        "a step.",
         "- The trim DAC's reference settles for up to about 230 us after VDD reaches its level (slow, cold). Until "
         "then the falling threshold in force sits high by up to the DAC code's whole share, so a supply held "
         "between 2.9 and about 3.1 V can read as a brown-out during that time.",

@@ -308,11 +308,16 @@ def test_flatten_and_groups():
     assert sizes == [1, 1, 1, 1, 1, 1, 2]
 
 
-def test_perturbed_copy_moves_one_device_per_group():
+def flat_divider():
+    """Return the small core with its divider units written in place."""
     text = (CASES / "model_divider.spice").read_text()
-    copy, found = circuit.perturbed(text.replace("XU1 VDD n1 unit", "XR1 VDD n1 VSS rhigh w=1u l=28u")
-                                    .replace("XU2 n1 fall unit", "XR2 n1 fall VSS rhigh w=1u l=28u")
-                                    .replace("XU3 fall n2 unit", "XR3 fall n2 VSS rhigh w=1u l=28u"), "tiny")
+    return (text.replace("XU1 VDD n1 unit", "XR1 VDD n1 VSS rhigh w=1u l=28u")
+            .replace("XU2 n1 fall unit", "XR2 n1 fall VSS rhigh w=1u l=28u")
+            .replace("XU3 fall n2 unit", "XR3 fall n2 VSS rhigh w=1u l=28u"))
+
+
+def test_perturbed_copy_moves_one_device_per_group():
+    copy, found = circuit.perturbed(flat_divider(), "tiny")
     assert len(found) == 7
     assert "XMP1 out perturb_node_" in copy
     assert "XMP2 out out VDD" in copy
@@ -321,11 +326,8 @@ def test_perturbed_copy_moves_one_device_per_group():
 
 
 def test_an_instance_with_m_counts_as_its_units():
-    text = (CASES / "model_divider.spice").read_text()
-    flat = (text.replace("XU1 VDD n1 unit", "XR1 VDD n1 VSS rhigh w=1u l=28u")
-            .replace("XU2 n1 fall unit", "XR2 n1 fall VSS rhigh w=1u l=28u")
-            .replace("XU3 fall n2 unit", "XR3 fall n2 VSS rhigh w=1u l=28u")
-            .replace("XMP1 out out VDD VDD sg13_hv_pmos w=2u l=1u", "XMP1 out out VDD VDD sg13_hv_pmos w=2u l=1u m=3"))
+    flat = flat_divider().replace("XMP1 out out VDD VDD sg13_hv_pmos w=2u l=1u",
+                                  "XMP1 out out VDD VDD sg13_hv_pmos w=2u l=1u m=3")
     devices = circuit.flatten(flat, "tiny")
     assert [d.path for d in devices if d.kind == "pmos"] == ["xmp1#0", "xmp1#1", "xmp1#2", "xmp2"]
     assert circuit.instance_path(devices[5], "xcore") == "n.xcore.xmp1.nsg13_hv_pmos"

@@ -49,7 +49,7 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision 2c9e655 on this machine on 2026-12-21 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF OPEN spillway (not signed off)`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision 2c9e655 on this machine on 2026-12-21 (8 cores, empty HOME, exit 0); the later runs of cc980d8, 758faee, 78d9a33 and of the last revision gave the same table and the same last lines. Its last line was `SIGNOFF OPEN spillway (not signed off)`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply, power-up, model and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. The model rows are the Python model's, with its parameters fitted from block simulations of the same netlists at each corner. Rows below the trim logic's are the project's own, except the stretch rows.
 
@@ -120,7 +120,7 @@ Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time 
 | cc980d8 (2c9e655 with the documents and one comment) | 17 min 1 s | 118.3 | reltol 5e-4 in every deck | 0, the same table as 2c9e655 | nothing heavy |
 | 2b2e072 again, right after cc980d8 | 17 min 43 s | 115.7 | reltol 1e-3, with reltol 1e-4 and backward Euler in four decks | 0 | nothing heavy |
 
-The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). Since 2c9e655 each Newton iteration evaluates the kit's MOS model about 160 times fewer (design notes, Benches), and by its CPU time a 2-core machine needs about 60 minutes of simulation, inside CI's 120. Runs of the same circuit differed by up to 13% in CPU time (ca32c68 to 446508c, and 446508c's two runs); side by side, 2c9e655 took 23% less than 446508c. Run right after cc980d8 with nothing beside it, 2b2e072 took 115.7 CPU-minutes against cc980d8's 118.3; its first run (143.4) had simulations of this work beside it. So the run, with its added rows and every deck at reltol 5e-4, costs about what 2b2e072 cost, and the aim of two thirds of that, about 77 CPU-minutes, is not met (design review, row 24).
+The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). Since 2c9e655 each Newton iteration evaluates the kit's MOS model about 160 times fewer (design notes, Benches), and by its CPU time a 2-core machine needs about 60 minutes of simulation, inside CI's 120. Runs of the same circuit differed by up to 13% in CPU time (ca32c68 to 446508c, and 446508c's two runs); side by side, 2c9e655 took 23% less than 446508c. Run right after cc980d8 with nothing beside it, 2b2e072 took 115.7 CPU-minutes against cc980d8's 118.3; its first run (143.4) had simulations of this work beside it. So the run, with its added rows and every deck at reltol 5e-4, costs about what 2b2e072 cost, and the aim of two thirds of that, about 77 CPU-minutes, is not met (design review, row 24; pending list, ci_cpu_time).
 
 ## Layout
 

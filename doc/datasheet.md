@@ -149,3 +149,4 @@ Items still open in this revision (signoff/pending):
 | spillway:spec:reset_delay | the same 2 of 10 reset runs stop (see reset_low); the other 8 give 79.7 to 199.9 us, and the 30 mismatch dies of reset_delay_mismatch 193.2 to 210.9 us at ss_hot, all inside 50 to 300 us (CI run of 2c9e655) |
 | spillway:spec:logic_supply_absent | 1 of the 5 logic_supply runs stops ngspice at reltol 5e-4 (ff_cold at 442.2 us, as VDD falls through the falling threshold in the first dip with VDDD at 0 V; traced in a rerun: the comparator's second stage reached 7.1 V as it tripped inside the step, then BELOW's pull-downs took por_logic's bor_n and its stack nodes to -13 V; supervisor_runaway_nodes), so the row has no value; the other 4 miss no checkpoint (CI run of 2c9e655) |
 | spillway:spec:logic_supply_threshold | the same 1 of 5 logic_supply runs stops (see logic_supply_absent); the other 4 give a shift of at most 0.0042 mV against 1 mV (CI run of 2c9e655) |
+| ci_cpu_time | the review asked for .ci/run at two thirds of 2b2e072's CPU time or less, measured side by side; run one after the other on this 8-core machine with nothing beside them, 2b2e072 took 115.7 CPU-minutes and cc980d8 118.3, and the clean-clone runs of the same circuit took 104.3 to 119.9, so about 77 is not reached: every deck solves to reltol 5e-4 because of supervisor_runaway_nodes, and the rows added since 2b2e072 (power_up, the model and its fault, 30 reset dies) add their own time (README, CI time) |
