@@ -700,7 +700,7 @@ Benches
      - The trim ramps cross a 70 mV window and the reset bench runs one ramp. The fall-back solver option (reltol 5e-4 for every deck) and the added rows (30 reset dies, the power_up bench, the model and its fault) took the savings back: the clean-clone runs of 5c9a4e8, 7808602 and ca32c68 took 140, 152 and 156 CPU-minutes and 20, 22 and 22 minutes on 8 cores, the run of f16a405 at reltol 2e-4 took 227 (README, CI time). Wall time per bench, summed over its runs, in the run of 5c9a4e8 (minutes): trim 31 (35 runs), top 29 (5), reset 26 (40), sense 20 (131), sense_idle 5, power_up 4, model 3, logic_supply 3, the rest under 3 each. The aim is not met.
    * - The clean-clone CI runs of ca32c68 to 446508c took 156 to 176 CPU-minutes against the aim of 96, two thirds of 2b2e072's 143 in its first run.
      - ngspice spends about three quarters of a whole-macro run evaluating the device models (power_up at tt: 59 of 78 s in loading the matrix, 14 s in factoring and solving it, by ngspice's rusage), once per instance and Newton iteration. The switch array was written as 100 identical instances on the same four nets, and the extracted DAC as 79 units, so a whole-macro deck evaluated the kit's MOS model about 160 times more per Newton iteration than the circuit needs.
-     - The switch array is ten instances of m=10 (switch_sense) and the extracted core's identical parallel units are merged into one instance each (layout/lump.py: DAC 79 units to 7, the comparator's bias sinks 4 to 2); the model counts an instance with m=N as N units. The kit scales an instance's threshold and mobility mismatch with the square root of m, so the spreads keep their size; only the 3 nm length and width spread is drawn per instance, which moves the switch array's current by 0.21% sigma instead of 0.07%. A sense deck at tt took 6.0 instead of 11.3 CPU-seconds with the same ISENSE error within 0.0001 percentage points, and the model's agreement at tt read 5.8453 against 5.8452 mV. The clean-clone CI run of 2c9e655 took 119.9 CPU-minutes and 17 minutes 28 seconds, and a run of 446508c right after it 155.3 and 21 minutes 40 seconds. A run of 2b2e072 right after cc980d8 (2c9e655 with documents), with nothing beside either, took 115.7 CPU-minutes against 118.3: the first run of 2b2e072 (143.4) had simulations beside it, so the aim, two thirds of 2b2e072, is about 77 CPU-minutes and is not met. Not kept: ngspice's KLU solver (factoring and solving fell from 14 to 8 s of 78 in the power_up deck, while the loading, three quarters of the time, stays, and any change of the solver moves the stops), and the tester's clock stopped outside the trim window (the whole-circuit deck kept its 10,900 time points: the clock adds none).
+     - The switch array is ten instances of m=10 (switch_sense) and the extracted core's identical parallel units are merged into one instance each (layout/lump.py: DAC 79 units to 7, the comparator's bias sinks 4 to 2); the model counts an instance with m=N as N units (the first CI run with the merge, 1964a1f, failed the model bench: it sorted the DAC's bits by the number of instances on each drain and found one each, so its three rows and its fault failed; the model now reads m, and splits one unit out of such an instance for its perturbation). The kit scales an instance's threshold and mobility mismatch with the square root of m, so the spreads keep their size; only the 3 nm length and width spread is drawn per instance, which moves the switch array's current by 0.21% sigma instead of 0.07%. A sense deck at tt took 6.0 instead of 11.3 CPU-seconds with the same ISENSE error within 0.0001 percentage points, and the model's agreement at tt read 5.8453 against 5.8452 mV. The clean-clone CI run of 2c9e655 took 119.9 CPU-minutes and 17 minutes 28 seconds, and a run of 446508c right after it 155.3 and 21 minutes 40 seconds. A run of 2b2e072 right after cc980d8 (2c9e655 with documents), with nothing beside either, took 115.7 CPU-minutes against 118.3: the first run of 2b2e072 (143.4) had simulations beside it, so the aim, two thirds of 2b2e072, is about 77 CPU-minutes and is not met. Not kept: ngspice's KLU solver (factoring and solving fell from 14 to 8 s of 78 in the power_up deck, while the loading, three quarters of the time, stays, and any change of the solver moves the stops), and the tester's clock stopped outside the trim window (the whole-circuit deck kept its 10,900 time points: the clock adds none).
 
 Tools
 -----
