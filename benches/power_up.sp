@@ -34,7 +34,7 @@ Xdut vdd 0 vout en isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 Cbor bor 0 1p
 
 * Print every 2 us: the supply ramp, EN's edges and the load step set the finer steps.
-.tran 2u 480u
+.tran 2u 480u 0 {tmax}
 .control
 save v(vdd) v(reset_n) v(en) v(vout) i(vpin) i(vload)
 run

@@ -33,7 +33,7 @@ Xdut vdd 0 ib_sns reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 + vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l supervisor
 
 * Print every 5 us: the ramps' corners and the logic edges set the finer steps.
-.tran 5u {dip + 50u + window}
+.tran 5u {dip + 50u + window} 0 {tmax}
 .control
 save v(vdd) v(reset_n) v(bor)
 run

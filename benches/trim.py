@@ -71,11 +71,14 @@ def step(start_us, before, after):
     return f"pwl(0 {before} {start_us}u {before} {start_us + 0.01}u {after})"
 
 
-def deck(header, netlist, temp, supply, drivers, control):
-    """Return one deck at temp with the given supply and input drivers."""
+def deck(header, netlist, temp, supply, drivers, stop_us, control):
+    """Return one deck at temp with the given supply and input drivers, run to stop_us."""
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
     body = BENCH.replace("{supply}", supply).replace("{drivers}", drivers)
-    return f"trim bench at {temp} C\n{header}\n{netlist}\n{body}\n.control\n{control}\n.endc\n.end\n"
+    # Print every 2 us; the configuration's largest step sets the finer steps
+    transient = f".tran 2u {stop_us}u 0 {{tmax}}"
+    return (f"trim bench at {temp} C\n{header}\n{netlist}\n{body}\n{transient}\n"
+            f".control\n{control}\n.endc\n.end\n")
 
 
 def code_drivers(code, later=None, at_us=None):
@@ -130,10 +133,10 @@ def search(header, netlist, folder):
     supply = f"pwl(0 0 20u {TRIM_VOLTAGE})"
     moment = SEARCH_END - 1
     control = (f"save v(below) v(done) {' '.join(f'v(code{bit})' for bit in range(6))}\n"
-               f"tran 2u {SEARCH_END}u\n"
+               "run\n"
                f"meas tran done_end find v(done) at={moment}u\n"
                + "".join(f"meas tran code{bit}_end find v(code{bit}) at={moment}u\n" for bit in range(6)))
-    output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, control), folder, "search")
+    output = spice.run(deck(header, netlist, TRIM_TEMP, supply, drivers, SEARCH_END, control), folder, "search")
     values = spice.figures(output)
     if values["done_end"] < 0.5:
         raise measure.MeasureError(f"the search had not finished at {SEARCH_END} us")
@@ -169,11 +172,11 @@ def ramps(header, netlist, folder, temp, code, rising=True, untrimmed=False):
                + driver("rstn", f"pwl(0 1 {FALL_END + 25}u 1 {FALL_END + 25.01}u 0 "
                                 f"{untrimmed_start + 20}u 0 {untrimmed_start + 20.01}u 1)")
                + driver("hold", "dc 0"))
-    control = (f"save v(vdd) v(below)\ntran 2u {corners[-1][0]}u\n"
+    control = ("save v(vdd) v(below)\nrun\n"
                "set wr_vecnames\nset wr_singlescale\n"
                f"wrdata ramp_{temp}.txt v(vdd) v(below)\n")
     name = f"ramp_{temp}".replace("-", "m")
-    spice.run(deck(header, netlist, temp, supply, drivers, control), folder, name)
+    spice.run(deck(header, netlist, temp, supply, drivers, corners[-1][0], control), folder, name)
     wave = read_table(folder / f"ramp_{temp}.txt", ["time", "v(vdd)", "v(below)"])
     time, vdd, below = wave["time"], wave["v(vdd)"], wave["v(below)"]
     level = TARGET / 2
