@@ -161,6 +161,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=6, help="runs at a time, one core each")
     parser.add_argument("--out", default="build/population")
     parser.add_argument("--record", help="write the summary into this file as well")
+    parser.add_argument("--resume", action="store_true", help="keep the runs already in the results and run the rest")
     args = parser.parse_args()
     settings = args.settings.split(",")
     out = ROOT / args.out
@@ -173,15 +174,22 @@ def main():
         jobs += prepare(out, setting)
         (out / setting.replace("/", "_") / "runs").mkdir(exist_ok=True)
     jobs.sort(key=lambda job: (settings.index(job[0]), -job[5]))
-    print(f"population: {len(jobs)} runs at {len(settings)} settings, {args.jobs} at a time", flush=True)
 
+    # Keep the finished runs of an earlier call when resuming
     records = []
     table = out / "results.csv"
+    if args.resume and table.exists():
+        with open(table, newline="") as handle:
+            records = [r for r in csv.DictReader(handle) if r["setting"] in settings]
+        done = {(r["setting"], r["bench"], r["corner"]) for r in records}
+        jobs = [job for job in jobs if (job[0], job[3], job[4]) not in done]
+    print(f"population: {len(jobs)} runs at {len(settings)} settings, {args.jobs} at a time, "
+          f"{len(records)} kept", flush=True)
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         for future in concurrent.futures.as_completed([pool.submit(run_one, job) for job in jobs]):
             record = future.result()
             records.append(record)
-            print(f"population: {len(records)}/{len(jobs)} {record['setting']} {record['bench']} "
+            print(f"population: {len(records)} {record['setting']} {record['bench']} "
                   f"{record['corner']}: {record['outcome']} {record['stop_us']} ({record['cpu_s']} CPU-s)",
                   flush=True)
             with open(table, "w", newline="") as handle:
