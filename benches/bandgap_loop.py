@@ -46,7 +46,7 @@ Iloop 0 xreference.loop_drive dc 0
 # Start the core from a ramp and let it settle before the operating point is taken
 CONTROL = """
 save all
-tran 0.5u 300u uic
+tran 0.5u 300u 0 {largest_step} uic
 op
 alter @vloop[acmag] = 1
 alter @iloop[acmag] = 0
@@ -77,7 +77,8 @@ def main():
     if netlist.count(DRAIN) != 1:
         raise MeasureError(f"the netlist holds {netlist.count(DRAIN)} copies of '{DRAIN}', not one")
     netlist = netlist.replace(DRAIN, BROKEN)
-    deck = f"bandgap loop gain\n{header}\n{netlist}\n{BENCH}\n.control\n{CONTROL}\n.endc\n.end\n"
+    control = CONTROL.replace("{largest_step}", spice.largest_step(header))
+    deck = f"bandgap loop gain\n{header}\n{netlist}\n{BENCH}\n.control\n{control}\n.endc\n.end\n"
     spice.run(deck, folder, "loop")
     return check()
 

@@ -37,9 +37,11 @@ Xcore vdd 0 vbg ib_cmp ib_dac d0 d1 d2 d3 d4 d5 rstn hold below bor_core
 XMload_p load below vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 XMload_n load below 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
 
+* Print every 1 us; the configuration's largest step, tmax, bounds every step.
+.tran 1u 450u 0 {tmax}
 .control
 save v(vdd) v(below)
-tran 1u 450u
+run
 meas tran crossing when v(below)=1.4 rise=1 from=50u
 meas tran vth find v(vdd) at=crossing
 echo "vth_fall_v = $&vth"

@@ -38,6 +38,7 @@ Xdut vdd 0 ib_sns reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 Creset reset_n 0 1p
 Cbor bor 0 1p
 
+* Print every 2 us; the configuration's largest step, tmax, bounds every step.
 .tran 2u 1150u 0 {tmax}
 .control
 save v(vdd) v(vddd) v(reset_n) v(bor)

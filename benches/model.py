@@ -105,8 +105,9 @@ def net_path(net, cell_ports, instance_nets, instance_name):
 # Bandgap
 def reference_start(header, netlist, folder):
     """Power the bandgap up and return a nodeset at its working point with the settled VBG."""
-    body = REFERENCE.format(extra="") + f"Vsupply vdd 0 pwl(0 0 20u {FORCED:.5f})\n"
-    control = ("tran 1u 80u\nset wr_vecnames\nset wr_singlescale\nwrdata reference_state.txt all\n")
+    body = (REFERENCE.format(extra="") + f"Vsupply vdd 0 pwl(0 0 20u {FORCED:.5f})\n"
+            + ".tran 1u 80u 0 {tmax}\n")
+    control = ("run\nset wr_vecnames\nset wr_singlescale\nwrdata reference_state.txt all\n")
     spice.run(deck("bandgap power-up", header, netlist, body, control, TRIM_TEMP), folder, "reference_start")
     table = read_table(folder / "reference_state.txt", ["time", "vbg", "ready"])
     vbg, ready = float(table["vbg"][-1]), float(table["ready"][-1])
@@ -236,7 +237,7 @@ def core_runs(header, netlist, folder, reference, devices):
             f"echo \"model: core at {temp} C\"", f"option temp={temp}",
             f"alter Vreference dc={values['vbg']:.7g}", f"alter Icomparator dc={values['ib_cmp']:.7g}",
             f"alter Idac dc={values['ib_dac']:.7g}", f"alter Vsupply dc={FORCED:.5f}",
-            f"tran 0.5u {CODE_END_US}u",
+            f"tran 0.5u {CODE_END_US}u 0 {spice.largest_step(header)}",
             f"wrdata core_taps_{name}.txt {' '.join(taps + operating)}",
 
             # Sweep VDD across the threshold at code 0
@@ -420,12 +421,13 @@ def ramp_check(header, netlist, folder, temp, code, expected):
             + "XMload_p load below vdd vdd sg13_hv_pmos w=1u l=0.45u\n"
             + "XMload_n load below 0 0 sg13_hv_nmos w=0.5u l=0.45u\n"
             + f"Vsupply vdd 0 {supply}\n" + drivers
-            + "Brstn rstn_source 0 v=v(vdd)\nRrstn rstn_source rstn 10k\nRhold hold 0 10k\n")
+            + "Brstn rstn_source 0 v=v(vdd)\nRrstn rstn_source rstn 10k\nRhold hold 0 10k\n"
+            + f".tran 2u {end}u 0 {{tmax}}\n")
     body = body.replace("XMcomparator_bias ib_cmp ib_cmp 0 0 sg13_hv_nmos w=3u l=24u\n", "")
     body = body.replace("XMdac_bias ib_dac_load ib_dac_load 0 0 sg13_hv_nmos w=1.5u l=48u\n"
                         "Vdac_meter ib_dac ib_dac_load 0\n", "")
     name = f"ramp_{str(temp).replace('-', 'm')}"
-    control = (f"save v(vdd) v(below)\ntran 2u {end}u\nset wr_vecnames\nset wr_singlescale\n"
+    control = (f"save v(vdd) v(below)\nrun\nset wr_vecnames\nset wr_singlescale\n"
                f"wrdata {name}.txt v(vdd) v(below)\n")
     spice.run(deck(f"model check at {temp} C", header, netlist, body, control, temp), folder, name)
     wave = read_table(folder / f"{name}.txt", ["time", "v(vdd)", "v(below)"])

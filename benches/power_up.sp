@@ -33,7 +33,7 @@ Xdut vdd 0 vout en isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 + vddd code0 code1 code2 code3 code4 code5 hold_l below_l trim_l spillway
 Cbor bor 0 1p
 
-* Print every 2 us: the supply ramp, EN's edges and the load step set the finer steps.
+* Print every 2 us; the configuration's largest step, tmax, bounds every step.
 .tran 2u 480u 0 {tmax}
 .control
 save v(vdd) v(reset_n) v(en) v(vout) i(vpin) i(vload)

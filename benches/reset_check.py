@@ -23,6 +23,12 @@ DIP_DEPTH = 0.1
 RISE_MARGIN = 0.05
 # The rising threshold must lie inside the deck's slow window
 WINDOW = (2.84, 3.08)
+# Range of the rising threshold with the fuses unburnt: the falling threshold at code 0 lies within
+# 3% of 2.90 V and the hysteresis is 40 to 100 mV
+RISING_RANGE = (0.97 * 2.90 + 0.040, 1.03 * 2.90 + 0.100)
+# A power-up-alone record times the delay from the middle of that range, within this much of
+# the crossing of any threshold inside it
+CROSSING_BOUND = 1e-6
 
 
 def measure_reset(time, vdd, reset_n, bor):
@@ -65,12 +71,49 @@ def measure_reset(time, vdd, reset_n, bor):
             "delay_us": (released - crossed) * 1e6, "vol_v": float(level)}
 
 
+def measure_power_up(time, vdd, reset_n):
+    """Return the release delay and RESET_N level of a record that holds the power-up alone.
+
+    The delay is timed from VDD crossing the middle of the rising threshold's range, which lies
+    within CROSSING_BOUND of the crossing of any threshold inside that range on a fast ramp.
+    """
+    time, (vdd, reset_n) = measure._check(time, vdd, reset_n)
+    released = measure.first_crossing(time, reset_n, LOGIC_LEVEL, "rise")
+
+    # Bound the crossing of the whole rising range
+    low = measure.first_crossing(time, vdd, RISING_RANGE[0], "rise")
+    high = measure.first_crossing(time, vdd, RISING_RANGE[1], "rise")
+    if high - low > 2 * CROSSING_BOUND:
+        raise MeasureError(f"the ramp crosses the rising range in {(high - low) * 1e6:.1f} us, "
+                           "too slow to time the delay without the slow rise")
+    crossed = measure.first_crossing(time, vdd, sum(RISING_RANGE) / 2, "rise")
+    if released < high:
+        raise MeasureError("RESET_N was released before VDD crossed the rising range")
+
+    # Take the highest RESET_N from VDD of 1.2 V until release
+    valid = measure.first_crossing(time, vdd, VALID_FROM, "rise")
+    level = measure.window(time, reset_n, valid, released - 2e-6).max()
+    return {"crossed_s": crossed, "released_s": released, "delay_us": (released - crossed) * 1e6,
+            "vol_v": float(level), "bound_us": (high - low) / 2 * 1e6}
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     wave = read_table(folder / "reset.txt", ["time", "v(vdd)", "v(reset_n)", "v(bor)"])
-    result = measure_reset(wave["time"], wave["v(vdd)"], wave["v(reset_n)"], wave["v(bor)"])
+    phases = int(float(os.environ.get("SIGNOFF_PHASES", "2")))
 
-    # Report the phases, then the figures
+    # Measure the power-up alone
+    if phases == 1:
+        result = measure_power_up(wave["time"], wave["v(vdd)"], wave["v(reset_n)"])
+        print(f"reset: power-up alone, VDD crossed the middle of the rising range at "
+              f"{result['crossed_s'] * 1e6:.2f} us (+-{result['bound_us']:.2f} us for any threshold in it), "
+              f"RESET_N released at {result['released_s'] * 1e6:.1f} us", file=sys.stderr)
+        print(f"delay_us = {result['delay_us']:.2f}")
+        print(f"vol_v = {result['vol_v']:.5f}")
+        return 0
+
+    # Measure the power-up, the dip and the slow rise
+    result = measure_reset(wave["time"], wave["v(vdd)"], wave["v(reset_n)"], wave["v(bor)"])
     print(f"reset: rising threshold {result['vth_rise_v']:.4f} V on the slow rise", file=sys.stderr)
     print(f"reset: VDD crossed it at {result['crossed_s'] * 1e6:.1f} us, "
           f"RESET_N released at {result['released_s'] * 1e6:.1f} us", file=sys.stderr)

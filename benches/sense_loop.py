@@ -154,7 +154,7 @@ STEP_CONTROL = """
 set wr_vecnames
 set wr_singlescale
 save i(Vpin) v(xdut.detect_release)
-tran 0.5u 220u
+tran 0.5u 220u 0 {largest_step}
 wrdata step.txt i(Vpin)
 """
 
@@ -220,7 +220,8 @@ def main():
 
     # Step the load from 1 to 60 mA and back
     print("sense_loop: load step", flush=True)
-    spice.run(deck(header, netlist, "sense load step", step_body(supply), STEP_CONTROL), folder, "step")
+    control = STEP_CONTROL.replace("{largest_step}", spice.largest_step(header))
+    spice.run(deck(header, netlist, "sense load step", step_body(supply), control), folder, "step")
     table = read_table(folder / "step.txt", ["time", "i(vpin)"])
     time, current = table["time"], table["i(vpin)"]
     high = STEP_HIGH_MA * 1e-5

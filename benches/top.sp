@@ -85,7 +85,7 @@ Cout vout 0 100n
 Iload vout 0 pwl(0 0 1650u 0 1660u 60m)
 Vpin isense 0 pwl(0 0 20u {vpin})
 
-* Print every 2 us: the supply's corners, the load step and the logic edges set the finer steps.
+* Print every 2 us; the configuration's largest step, tmax, bounds every step.
 .tran 2u 2550u 0 {tmax}
 .control
 save v(vdd) v(reset_n) v(bor) v(vout) i(vpin) v(done) v(trim) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -38,7 +38,7 @@ def deck(title, header, netlist, corners, stop_us):
     lines += pins(FUSE_CODE)
     lines.append(SUPERVISOR.format(root=ROOT))
     lines += ["Creset reset_n 0 1p", "Cbor bor 0 1p"]
-    lines += [".control", "save v(vdd) v(bor) v(reset_n)", f"tran 2u {stop_us:g}u",
+    lines += [f".tran 2u {stop_us:g}u 0 {{tmax}}", ".control", "save v(vdd) v(bor) v(reset_n)", "run",
               "set wr_vecnames", "set wr_singlescale", "wrdata wave.txt v(vdd) v(bor) v(reset_n)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

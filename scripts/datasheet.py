@@ -5,6 +5,7 @@ import argparse
 import csv
 import json
 import pathlib
+import re
 import shutil
 import sys
 
@@ -420,6 +421,14 @@ def solver_options():
     raise SystemExit("datasheet: no [spice] options in signoff/spillway.toml")
 
 
+def largest_step():
+    """Return the largest time step that the solver file sets."""
+    found = re.search(r"(?m)^\.param tmax=(\S+)", (ROOT / "benches" / "solver.spice").read_text())
+    if not found:
+        raise SystemExit("datasheet: no tmax in benches/solver.spice")
+    return found.group(1)
+
+
 def pending_rows():
     """Return the pending list as (key, reason) pairs."""
     rows = []
@@ -537,18 +546,21 @@ def write(folder):
         "| 8 | Check: raise VDD to 3.3 V, wait for RESET_N to release, then lower VDD to 2.915 V | | BOR must stay low |",
         "| 9 | Lower VDD to 2.885 V | | BOR must rise within 100 us |",
         "",
-        "The search takes about 0.42 ms at 1 MHz, so one die needs about 0.7 ms of trim time plus the check "
-        "(about 0.5 ms to release and 0.2 ms of levels) and the fuse burn, about 1.5 ms in all without the burn.",
+        "The search takes about 0.42 ms at 1 MHz, so the test time per die is about 1.5 ms: 0.25 ms for the "
+        "DAC reference, 0.5 ms for the search, about 0.5 ms to release and 0.2 ms of levels in the check. "
+        "The tester adds the fuse burn between steps 6 and 7, whose time is the fuse macro's own and is not "
+        "set by this IP.",
         "",
         "## Integration notes",
         "",
-        f"- Simulate the macro at these ngspice options, which every sign-off bench uses: `{solver_options()}`. "
-        "At ngspice's default reltol of 1e-3 a logic edge inside a long time step stopped about two whole-macro "
-        "power-ups in fifteen with 'timestep too small'. At these options about one whole-macro run in six "
-        "that takes the supply slowly through a threshold (a 1 ms ramp, a dip or a slow rise) still stops there, "
-        "where ngspice's time step is microseconds long (the items below). The kit's MOS model (PSP 103.6.0) "
-        "has no voltage limiting, so Newton's iterate can run away on a small node that switches inside such "
-        "a step.",
+        f"- Simulate the macro at one setting, which every sign-off bench uses: the ngspice options "
+        f"`{solver_options()}` and a largest time step of {largest_step()}s in every transient "
+        f"(`.tran TSTEP TSTOP 0 {largest_step()}`). The kit's MOS model (PSP 103.6.0) has no voltage limiting, so "
+        "a regenerative edge (the comparator, the reset logic, READY, the reset delay's trigger) that lands "
+        "inside a longer step can carry Newton's iterate to kilovolts, where the model returns NaN and ngspice "
+        "stops with 'timestep too small'. The setting was chosen on a population of whole-macro runs at every "
+        "corner, in which none stopped (design notes, Solver setting); longer steps or the default reltol of "
+        "1e-3 stopped runs there.",
         "- The trim DAC's reference settles for up to about 230 us after VDD reaches its level (slow, cold). Until "
         "then the falling threshold in force sits high by up to the DAC code's whole share, so a supply held "
         "between 2.9 and about 3.1 V can read as a brown-out during that time.",

@@ -76,7 +76,7 @@ def deck(code, header, netlist, whole):
     lines += pins(code)
     lines.append((WHOLE if whole else SUPERVISOR).format(root=ROOT))
     lines += ["Creset reset_n 0 1p", "Cbor bor 0 1p"]
-    lines += [".control", "save v(vdd) v(bor) v(reset_n)", f"tran 5u {span * 1e6:.1f}u",
+    lines += [f".tran 5u {span * 1e6:.1f}u 0 {{tmax}}", ".control", "save v(vdd) v(bor) v(reset_n)", "run",
               "set wr_vecnames", "set wr_singlescale", "wrdata sweep.txt v(vdd) v(bor) v(reset_n)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

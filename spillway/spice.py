@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -39,6 +40,19 @@ def run(deck, folder, name="run", timeout=1800):
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise SimulationError(f"{name}: {detail} (log in {folder / (name + '.log')})")
     return result.stdout
+
+
+def largest_step(header):
+    """Return the largest time step that the configuration's solver file sets, as ngspice text.
+
+    Control lines take no parameters, so a deck that runs its transients from a control section
+    writes this value where a dot line would write {tmax}.
+    """
+    for path in re.findall(r'(?mi)^\.include\s+"?([^"\s]+)"?', header):
+        found = re.search(r"(?mi)^\.param\s+tmax\s*=\s*(\S+)", pathlib.Path(path).read_text())
+        if found:
+            return found.group(1)
+    raise SimulationError("the header includes no solver file that sets tmax")
 
 
 def figures(text):

@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
-from reset_check import measure_reset  # noqa: E402
+from reset_check import measure_power_up, measure_reset  # noqa: E402
 from spillway.measure import MeasureError  # noqa: E402
 
 CHECK = pathlib.Path(__file__).resolve().parent.parent / "benches" / "reset_check.py"
@@ -58,10 +58,16 @@ def write_record(folder, columns, header=" time v(vdd) v(reset_n) v(bor)"):
     (folder / "reset.txt").write_text(header + "\n" + rows + "\n")
 
 
-def run_check(folder):
+def run_check(folder, phases="2"):
     """Run the check script on the record in folder."""
     return subprocess.run([sys.executable, str(CHECK)], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+                          env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_PHASES": phases})
+
+
+def power_up(record_columns):
+    """Return the columns of a record cut at the dip, as a power-up-alone run writes it."""
+    keep = record_columns[0] < DIP
+    return tuple(column[keep] for column in record_columns)
 
 
 def test_known_record_gives_its_threshold_delay_and_level():
@@ -134,3 +140,45 @@ def test_not_finite_record_fails(tmp_path):
     write_record(tmp_path, (time, vdd, reset_n, bor))
     result = run_check(tmp_path)
     assert result.returncode != 0
+
+
+def test_power_up_alone_times_the_delay_from_the_middle_of_the_range():
+    time, vdd, reset_n, _ = power_up(record())
+    result = measure_power_up(time, vdd, reset_n)
+
+    # Expect the known delay, less the ramp's time from the threshold to the middle of the range
+    middle = (0.97 * 2.90 + 0.040 + 1.03 * 2.90 + 0.100) / 2
+    expected = DELAY - RAMP * (middle - VTH_RISE) / 3.3
+    assert abs(result["delay_us"] - expected * 1e6) < 0.05
+    assert abs(result["delay_us"] - DELAY * 1e6) < 0.4
+    assert abs(result["vol_v"] - 0.012) < 1e-6
+
+
+def test_power_up_alone_on_a_slow_ramp_fails():
+    time = np.linspace(0, 1.3e-3, 13001)
+    vdd = np.interp(time, [0, 1e-3, 1.3e-3], [0, 3.3, 3.3])
+    reset_n = np.where(time > 1.1e-3, vdd, 0.01)
+    with pytest.raises(MeasureError):
+        measure_power_up(time, vdd, reset_n)
+
+
+def test_power_up_alone_released_early_fails():
+    time, vdd, reset_n, _ = power_up(record(release_after=-3e-6))
+    with pytest.raises(MeasureError):
+        measure_power_up(time, vdd, reset_n)
+
+
+def test_script_prints_the_power_up_figures(tmp_path):
+    write_record(tmp_path, power_up(record()))
+    result = run_check(tmp_path, phases="1")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"delay_us", "vol_v"}
+    assert abs(float(figures["delay_us"]) - 180.0) < 0.4
+
+
+def test_power_up_record_read_as_a_whole_one_fails(tmp_path):
+    write_record(tmp_path, power_up(record()))
+    result = run_check(tmp_path)
+    assert result.returncode != 0
+    assert "delay_us" not in result.stdout
