@@ -98,12 +98,7 @@ XM39 BOR bor_n VSS VSS sg13_hv_nmos w=2u l=0.45u
 * wire loads
 XCW1 tap VSS cparasitic c=5f
 XCW2 low_supply VSS cparasitic c=5f
-XCW5 supply_good VSS cparasitic c=5f
 XCW6 hysteresis VSS cparasitic c=2f
-* The trigger's stack nodes join three devices each, so 5 fF. At 1 fF the detector's snap stopped
-* ngspice at the fast corners with 'timestep too small'.
-XCW18 trigger_p VSS cparasitic c=5f
-XCW19 trigger_n VSS cparasitic c=5f
 XCW7 supply_low VSS cparasitic c=5f
 XCW8 start_int VSS cparasitic c=5f
 XCW9 bor_n VSS cparasitic c=5f
@@ -125,4 +120,11 @@ XCW4 RSTN VSS cparasitic c=5f
 XCF1 start_int VSS cap_cmim w=8u l=8u
 XCF2 bor_n VSS cap_cmim w=8u l=8u
 XCF3 release_n VSS cap_cmim w=8u l=8u
+* detector trigger filters
+* 100 fF on the trigger's output and both stack nodes. At 5 fF the snap, taken inside an 85 ns step
+* of the power-up ramp, carried Newton's iterate away and stopped ngspice (logic_supply bench,
+* ff_hot, 5 us print step; design notes, Solver setting).
+XCF4 supply_good VSS cap_cmim w=8u l=8u
+XCF5 trigger_p VSS cap_cmim w=8u l=8u
+XCF6 trigger_n VSS cap_cmim w=8u l=8u
 .ends por_logic
