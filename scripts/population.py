@@ -84,7 +84,7 @@ def write_config(folder, reltol, tmax, benches):
 
 
 def prepare(out, setting):
-    """Write one setting's decks and configuration; return its runs as (bench, corner, weight)."""
+    """Write one setting's decks and configuration; return its runs with their bench, corner, weight and deck."""
     reltol, tmax = SETTINGS[setting]
     folder = out / setting.replace("/", "_")
     (folder / "decks").mkdir(parents=True, exist_ok=True)
@@ -98,17 +98,17 @@ def prepare(out, setting):
             if post:
                 entry["post"] = post
             benches.append(entry)
-            runs += [(bench, corner, weight) for corner in CORNERS]
+            runs += [(bench, corner, weight, name) for corner in CORNERS]
     for name, command, cells, weight in COMMANDS:
         benches.append({"name": name, "command": command, "cell": cells})
-        runs += [(name, corner, weight) for corner in CORNERS]
+        runs += [(name, corner, weight, name) for corner in CORNERS]
     config = write_config(folder, reltol, tmax, benches)
-    return [(setting, config, folder, bench, corner, weight) for bench, corner, weight in runs]
+    return [(setting, config, folder, bench, corner, weight, name) for bench, corner, weight, name in runs]
 
 
 def run_one(job):
     """Run one bench at one corner; return its record with the CPU time of the whole run."""
-    setting, config, folder, bench, corner, _ = job
+    setting, config, folder, bench, corner, _, _ = job
     out = folder / "runs" / f"{bench}_{corner}"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
                "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))]
@@ -162,6 +162,7 @@ def main():
     parser.add_argument("--out", default="build/population")
     parser.add_argument("--record", help="write the summary into this file as well")
     parser.add_argument("--resume", action="store_true", help="keep the runs already in the results and run the rest")
+    parser.add_argument("--decks", help="run only these decks, with commas between them")
     args = parser.parse_args()
     settings = args.settings.split(",")
     out = ROOT / args.out
@@ -173,6 +174,12 @@ def main():
             raise SystemExit(f"population: unknown setting {setting}")
         jobs += prepare(out, setting)
         (out / setting.replace("/", "_") / "runs").mkdir(exist_ok=True)
+    if args.decks:
+        chosen = args.decks.split(",")
+        known = {name for name, *_ in DECKS} | {name for name, *_ in COMMANDS}
+        if set(chosen) - known:
+            raise SystemExit(f"population: unknown decks {sorted(set(chosen) - known)}")
+        jobs = [job for job in jobs if job[6] in chosen]
     jobs.sort(key=lambda job: (settings.index(job[0]), -job[5]))
 
     # Keep the finished runs of an earlier call when resuming
