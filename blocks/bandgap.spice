@@ -203,7 +203,7 @@ XM18 ready_n ready_delay VSS VSS sg13_hv_nmos w=0.5u l=4u
 * READY's driver is weak and loaded with 0.4 pF, so READY rises over 0.13 to 0.24 us (10 to 90%,
 * startup bench, 10 us ramp, ff_cold to ss_cold). A minimum driver into 30 fF carried Newton's first
 * iterate to 100 V on READY when the buffer flipped inside a 0.12 us step, and the kit's MOS model
-* returned NaN there (design notes, Tools).
+* returned NaN there (design notes, Solver setting).
 XM19 READY ready_n VDD VDD sg13_hv_pmos w=0.5u l=4u
 * long NMOS for the same bound on READY's fall
 XM20 READY ready_n VSS VSS sg13_hv_nmos w=0.5u l=2u

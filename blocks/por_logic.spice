@@ -116,7 +116,7 @@ XCW4 RSTN VSS cparasitic c=5f
 * 100 fF on each gate output that drives RESET_N or BOR. Without them, BELOW hovering at the falling
 * threshold while the tap switched pulsed RESET_N to VDD for about 1 ns six times (reset bench, tt),
 * and edges landing inside a long time step carried Newton's iterate to tens of volts on these
-* outputs, where the kit's MOS model returns NaN (design notes, Tools).
+* outputs, where the kit's MOS model returns NaN (design notes, Solver setting).
 XCF1 start_int VSS cap_cmim w=8u l=8u
 XCF2 bor_n VSS cap_cmim w=8u l=8u
 XCF3 release_n VSS cap_cmim w=8u l=8u
