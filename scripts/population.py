@@ -106,9 +106,17 @@ def prepare(out, setting):
     return [(setting, config, folder, bench, corner, weight, name) for bench, corner, weight, name in runs]
 
 
+def deck_of(bench):
+    """Return the deck that a bench of the population runs."""
+    for name, _, _, _, steps, _ in DECKS:
+        if bench in [f"{name}_{step}" if step else name for step in steps]:
+            return name
+    return bench
+
+
 def run_one(job):
     """Run one bench at one corner; return its record with the CPU time of the whole run."""
-    setting, config, folder, bench, corner, _, _ = job
+    setting, config, folder, bench, corner, _, deck = job
     out = folder / "runs" / f"{bench}_{corner}"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
                "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))]
@@ -129,25 +137,28 @@ def run_one(job):
     summary = (folder / "runs" / f"{bench}_{corner}.log").read_text(errors="replace")
     failed = code != 0 or "SIGNOFF ERROR" in summary or re.search(r"(?m)^.*\bfailed\b", summary)
     outcome = "stop" if stopped_at is not None else ("fail" if failed else "ok")
-    return {"setting": setting, "bench": bench, "corner": corner, "outcome": outcome,
+    return {"setting": setting, "deck": deck, "bench": bench, "corner": corner, "outcome": outcome,
             "stop_us": f"{stopped_at * 1e6:.1f}" if stopped_at is not None else "",
             "cpu_s": f"{cpu:.1f}", "wall_s": f"{time.time() - start:.1f}"}
 
 
 def summarise(records, settings):
-    """Return the table of stops and CPU time of each setting, with every run that did not finish."""
-    lines = [f"{'setting':12} {'runs':>5} {'stops':>6} {'failed':>7} {'CPU-minutes':>12}"]
+    """Return the table of stops and CPU time of each setting and deck, with every run that did not finish."""
+    decks = [name for name, *_ in DECKS] + [name for name, *_ in COMMANDS]
+    lines = [f"{'setting':12} {'deck':16} {'runs':>5} {'stops':>6} {'failed':>7} {'CPU-minutes':>12}"]
     for setting in settings:
         mine = [r for r in records if r["setting"] == setting]
-        if not mine:
-            continue
-        stops = sum(r["outcome"] == "stop" for r in mine)
-        failed = sum(r["outcome"] == "fail" for r in mine)
-        cpu = sum(float(r["cpu_s"]) for r in mine) / 60
-        lines.append(f"{setting:12} {len(mine):5d} {stops:6d} {failed:7d} {cpu:12.1f}")
+        for deck in decks + ["all"]:
+            rows = [r for r in mine if deck == "all" or r.get("deck") == deck]
+            if not rows:
+                continue
+            stops = sum(r["outcome"] == "stop" for r in rows)
+            failed = sum(r["outcome"] == "fail" for r in rows)
+            cpu = sum(float(r["cpu_s"]) for r in rows) / 60
+            lines.append(f"{setting:12} {deck:16} {len(rows):5d} {stops:6d} {failed:7d} {cpu:12.1f}")
     lines.append("")
     lines.append("Runs that did not finish or failed a check:")
-    misses = [r for r in records if r["outcome"] != "ok"]
+    misses = [r for r in records if r["setting"] in settings and r["outcome"] != "ok"]
     for r in misses:
         lines.append(f"  {r['setting']:12} {r['bench']:22} {r['corner']:8} {r['outcome']:5} {r['stop_us']}")
     if not misses:
@@ -188,6 +199,8 @@ def main():
     if args.resume and table.exists():
         with open(table, newline="") as handle:
             records = [r for r in csv.DictReader(handle) if r["setting"] in settings]
+        for record in records:
+            record["deck"] = record.get("deck") or deck_of(record["bench"])
         done = {(r["setting"], r["bench"], r["corner"]) for r in records}
         jobs = [job for job in jobs if (job[0], job[3], job[4]) not in done]
     print(f"population: {len(jobs)} runs at {len(settings)} settings, {args.jobs} at a time, "
