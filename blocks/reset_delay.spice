@@ -56,6 +56,10 @@ XM18 DONE done_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 * 100 fF on done_n. Without it the trip's snap carried Newton's iterate to -40 V there as a delay
 * restarted, and ngspice stopped (reset bench, tt, 10 us ramp, reltol 2e-4).
 XCF1 done_n VSS cap_cmim w=8u l=8u
+* 100 fF on the trip node. Without it the trip, taken inside a 0.5 us step, carried Newton's iterate
+* away there and stopped ngspice (logic_supply bench, tt and ff_cold, reltol 5e-4; design notes,
+* Solver setting). The inverter charges it in about 60 ns, nothing against the delay.
+XCF2 trip VSS cap_cmim w=8u l=8u
 
 * wire loads
 XCW1 ramp VSS cparasitic c=5f
