@@ -38,6 +38,9 @@ ISENSE_OFF = 1e-6
 WINDOW = 20e-6
 SETTLE_OFF = 5e-6
 
+# Band of ISENSE against I_load/100 after enable
+ENABLE_BAND = 0.10
+
 
 def enable_edges(time, enable, vdd):
     """Return the times of EN's first rise, its fall and its second rise."""
@@ -53,6 +56,34 @@ def sense_error(time, isense, iload, start, stop):
     sensed = measure.average(time, isense, start, stop)
     load = measure.average(time, iload, start, stop)
     return measure.ratio_error_pct(sensed, load, RATIO), sensed, load
+
+
+def sense_enable_time(time, isense, iload, start):
+    """Return the time after start from which ISENSE stays within the band around I_load/100."""
+    stop = float(time[-1])
+    if not time[0] <= start < stop:
+        raise MeasureError(f"{start:g} s lies outside the record")
+
+    # Measure each sample's excess over the band
+    moments = measure.window(time, time, start, stop)
+    sensed = measure.window(time, isense, start, stop)
+    target = measure.window(time, iload, start, stop) / RATIO
+    if abs(target[-1]) < 1e-9:
+        raise MeasureError("no load current at the end of the record")
+    # Take the band in amperes, because the load resistor carries almost nothing while VOUT is low.
+    excess = np.abs(sensed - target) - ENABLE_BAND * np.abs(target)
+
+    # Find the last sample outside the band
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= moments.size:
+        raise MeasureError("ISENSE is still outside its band at the end of the record")
+
+    # Interpolate the entry into the band
+    share = excess[last] / (excess[last] - excess[last + 1])
+    return float(moments[last] + share * (moments[last + 1] - moments[last]) - start)
 
 
 def main():
@@ -121,6 +152,17 @@ def main():
     print(f"ratio_again_err_pct = {error:.3f}")
     check("sense_again", abs(error) <= RATIO_LIMIT_PCT,
           f"ISENSE {sensed * 1e6:.2f} uA at {load * 1e3:.2f} mA after EN rises again, {error:+.2f}%")
+
+    # Time the sense from EN's second rise
+    # A sense that never enters the band prints no figure, so that a row on it fails as missing.
+    try:
+        enable_us = sense_enable_time(time, isense, iload, second) * 1e6
+    except MeasureError as error:
+        print(f"power_up: sense_enable: no figure ({error})", file=sys.stderr)
+    else:
+        print(f"sense_enable_us = {enable_us:.2f}")
+        print(f"power_up: sense_enable: ISENSE within {ENABLE_BAND:.0%} of I_load/100 from {enable_us:.1f} us "
+              "after EN's second rise", file=sys.stderr)
 
     print(f"errors = {len(misses)}")
     return 0

@@ -11,7 +11,8 @@ CHECK = pathlib.Path(__file__).resolve().parent.parent / "benches" / "power_up_c
 HEADER = " time v(vdd) v(reset_n) v(en) v(vout) i(vpin) i(vload)\n"
 
 
-def record(vhigh=3.3, release=220e-6, error=0.02, enable_inverted=False, reset_inverted=False):
+def record(vhigh=3.3, release=220e-6, error=0.02, enable_inverted=False, reset_inverted=False,
+           sense_delay=0.0, vout_rise=0.0):
     """Return the columns of a power-up record with a known answer."""
     time = np.linspace(0, 480e-6, 4801)
     vdd = np.minimum(time / 20e-6, 1.0) * vhigh
@@ -33,9 +34,18 @@ def record(vhigh=3.3, release=220e-6, error=0.02, enable_inverted=False, reset_i
     off = (time >= 240e-6) & (time < 290e-6)
     vout[off] = (vhigh - 0.02) * np.exp(-(time[off] - 240e-6) / 5.5e-6)
 
+    # VOUT ramps up over vout_rise after EN's second rise, from exactly 0 V
+    if vout_rise > 0:
+        vout[off] = 0.0
+        rising = (time >= 290e-6) & (time < 290e-6 + vout_rise)
+        vout[rising] *= (time[rising] - 290e-6) / vout_rise
+
     # 60 mA from 160 us, sensed at 1/100 with a known error while on
     iload = np.where(time >= 160e-6, vout / 55.0, 0.0)
     isense = np.where(enable_high, iload / 100 * (1 + error), 0.0)
+
+    # ISENSE blind for sense_delay after EN's second rise
+    isense[(time >= 290e-6) & (time < 290e-6 + sense_delay)] = 0.0
     return time, vdd, reset_n, enable, vout, isense, iload
 
 
@@ -70,6 +80,39 @@ def test_sense_error_beyond_ten_percent_is_missed_twice(tmp_path):
     result = run_check(tmp_path)
     assert result.returncode == 0
     assert figure(result, "errors") == 2
+
+
+def test_sense_after_enable_is_timed_from_the_second_rise(tmp_path):
+    write(tmp_path, record(sense_delay=50e-6))
+    result = run_check(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "errors") == 0
+    # EN crosses half of VDD between the samples at 289.9 and 290 us
+    assert abs(figure(result, "sense_enable_us") - 50.0) < 0.2
+
+
+def test_sense_at_once_after_enable_times_zero(tmp_path):
+    write(tmp_path, record())
+    result = run_check(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "sense_enable_us") < 0.1
+
+
+def test_sense_that_follows_a_load_rising_from_zero_times_zero(tmp_path):
+    write(tmp_path, record(vout_rise=20e-6))
+    result = run_check(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "sense_enable_us") < 0.1
+
+
+def test_sense_that_never_settles_after_enable_prints_no_time(tmp_path):
+    write(tmp_path, record(sense_delay=200e-6))
+    result = run_check(tmp_path)
+    assert result.returncode == 0, result.stderr
+    # sense_again misses, and the sense time is left out rather than printed
+    assert figure(result, "errors") == 1
+    assert "sense_enable_us" not in result.stdout
+    assert "sense_enable: no figure" in result.stderr
 
 
 def test_late_release_is_missed(tmp_path):
