@@ -100,7 +100,7 @@ XCW19 start_kick VSS cparasitic c=5f
 XCW20 bias_ready VSS cparasitic c=5f
 * kick filters
 * The kick's decision node and its drain each carry 100 fF; at 5 fF the decision, taken inside a
-* long time step as EN rose, carried Newton's iterate to 16 V there (design notes, Tools).
+* long time step as EN rose, carried Newton's iterate to 16 V there (design notes, Solver setting).
 XCF2 start_kick VSS cap_cmim w=8u l=8u
 XCF3 bias_ready VSS cap_cmim w=8u l=8u
 

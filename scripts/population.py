@@ -16,12 +16,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 OPTIONS = "method=gear chgtol=1e-16 abstol=1e-15"
 
-# Candidate settings: reltol and the largest time step of every deck that holds the supervisor's edges
+# Candidate settings: reltol, the largest time step of every deck that holds the supervisor's edges,
+# and any further options
 SETTINGS = {
-    "5e-4/0.5u": ("5e-4", "0.5u"),
-    "5e-4/0.7u": ("5e-4", "0.7u"),
-    "2e-4/0.5u": ("2e-4", "0.5u"),
-    "5e-4/0.35u": ("5e-4", "0.35u"),
+    "5e-4/0.5u": ("5e-4", "0.5u", ""),
+    "5e-4/0.7u": ("5e-4", "0.7u", ""),
+    "2e-4/0.5u": ("2e-4", "0.5u", ""),
+    "5e-4/0.35u": ("5e-4", "0.35u", ""),
+    "5e-4/0.5u/trtol=1": ("5e-4", "0.5u", "trtol=1"),
 }
 
 # Decks of the population: (name, deck, post, parameters, print steps, weight)
@@ -61,7 +63,7 @@ def variant(deck, parameters, step):
     return text
 
 
-def write_config(folder, reltol, tmax, benches):
+def write_config(folder, reltol, tmax, extra, benches):
     """Write the setting's solver file and a configuration that holds the population's benches."""
     base = tomllib.loads((ROOT / "signoff" / "spillway.toml").read_text())
     (folder / "solver.spice").write_text(f"* Population setting\n.param tmax={tmax}\n")
@@ -73,7 +75,8 @@ def write_config(folder, reltol, tmax, benches):
         lines += [f"{key} = {value!r}".replace("'", '"') for key, value in cell.items()]
         lines.append("")
     relative = (folder / "solver.spice").relative_to(ROOT)
-    lines += ["[spice]", f'options = "{OPTIONS} reltol={reltol}"', f'include = ["{relative}"]', ""]
+    options = f"{OPTIONS} reltol={reltol} {extra}".strip()
+    lines += ["[spice]", f'options = "{options}"', f'include = ["{relative}"]', ""]
     for bench in benches:
         lines.append("[[bench]]")
         lines += [f"{key} = {value!r}".replace("'", '"') for key, value in bench.items()]
@@ -85,8 +88,8 @@ def write_config(folder, reltol, tmax, benches):
 
 def prepare(out, setting):
     """Write one setting's decks and configuration; return its runs with their bench, corner, weight and deck."""
-    reltol, tmax = SETTINGS[setting]
-    folder = out / setting.replace("/", "_")
+    reltol, tmax, extra = SETTINGS[setting]
+    folder = out / setting.replace("/", "_").replace("=", "")
     (folder / "decks").mkdir(parents=True, exist_ok=True)
     benches, runs = [], []
     for name, deck, post, parameters, steps, weight in DECKS:
@@ -102,7 +105,7 @@ def prepare(out, setting):
     for name, command, cells, weight in COMMANDS:
         benches.append({"name": name, "command": command, "cell": cells})
         runs += [(name, corner, weight, name) for corner in CORNERS]
-    config = write_config(folder, reltol, tmax, benches)
+    config = write_config(folder, reltol, tmax, extra, benches)
     return [(setting, config, folder, bench, corner, weight, name) for bench, corner, weight, name in runs]
 
 
@@ -145,7 +148,7 @@ def run_one(job):
 def summarise(records, settings):
     """Return the table of stops and CPU time of each setting and deck, with every run that did not finish."""
     decks = [name for name, *_ in DECKS] + [name for name, *_ in COMMANDS]
-    lines = [f"{'setting':12} {'deck':16} {'runs':>5} {'stops':>6} {'failed':>7} {'CPU-minutes':>12}"]
+    lines = [f"{'setting':18} {'deck':16} {'runs':>5} {'stops':>6} {'failed':>7} {'CPU-minutes':>12}"]
     for setting in settings:
         mine = [r for r in records if r["setting"] == setting]
         for deck in decks + ["all"]:
@@ -155,12 +158,12 @@ def summarise(records, settings):
             stops = sum(r["outcome"] == "stop" for r in rows)
             failed = sum(r["outcome"] == "fail" for r in rows)
             cpu = sum(float(r["cpu_s"]) for r in rows) / 60
-            lines.append(f"{setting:12} {deck:16} {len(rows):5d} {stops:6d} {failed:7d} {cpu:12.1f}")
+            lines.append(f"{setting:18} {deck:16} {len(rows):5d} {stops:6d} {failed:7d} {cpu:12.1f}")
     lines.append("")
     lines.append("Runs that did not finish or failed a check:")
     misses = [r for r in records if r["setting"] in settings and r["outcome"] != "ok"]
     for r in misses:
-        lines.append(f"  {r['setting']:12} {r['bench']:22} {r['corner']:8} {r['outcome']:5} {r['stop_us']}")
+        lines.append(f"  {r['setting']:18} {r['bench']:22} {r['corner']:8} {r['outcome']:5} {r['stop_us']}")
     if not misses:
         lines.append("  none")
     return "\n".join(lines)
@@ -184,7 +187,7 @@ def main():
         if setting not in SETTINGS:
             raise SystemExit(f"population: unknown setting {setting}")
         jobs += prepare(out, setting)
-        (out / setting.replace("/", "_") / "runs").mkdir(exist_ok=True)
+        (out / setting.replace("/", "_").replace("=", "") / "runs").mkdir(exist_ok=True)
     if args.decks:
         chosen = args.decks.split(",")
         known = {name for name, *_ in DECKS} | {name for name, *_ in COMMANDS}
