@@ -18,8 +18,11 @@ Cready ready 0 20f
 Venable enable_drive 0 pwl(0 0 20u 0 20.005u {vdd})
 Renable enable_drive enable 10k
 
-* sense pin held at vpin
-Vpin isense 0 {vpin}
+* sense pin rising with the supply to vpin
+* A pin held at vpin from time zero forward-biased the sense cascode's drain into the unpowered
+* VDD (6.8 mA at ss_cold), a state that no start-up reaches, and ngspice found that operating
+* point only by its transient fallback (design notes, switch_sense).
+Vpin isense 0 pwl(0 0 10u {vpin})
 
 * load, 60 mA then 15 mA, after the gate has slewed
 Iload vout 0 pwl(0 0 90u 0 92u 60m 140u 60m 142u 15m)
@@ -27,9 +30,12 @@ Cload vout 0 100n
 
 Xdut vdd 0 enable vout isense ib_sns switch_sense
 
+* power-up, enable and load steps at the macro's largest time step
+.tran 1u 190u 0 {tmax}
+
 .control
 save v(vdd) v(vout) i(Vpin) v(xdut.gate) v(xdut.amplifier_out) v(xdut.detect_release)
-tran 1u 190u
+run
 wrdata sense.txt i(Vpin) v(xdut.gate) v(xdut.amplifier_out) v(xdut.detect_release) v(vout)
 
 * average on a uniform 1 us grid, 130 to 140 us and 180 to 190 us
