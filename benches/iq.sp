@@ -20,9 +20,11 @@ Xdut vdd 0 vout en isense reset_n bor fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 trim
 Creset reset_n 0 1p
 Cbor bor 0 1p
 
+* Print every 0.5 us; the configuration's largest step, tmax, bounds every step.
+.tran 0.5u 600u 0 {tmax}
 .control
 save v(reset_n) i(vsupply) i(vpin)
-tran 0.5u 600u
+run
 meas tran release when v(reset_n)=1.6 rise=1
 let start = release + 100u
 meas tran supply_current avg i(vsupply) from=$&start to=600u

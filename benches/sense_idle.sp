@@ -25,13 +25,15 @@ Cload vout 0 100n
 Vswitch_meter vdd switch_supply 0
 Xdut switch_supply 0 enable vout isense ib_sns switch_sense
 
+* settle after enable
+* The switch gate slews for about 55 us, then the detector's start-up kicks decay. Print every
+* 1 us; the configuration's largest step, tmax, bounds every step.
+.tran 1u 240u 0 {tmax}
+
 .control
 save i(Vpin) i(Vswitch_meter) v(xdut.detect_release)
-
-* settle after enable
-* The switch gate slews for about 55 us, then the detector's start-up kicks decay.
 echo "sense_idle: enable and settle"
-tran 1u 240u
+run
 
 * average on a uniform 1 us grid, 200 to 240 us
 * Take the averages from vector slices rather than meas, so that the deck prints its figures alone.
