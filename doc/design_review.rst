@@ -168,3 +168,48 @@ The drawn core was read and run again with the whole macro in ordinary decks, wi
      - minor
      - Each time in the README and the design notes says how it was measured and on which run.
      - README, Results
+
+Fourth review
+-------------
+
+Every run of the CI run of 7a2a7fe was read again with the stops in mind, the whole-macro decks were run as a population at several solver settings, and the CPU time of the sign-off run was measured side by side with that revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - reset_low, reset_delay, logic_supply_absent and logic_supply_threshold have no value at ff_cold because ngspice stops in three of their runs (the 10 us ramp at 647.4 us, the 1 ms ramp at 759.6 us, logic_supply at 442.2 us), the same stops at the same times in every run. A row once met fails when missed, and a simulation stop is no reason for the pending list.
+     - blocking
+     - ROW26_FIX
+     - ROW26_COVER
+   * - 27
+     - CI's cost: the new setting must cost no more CPU than 7a2a7fe, measured side by side, and stay under 25 minutes on 8 cores. Each of the 30 reset dies simulated the dip and the slow rise that only the nominal runs read.
+     - major
+     - ROW27_FIX
+     - ROW27_COVER
+   * - 28
+     - After EN rises into 60 mA, VOUT is within 5% of VDD 19 to 37 us later but ISENSE reaches 90% of its final value only 75 to 86 us after EN: for about 50 us the switch carries 60 mA while ISENSE reads zero, which hides an inrush or a short on enable.
+     - major
+     - The sense cascode is no longer held until the switch gate is at 0.6 V; switch_on trips where the switch starts to conduct and ends the drop detector's kick before the inrush (design notes, switch_sense). ISENSE is within 10% of I_load/100 and stays there 25.3 to 51.7 us after EN at the five corners (power_up bench, schematic, bor_core extracted); ISENSE now shows the enable's inrush.
+     - power_up bench, row ``sense_enable`` (at most 60 us, every corner); rows ``sense_idle``, ``sense_ratio``, ``sense_stability`` unchanged
+   * - 29
+     - signoff noted for the sense bench that an operating point converged only by ngspice's transient fallback, which can leave a latch or the drop detector in a state that no start-up reaches.
+     - minor
+     - The pin rises to vpin with the supply, so each run starts from the unpowered circuit; the pin held at 1.5 V from time zero had forward-biased the sense cascode's drain into the unpowered VDD (design notes, switch_sense). No run gives the note; the ratio errors moved by at most 0.006 percentage points.
+     - sense bench at every corner and pin voltage, 30 dies at tt and ff_cold (the note's text searched in each run's log)
+   * - 30
+     - The datasheet's trim section gave "about 1.5 ms in all without the burn".
+     - minor
+     - It gives the test time per die, about 1.5 ms, and says that the tester adds the fuse burn, whose time is the fuse macro's own.
+     - datasheet, Trimming a die
+   * - 31
+     - The runaway history filled over a third of the design notes, so a reader met it before the setting.
+     - minor
+     - The design notes open with the solver setting, its reason and the population that chose it; the attempts before it are one table, and the rows of the Tools section are folded into one.
+     - design notes, Solver setting
