@@ -38,16 +38,18 @@ CHARACTERISTICS = [
      ["hysteresis"], "mV", EXTRACTED, "middle"),
     ("Falling threshold at fuse code 0, error against 2.90 V", "27 C, every corner and mismatch die",
      ["untrimmed", "untrimmed_mismatch"], "%", EXTRACTED, "first"),
-    ("RESET_N low level", "sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps; runs that stopped "
-     "are left out (integration notes)", ["reset_low", "run:reset:vol_v"], "V", EXTRACTED, "first"),
+    ("RESET_N low level", "sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps",
+     ["reset_low", "run:reset:vol_v"], "V", EXTRACTED, "first"),
     ("Reset delay after the rising threshold", "0 to 3.3 V ramps of 10 us and 1 ms, every corner; "
-     "mismatch dies at ss_hot, 10 us ramp; runs that stopped are left out", ["reset_delay", "reset_delay_mismatch",
+     "mismatch dies at ss_hot, 10 us ramp", ["reset_delay", "reset_delay_mismatch",
      "run:reset:delay_us"], "us", EXTRACTED, "first"),
     ("Sense current error against I_load/100", "60 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die",
      ["sense_ratio", "sense_ratio_mismatch"], "%", SCHEMATIC, "first"),
     ("Sense current error against I_load/100", "15 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die",
      ["sense_ratio_15ma", "sense_ratio_15ma_mismatch"], "%", SCHEMATIC, "first"),
     ("VDD to VOUT drop", "60 mA, VDD 3.0 V, ss, 85 C", ["switch_drop"], "mV", SCHEMATIC, "first"),
+    ("ISENSE settled after enable", "within 10% of I_load/100 and staying there, from EN rising into 60 mA, "
+     "every corner", ["sense_enable"], "us", EXTRACTED, "first"),
     ("ISENSE at no load", "switch on, 30 mismatch dies at tt", ["sense_idle"], "nA", SCHEMATIC, "mean"),
     ("Reference settling after the supply ramp", "10 us, 1 ms and 100 ms ramps", ["bandgap_startup",
      "bandgap_startup_slow"], "us", SCHEMATIC, "first"),
