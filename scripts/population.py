@@ -20,11 +20,8 @@ OPTIONS = "method=gear chgtol=1e-16 abstol=1e-15"
 # and any further options
 SETTINGS = {
     "5e-4/0.5u": ("5e-4", "0.5u", ""),
-    "5e-4/0.7u": ("5e-4", "0.7u", ""),
     "2e-4/0.5u": ("2e-4", "0.5u", ""),
     "2e-4/0.7u": ("2e-4", "0.7u", ""),
-    "5e-4/0.35u": ("5e-4", "0.35u", ""),
-    "5e-4/0.5u/trtol=1": ("5e-4", "0.5u", "trtol=1"),
 }
 
 # Decks of the population: (name, deck, post, parameters, print steps, weight)
