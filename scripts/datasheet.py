@@ -561,8 +561,8 @@ def write(folder):
         "a regenerative edge (the comparator, the reset logic, READY, the reset delay's trigger) that lands "
         "inside a longer step can carry Newton's iterate to kilovolts, where the model returns NaN and ngspice "
         "stops with 'timestep too small'. The setting was chosen on a population of whole-macro runs at every "
-        "corner, in which none stopped (design notes, Solver setting); longer steps or the default reltol of "
-        "1e-3 stopped runs there.",
+        "corner, in which none stopped (design notes, Solver setting); at reltol 5e-4 with the same step, "
+        "runs stopped at the low-voltage detector's snap and the reset delay's trip.",
         "- The trim DAC's reference settles for up to about 230 us after VDD reaches its level (slow, cold). Until "
         "then the falling threshold in force sits high by up to the DAC code's whole share, so a supply held "
         "between 2.9 and about 3.1 V can read as a brown-out during that time.",
