@@ -140,10 +140,11 @@ make extracted       # extract it with Magic, for the benches that simulate it
 make layout-picture  # redraw doc/bor_core_layout.png
 make fuse-sweep      # falling threshold at all 64 fuse codes at tt and ss_cold, outside CI, into doc/fuse_sweep.txt
 make bor-response    # shortest supply dip that raises BOR at 10, 30 and 100 mV, tt and ss_cold, into doc/bor_response.txt
+make population      # whole-macro runs at each candidate solver setting, outside CI, into doc/population.txt
 make datasheet RUN=path/build/signoff NAME="run name"   # record a CI run's figures and redraw doc/datasheet.md
 ```
 
-Every deck and command bench runs at the sign-off configuration's one set of ngspice options, `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. Simulate the macro at these options in your own decks: at ngspice's default reltol of 1e-3 about two whole-macro power-ups in fifteen stopped with "timestep too small", and at these options about one whole-macro run in five that takes the supply through a threshold after the power-up still stops there (45 runs of the reset and logic_supply decks rerun outside CI, schematic with bor_core extracted; design notes, Tools; pending list).
+Every deck and command bench runs at the macro's one solver setting: the ngspice options `method=gear reltol=2e-4 chgtol=1e-16 abstol=1e-15` of every configuration's `[spice]`, and a largest time step of 0.5 us in every transient that holds the supervisor's edges, written `.tran TSTEP TSTOP 0 {tmax}` with `tmax` from `benches/solver.spice`. Simulate the macro at this setting in your own decks. The kit's MOS model has no voltage limiting, so an edge inside a longer step can carry Newton's iterate to kilovolts and stop ngspice with "timestep too small". The setting is the cheapest under which no run of a population of whole-macro runs stopped: every whole-macro deck of CI at every corner and three print steps, and decks that an integrator would write (a 5 ms supply ramp, ripple about the falling threshold, a fast power-down, EN toggled under load); at reltol 5e-4 with the same step, 3 of 75 of them stopped (design notes, Solver setting; `make population`, doc/population.txt).
 
 `make` alone compiles the trim logic for ngspice's d_cosim into `build/`. To run one bench at one corner while you work, use `signoff sim signoff/spillway.toml BENCH --corner tt`. Block benches under `benches/blocks` have a configuration of their own, `benches/blocks/blocks.toml`, which CI does not run: use `signoff sim benches/blocks/blocks.toml BLOCK --corner tt` (add `--samples N` for mismatch dies). It also holds the six crossed corners of process, passives, supply and temperature (`x_ss_cold_hv` and the others) named in the design notes.
 
