@@ -148,17 +148,13 @@ XMM1 load_1 load_gate VSS VSS sg13_hv_nmos w=10u l=80u
 XMM2 load_2 load_gate VSS VSS sg13_hv_nmos w=9.98u l=80u
 XCW14 load_gate VSS cparasitic c=10f
 
-* switch conduction sense
-* switch_on rises once the switch gate is 0.7 to 0.85 V below VDD, about where the switch starts
-* to conduct, and ends the detector's start-up kick there.
-* Nothing holds the sense cascode until the gate is down, because the drop detector holds it at
-* no load and ISENSE then follows the load once VOUT is up. Held until the gate fell below 0.6 V,
-* ISENSE came within 10% of I_load/100 only 74 to 85 us after EN under 60 mA, 45 to 59 us after
-* VOUT was within 5% of VDD (power_up bench, every corner).
-* weak long pull-down, so that the trip sits near a PMOS threshold below VDD
-XMH1 switch_on gate VSS VSS sg13_hv_nmos w=0.5u l=40u
-* strong pull-up, on as the switch gate falls
-XMH2 switch_on gate VDD VDD sg13_hv_pmos w=4u l=1u
+* sense hold until the switch is on
+* Keep the cascode off until the switch gate is below about 0.6 V, because the load
+* capacitor's inrush would otherwise pull the amplifier output down and leave sense current
+* flowing for hundreds of microseconds at no load.
+XMH1 switch_on gate VSS VSS sg13_hv_nmos w=2u l=1u
+XMH2 switch_on gate VDD VDD sg13_hv_pmos w=0.5u l=20u
+XMH3 amplifier_out switch_on VDD VDD sg13_hv_pmos w=0.5u l=5u
 XCW18 switch_on VSS cparasitic c=5f
 
 * precharge while disabled
@@ -216,11 +212,9 @@ XCW26 detect_release VSS cparasitic c=5f
 XMD9 amplifier_out detect_release VDD VDD sg13_hv_pmos w=0.5u l=5u
 
 * detector start-up
-* Pull 1 uA from the pair's gate until the switch starts to conduct, because 40 nA alone takes
-* hundreds of microseconds to bring 25 pF of gate down from VDD. The kick ends before the
-* inrush, so the pair's gate rises back from below its working level while VOUT comes up, and
-* the detector holds again as the drop collapses at no load. A kick to the end of the slew left
-* the gate 0.24 V low and held the detector for about 15 us more under load.
+* Pull 1 uA from the pair's gate while the switch gate slews, because 40 nA alone takes
+* hundreds of microseconds to bring 25 pF of gate down from VDD. The kick leaves the
+* detector in its hold state.
 XMD10 detect_kick switch_on detect_gate VDD sg13_hv_pmos w=1u l=1u
 XMD11 detect_kick bias_n VSS VSS sg13_hv_nmos w=20u l=20u
 XCW27 detect_kick VSS cparasitic c=5f
