@@ -172,7 +172,7 @@ The drawn core was read and run again with the whole macro in ordinary decks, wi
 Fourth review
 -------------
 
-Every run of the CI run of 7a2a7fe was read again with the stops in mind, the whole-macro decks were run as a population at several solver settings, and the CPU time of the sign-off run was measured side by side with that revision.
+The stops of the CI run of 7a2a7fe were read again, the whole-macro decks were run as a population at several solver settings, and the CPU time of the sign-off run was measured side by side with that revision.
 
 .. list-table::
    :header-rows: 1
@@ -186,13 +186,13 @@ Every run of the CI run of 7a2a7fe was read again with the stops in mind, the wh
    * - 26
      - reset_low, reset_delay, logic_supply_absent and logic_supply_threshold have no value at ff_cold because ngspice stops in three of their runs (the 10 us ramp at 647.4 us, the 1 ms ramp at 759.6 us, logic_supply at 442.2 us), the same stops at the same times in every run. A row once met fails when missed, and a simulation stop is no reason for the pending list.
      - blocking
-     - ROW26_FIX
-     - ROW26_COVER
+     - One solver setting chosen on a population of whole-macro runs (design notes, Solver setting): reltol 2e-4 and a largest time step of 0.5 us in every transient that holds the supervisor's edges, in every configuration. At reltol 5e-4 with the same step 3 of 75 supervisor runs still stopped, at the reset delay's trip and the low-voltage detector's snap, after filters on both (attempts 13 to 15); at 2e-4 none of 110 stopped.
+     - ``make population`` (doc/population.txt); rows ``reset_low``, ``reset_delay``, ``logic_supply_absent`` and ``logic_supply_threshold`` at every corner in the CI run (README, Results)
    * - 27
      - CI's cost: the new setting must cost no more CPU than 7a2a7fe, measured side by side, and stay under 25 minutes on 8 cores. Each of the 30 reset dies simulated the dip and the slow rise that only the nominal runs read.
      - major
-     - ROW27_FIX
-     - ROW27_COVER
+     - Each reset die runs the power-up alone (its delay timed from the middle of the rising threshold's range, within 0.4 us on the 10 us ramp), and the bandgap-alone start-up decks take the largest step of the setting where they printed finer before. The stop-free setting costs 1.1 to 1.7 times reltol 5e-4 on the same decks, and three circuit attempts did not make 5e-4 stop-free, so the run costs more than 7a2a7fe: 290.4 against 215.0 CPU-minutes, 39 min 56 s against 28 min 51 s on 8 cores, so a 2-core machine as fast would not finish inside CI's 120 minutes (pending list, ci_cpu_time).
+     - .ci/run of 7a2a7fe and of add607d on clean clones, one after the other on this machine with nothing else running, user plus system time from /usr/bin/time -v (README, CI time)
    * - 28
      - After EN rises into 60 mA, VOUT is within 5% of VDD 19 to 37 us later but ISENSE reaches 90% of its final value only 75 to 86 us after EN: for about 50 us the switch carries 60 mA while ISENSE reads zero, which hides an inrush or a short on enable.
      - major

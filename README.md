@@ -49,7 +49,7 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision 2c9e655 on this machine on 2026-12-21 (8 cores, empty HOME, exit 0); the later runs of cc980d8, 758faee, 78d9a33 and of the last revision gave the same table and the same last lines. Its last line was `SIGNOFF OPEN spillway (not signed off)`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision add607d on this machine on 2026-12-21 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF PASS spillway`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. Every deck ran at the solver setting below, and every run finished; the run's last line was SIGNOFF PASS for both configurations. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply, power-up, model and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. The model rows are the Python model's, with its parameters fitted from block simulations of the same netlists at each corner. Rows below the trim logic's are the project's own, except the stretch rows.
 
@@ -58,69 +58,56 @@ bor_core is simulated as extracted from its layout in every row that holds it (t
 | Quiescent current, VDD pin, switch on, no load | at most 12 | 6.0729 | uA | tt | 6.0729 | 6.0729 | met on the schematic |
 | Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8829 | V | ss_hot | 2.8829 | 2.9113 | met on the schematic |
 | Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.877 | V | tt sample 24 | 2.877 | 2.9216 | met on the schematic |
-| Rising minus falling threshold after trim | at least 40, at most 100 | 80.016 | mV | ss_hot | 77.08 | 80.016 | met on the schematic |
-| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 |  | V |  |  |  | not measured |
-| Reset release after VDD crosses the rising threshold | at least 50, at most 300 |  | us |  |  |  | not measured |
-| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.28561 | % | ff_hot vpin=0 | 0.043661 | 0.28561 | met on the schematic |
-| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 5.032 | % | ff_cold vpin=0, 3sigma of 30 samples | -4.3253 | 5.032 | met on the schematic |
+| Rising minus falling threshold after trim | at least 40, at most 100 | 80.018 | mV | ss_hot | 77.08 | 80.018 | met on the schematic |
+| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01619 | V | ss_hot tramp=1m | 0.00769 | 0.01619 | met on the schematic |
+| Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 72.57 | us | ff_cold tramp=1m | 72.57 | 200.63 | met on the schematic |
+| Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.28598 | % | ff_hot vpin=0 | 0.038473 | 0.28598 | met on the schematic |
+| Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 5.0322 | % | ff_cold vpin=0, 3sigma of 30 samples | -4.3249 | 5.0322 | met on the schematic |
 | VDD to VOUT drop at 60 mA | at most 30 | 27.082 | mV | ss_hot vdd=3.0 | 27.082 | 27.082 | met on the schematic |
 | Untrimmed threshold spread inside the code range, spare codes on the tighter side (model) | at least 1 | 17 | LSB | tt | 17 | 18 | met on the schematic |
 | Whole circuit with the trim logic: power-up, trim, load, brown-out and recovery | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole circuit with the trim logic at every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Phase margin of the bandgap loop | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
 | Phase margin of the sense loop over load | at least 45 | 67.85 | deg | ss_cold | 67.85 | 73.3 | met on the schematic |
-| Reference within 1% of final after the supply ramp ends | at most 20 | 16.796 | us | ss_cold tramp=10u | 0 | 16.796 | met on the schematic |
-| Model against transistors, trimmed falling threshold at the same code | at most 10 | 6.541 | mV | ss_hot | 4.5668 | 6.541 | met on the schematic |
+| Reference within 1% of final after the supply ramp ends | at most 20 | 16.768 | us | ss_cold tramp=10u | 0 | 16.768 | met on the schematic |
+| Model against transistors, trimmed falling threshold at the same code | at most 10 | 6.5417 | mV | ss_hot | 4.567 | 6.5417 | met on the schematic |
 | Trim logic self-checking and reset benches, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic setup slack, slow and fast corners, 5% derate | at least 0 | 77.937 | ns | tt | 77.937 | 77.937 | met |
 | Trim logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.2218 | ns | tt | 0.2218 | 0.2218 | met |
 | Trim logic routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sense current error at 15 mA | at least -25, at most 25 | -0.64585 | % | tt vpin=1.5 | -0.64585 | 0.026362 | met on the schematic (stretch) |
-| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | 18.222 | % | ff_cold vpin=0, 3sigma of 30 samples | -17.686 | 18.222 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.2432 | % | tt | -1.2432 | -1.0129 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.3559 | % | tt, 3sigma of 30 samples | -3.3559 | 1.2219 | missed on the schematic (stretch) |
+| Sense current error at 15 mA | at least -25, at most 25 | -0.64311 | % | tt vpin=1.5 | -0.64311 | 0.031028 | met on the schematic (stretch) |
+| Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | 18.223 | % | ff_cold vpin=0, 3sigma of 30 samples | -17.684 | 18.223 | met on the schematic (stretch) |
+| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.2437 | % | tt | -1.2437 | -1.0134 | met on the schematic (stretch) |
+| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.3564 | % | tt, 3sigma of 30 samples | -3.3564 | 1.2213 | missed on the schematic (stretch) |
 | Trimmed falling threshold within 2% of 2.90 V at -20, 27 and 85 C, share of 10,000 model dies | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
 | ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.041208 | nA | tt sample 21 | 0.041127 | 0.041208 | met on the schematic |
-| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.42 | % | ss_cold | 0.7406 | 3.42 | met on the schematic |
+| ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.405 | % | ss_cold | 0.7325 | 3.405 | met on the schematic |
 | ISENSE turning points more than 1% of 600 uA from the settled value after the load steps | at most 1 | 1 |  | tt | 0 | 1 | met on the schematic |
-| Reset release after VDD crosses the rising threshold, every mismatch die at the slowest corner | at least 50, at most 300 | 210.86 | us | ss_hot tramp=10u sample 2 | 193.15 | 210.86 | met on the schematic |
-| Brown-out, reset and release with VDDD at 0 V, then VDDD rising, checkpoints missed | at most 0 |  |  |  |  |  | not measured |
-| Falling threshold with VDDD present against VDDD absent | at most 1 |  | mV |  |  |  | not measured |
+| Reset release after VDD crosses the rising threshold, every mismatch die at the slowest corner | at least 50, at most 300 | 212.08 | us | ss_hot phases=1 tramp=10u sample 1 | 194.24 | 212.08 | met on the schematic |
+| Brown-out, reset and release with VDDD at 0 V, then VDDD rising, checkpoints missed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Falling threshold with VDDD present against VDDD absent | at most 1 | 0.0023 | mV | ss_hot | 0 | 0.0023 | met on the schematic |
 | Whole macro from a 20 us power-up at the configuration's options: checkpoints missed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| ISENSE within 10% of I_load/100 and staying there, time from EN rising into a 60 mA load | at most 100 | 85.43 | us | tt | 73.92 | 85.43 | met on the schematic |
 | Reference within 1% of final after a 100 ms supply ramp | at most 20 | 0 | us | tt tramp=100m | 0 | 0 | met on the schematic |
-| Largest VBG error while READY is high, from VDD of 1.2 V on the last rise | at most 1 | 0.7028 | % | ff_hot tramp=100m | 0.0859 | 0.7028 | met on the schematic |
+| Largest VBG error while READY is high, from VDD of 1.2 V on the last rise | at most 1 | 0.7018 | % | ff_hot tramp=100m | 0.0859 | 0.7018 | met on the schematic |
 | Reference within 1% of final after a dip to 0.1 V and a 10 ms return | at most 20 | 0 | us | tt tramp=10m | 0 | 0 | met on the schematic |
 | Largest VBG error while READY is high after a dip to 0.1 V and a 10 ms return | at most 1 | 0.6738 | % | ff_hot tramp=10m | 0.0664 | 0.6738 | met on the schematic |
 | Sign changes of the VBG error after a 0.3 V supply step in 1 us and back (no ringing) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Peak gain of the bandgap loop over frequency | at most -6 | -8.797 | dB | ff_hot | -10.009 | -8.797 | met on the schematic |
-| Reference within 1% of final after a 200 us dip to vdip and a 10 us return | at most 20 | 14.57 | us | ss_cold tramp=10u vdip=0.5 | 3.967 | 14.57 | met on the schematic |
+| Reference within 1% of final after a 200 us dip to vdip and a 10 us return | at most 20 | 14.638 | us | ss_cold tramp=10u vdip=0.5 | 3.993 | 14.638 | met on the schematic |
 | Largest VBG error while READY is high after a 200 us dip to vdip and a 10 us return | at most 1 | 0.323 | % | ff_cold tramp=10u vdip=0.5 | 0.1831 | 0.323 | met on the schematic |
 | False BELOW pulses on a 250 mV fall in 15 us from 3.2 V to 2.95 V, 250 us after power-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 ### CI time
 
-Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time -v` over `.ci/run`) of clean clones with an empty HOME on this 8-core machine, one after the other from the evening of 2026-12-20 to the morning of 2026-12-21:
+Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time -v` over `.ci/run`) of clean clones with an empty HOME, one after the other on this session's 8-core machine with nothing else running:
 
-| Revision | Wall | CPU-minutes | Solver options | Exit | Beside it |
+| Revision | Wall | CPU-minutes | Solver setting | Exit | Last lines |
 |---|---|---|---|---|---|
-| 2b2e072 (before this work) | 43 min 2 s | 143.4 | reltol 1e-3, with reltol 1e-4 and backward Euler in four decks | 0 | simulations of this work |
-| f16a405 | 33 min 4 s | 226.9 | reltol 2e-4 in every deck | 2 (three runs stopped) | make bor-response at low priority |
-| 696c5bc | 21 min 12 s | 146.5 | reltol 5e-4 in every deck | 2 (five runs stopped, model fault not caught) | make bor-response at low priority |
-| 5c9a4e8 | 19 min 38 s | 140.0 | reltol 5e-4 in every deck | 2 (model fault not caught) | single model runs |
-| 7808602 | 21 min 51 s | 151.6 | reltol 5e-4 in every deck | 0 | the datasheet script |
-| 6a72cb0 (7808602 with text changes and one comment in por_logic) | 20 min 41 s | 144.2 | reltol 5e-4 in every deck | 0, the same table | nothing heavy |
-| cb89ced (READY's driver weakened into 0.4 pF) | 22 min 18 s | 158.8 | reltol 5e-4 in every deck | 2 (three sense runs stopped) | one short ngspice trace |
-| ca32c68 (and the fold-bias kick's nodes filtered) | 21 min 58 s | 156.3 | reltol 5e-4 in every deck | 0 | nothing heavy |
-| 2794a23 (ca32c68 with the pending list and documents) | 25 min 36 s | 161.4 | reltol 5e-4 in every deck | 0, the same table | bandgap and sense benches at the crossed corners, at nice 10 |
-| 7bb092e (the same, with text changes) | 23 min 22 s | 168.4 | reltol 5e-4 in every deck | 0, the same table | nothing heavy |
-| 446508c (the same, with text and comment changes) | 24 min 60 s | 175.8 | reltol 5e-4 in every deck | 0, the same table | nothing heavy |
-| 1964a1f (the switch array as ten instances of m=10, the extracted core's parallel units merged) | 16 min 17 s | 111.7 | reltol 5e-4 in every deck | 2 (the model bench could not read the merged DAC, so its three rows and its fault failed early) | nothing heavy |
-| 2c9e655 (the model counts an instance with m=N as N units) | 17 min 28 s | 119.9 | reltol 5e-4 in every deck | 0 | nothing heavy |
-| 446508c again, right after 2c9e655 | 21 min 40 s | 155.3 | reltol 5e-4 in every deck | 0, the same table as before | nothing heavy |
-| cc980d8 (2c9e655 with the documents and one comment) | 17 min 1 s | 118.3 | reltol 5e-4 in every deck | 0, the same table as 2c9e655 | nothing heavy |
-| 2b2e072 again, right after cc980d8 | 17 min 43 s | 115.7 | reltol 1e-3, with reltol 1e-4 and backward Euler in four decks | 0 | nothing heavy |
+| 7a2a7fe (the review's reference) | 28 min 51 s | 215.0 | reltol 5e-4, each deck's print step as its largest step | 0 | SIGNOFF PASS bor_core, SIGNOFF OPEN spillway (four rows lost runs to stops) |
+| add607d (this revision) | 39 min 56 s | 290.4 | reltol 2e-4, largest step 0.5 us | 0 | SIGNOFF PASS bor_core, SIGNOFF PASS spillway |
 
-The run now holds the model and its circuit fault, the power_up bench and 30 mismatch dies of the reset bench, and every deck solves to reltol 5e-4 because at 1e-3 some runs of the whole macro still stop (pending list). Since 2c9e655 each Newton iteration evaluates the kit's MOS model about 160 times fewer (design notes, Benches), and by its CPU time a 2-core machine needs about 60 minutes of simulation, inside CI's 120. Runs of the same circuit differed by up to 13% in CPU time (ca32c68 to 446508c, and 446508c's two runs); side by side, 2c9e655 took 23% less than 446508c. Run right after cc980d8 with nothing beside it, 2b2e072 took 115.7 CPU-minutes against cc980d8's 118.3; its first run (143.4) had simulations of this work beside it. So the run, with its added rows and every deck at reltol 5e-4, costs about what 2b2e072 cost, and the aim of two thirds of that, about 77 CPU-minutes, is not met (design review, row 24; pending list, ci_cpu_time).
+The review measured 7a2a7fe at 205 CPU-minutes and 28 minutes on its machine; an earlier session's machine gave 117.9 and 16 minutes 50 seconds, so machines of this kind differ by nearly two to one, and only runs side by side compare. The stop-free setting costs 1.35 times the CPU of 7a2a7fe: reltol 2e-4 took 1.1 to 1.7 times reltol 5e-4 on the same decks, and the largest step adds time points where decks printed every 2 to 5 us. The reset dies' power-up alone and the bandgap decks' longer steps won back part of it. A 2-core machine as fast as this one would need about 145 minutes, more than CI's 120, and the run took 39 minutes 56 seconds on 8 cores, over the 25 that the review allows: this revision does not fit a 2-core machine. The aim of no more CPU than 7a2a7fe is not met (pending list, ci_cpu_time). Runs of earlier revisions, on other sessions' machines, are in the design notes (Benches).
 
 ## Layout
 

@@ -4,7 +4,7 @@
 
 spillway-guard is a supervisor hard macro for the 3.3 V rail of a power-management chip on IHP SG13G2. It holds a brown-out detector with power-on reset, trimmed once at 27 C to a falling threshold of 2.90 V, and a load switch of up to 60 mA that reports its own current on a pin. A 1:100 replica of the switch runs at the same drop, held there by a folded-cascode amplifier, and a PMOS cascode passes I_load/100 to ISENSE. A drop detector holds ISENSE at zero at light load, so no amplifier offset passes current there. Reset, brown-out detection and the switch work with VDDD absent.
 
-Every figure below comes from the clean-clone CI run of 2c9e655 on 2026-12-21, except the curves marked as from the model or from a make target. The comparator, divider and trim DAC (bor_core) are simulated as extracted from their layout; the other analog blocks are schematic transistors.
+Every figure below comes from the clean clone of add607d on 2026-12-21, except the curves marked as from the model or from a make target. The comparator, divider and trim DAC (bor_core) are simulated as extracted from their layout; the other analog blocks are schematic transistors.
 
 ## Block diagram
 
@@ -57,32 +57,33 @@ Every figure below comes from the clean-clone CI run of 2c9e655 on 2026-12-21, e
 
 ## Electrical characteristics
 
-Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at 3.6 V, each at -20 and 85 C, with the passives at their matching extremes) and the fixed-seed mismatch dies where the row has them; a mismatch row judged at three sigma enters as its mean less and plus three sigma. Typ is the tt value (at 27 C, or the mean of the mismatch dies). Source: clean-clone CI run of 2c9e655 on 2026-12-21.
+Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at 3.6 V, each at -20 and 85 C, with the passives at their matching extremes) and the fixed-seed mismatch dies where the row has them; a mismatch row judged at three sigma enters as its mean less and plus three sigma. Typ is the tt value (at 27 C, or the mean of the mismatch dies). Source: clean clone of add607d on 2026-12-21.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Quiescent current, VDD pin | 3.3 V, 27 C, switch on, no load, ISENSE at 0 V | 6.073 | 6.073 | 6.073 | uA | extracted core, other blocks schematic |
 | Falling threshold after trim | trimmed at 27 C, -20 to 85 C, every corner and mismatch die | 2.877 | 2.898 | 2.922 | V | extracted core, other blocks schematic |
 | Hysteresis, rising minus falling threshold | after trim, -20 to 85 C, every corner | 77.08 | 78.62 | 80.02 | mV | extracted core, other blocks schematic |
-| Falling threshold at fuse code 0, error against 2.90 V | 27 C, every corner and mismatch die | -3.356 | -1.243 | 1.222 | % | extracted core, other blocks schematic |
-| RESET_N low level | sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps; runs that stopped are left out (integration notes) | 0.01079 | 0.0111 | 0.01602 | V | extracted core, other blocks schematic |
-| Reset delay after the rising threshold | 0 to 3.3 V ramps of 10 us and 1 ms, every corner; mismatch dies at ss_hot, 10 us ramp; runs that stopped are left out | 79.67 | 139.7 | 210.9 | us | extracted core, other blocks schematic |
-| Sense current error against I_load/100 | 60 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -4.325 | 0.1354 | 5.032 | % | schematic |
-| Sense current error against I_load/100 | 15 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -17.69 | -0.5808 | 18.22 | % | schematic |
+| Falling threshold at fuse code 0, error against 2.90 V | 27 C, every corner and mismatch die | -3.356 | -1.244 | 1.221 | % | extracted core, other blocks schematic |
+| RESET_N low level | sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps | 0.00769 | 0.0111 | 0.01619 | V | extracted core, other blocks schematic |
+| Reset delay after the rising threshold | 0 to 3.3 V ramps of 10 us and 1 ms, every corner; mismatch dies at ss_hot, 10 us ramp | 72.57 | 140.2 | 212.1 | us | extracted core, other blocks schematic |
+| Sense current error against I_load/100 | 60 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -4.325 | 0.1366 | 5.032 | % | schematic |
+| Sense current error against I_load/100 | 15 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -17.68 | -0.5781 | 18.22 | % | schematic |
 | VDD to VOUT drop | 60 mA, VDD 3.0 V, ss, 85 C | 27.08 | - | 27.08 | mV | schematic |
+| ISENSE settled after enable | within 10% of I_load/100 and staying there, from EN rising into 60 mA, every corner | 73.92 | 85.43 | 85.43 | us | extracted core, other blocks schematic |
 | ISENSE at no load | switch on, 30 mismatch dies at tt | 0.04113 | 0.04117 | 0.04121 | nA | schematic |
-| Reference settling after the supply ramp | 10 us, 1 ms and 100 ms ramps | 0 | 12.59 | 16.8 | us | schematic |
+| Reference settling after the supply ramp | 10 us, 1 ms and 100 ms ramps | 0 | 12.58 | 16.77 | us | schematic |
 | Phase margin of the sense loop | 15 and 60 mA and the lowest closed load | 67.85 | 71.64 | 73.3 | deg | schematic |
 | Peak gain of the bandgap loop | every corner | -10.01 | -9.407 | -8.797 | dB | schematic |
 | Trim code range left at the tighter end | 10,000 model dies a corner | 17 | 17 | 18 | LSB | model |
 | Trimmed dies within 2% of 2.90 V at -20, 27 and 85 C | 10,000 model dies a corner | 100 | 100 | 100 | % | model |
-| Untrimmed falling threshold, mean error against 2.90 V | fuse code 0, 27 C, 10,000 model dies a corner | -0.8721 | -0.8721 | -0.7017 | % | model |
-| Untrimmed falling threshold, three sigma | fuse code 0, 27 C, 10,000 model dies a corner | 2.158 | 2.2 | 2.238 | % | model |
+| Untrimmed falling threshold, mean error against 2.90 V | fuse code 0, 27 C, 10,000 model dies a corner | -0.8723 | -0.8723 | -0.7019 | % | model |
+| Untrimmed falling threshold, three sigma | fuse code 0, 27 C, 10,000 model dies a corner | 2.145 | 2.188 | 2.225 | % | model |
 | Trim step (LSB) at VDD | 27 C | 7.33 | 7.338 | 7.378 | mV | model |
 | Threshold noise referred to VDD | estimate from .noise over the comparator's bandwidth | 0.3093 | 0.3231 | 0.3303 | mV rms | model |
-| Sense error at 60 mA, three sigma of mismatch | model, every corner | 2.018 | 3.087 | 4.268 | % | model |
+| Sense error at 60 mA, three sigma of mismatch | model, every corner | 2.018 | 3.087 | 4.267 | % | model |
 | Drop detector release | switch drop at which ISENSE turns on | 1.792 | 1.812 | 1.893 | mV | model |
-| Model against transistors, trimmed falling threshold | same code, -20, 27 and 85 C | 4.567 | 5.845 | 6.541 | mV | model |
+| Model against transistors, trimmed falling threshold | same code, -20, 27 and 85 C | 4.567 | 5.875 | 6.542 | mV | model |
 | Trim logic setup slack | slow and fast standard-cell corners, 5% derate, 1 MHz | 77.94 | 77.94 | 77.94 | ns | OpenROAD flow |
 | Trim logic hold slack | slow and fast standard-cell corners, 5% derate | 0.2218 | 0.2218 | 0.2218 | ns | OpenROAD flow |
 
@@ -130,11 +131,11 @@ Layout of bor_core (361 by 140 um).
 | 8 | Check: raise VDD to 3.3 V, wait for RESET_N to release, then lower VDD to 2.915 V | | BOR must stay low |
 | 9 | Lower VDD to 2.885 V | | BOR must rise within 100 us |
 
-The search takes about 0.42 ms at 1 MHz, so one die needs about 0.7 ms of trim time plus the check (about 0.5 ms to release and 0.2 ms of levels) and the fuse burn, about 1.5 ms in all without the burn.
+The search takes about 0.42 ms at 1 MHz, so the test time per die is about 1.5 ms: 0.25 ms for the DAC reference, 0.5 ms for the search, about 0.5 ms to release and 0.2 ms of levels in the check. The tester adds the fuse burn between steps 6 and 7, whose time is the fuse macro's own and is not set by this IP.
 
 ## Integration notes
 
-- Simulate the macro at these ngspice options, which every sign-off bench uses: `method=gear reltol=5e-4 chgtol=1e-16 abstol=1e-15`. At ngspice's default reltol of 1e-3 a logic edge inside a long time step stopped about two whole-macro power-ups in fifteen with 'timestep too small'. At these options about one whole-macro run in six that takes the supply slowly through a threshold (a 1 ms ramp, a dip or a slow rise) still stops there, where ngspice's time step is microseconds long (the items below). The kit's MOS model (PSP 103.6.0) has no voltage limiting, so Newton's iterate can run away on a small node that switches inside such a step.
+- Simulate the macro at one setting, which every sign-off bench uses: the ngspice options `method=gear reltol=2e-4 chgtol=1e-16 abstol=1e-15` and a largest time step of 0.5us in every transient (`.tran TSTEP TSTOP 0 0.5u`). The kit's MOS model (PSP 103.6.0) has no voltage limiting, so a regenerative edge (the comparator, the reset logic, READY, the reset delay's trigger) that lands inside a longer step can carry Newton's iterate to kilovolts, where the model returns NaN and ngspice stops with 'timestep too small'. The setting was chosen on a population of whole-macro runs at every corner, in which none stopped (design notes, Solver setting); at reltol 5e-4 with the same step, runs stopped at the low-voltage detector's snap and the reset delay's trip.
 - The trim DAC's reference settles for up to about 230 us after VDD reaches its level (slow, cold). Until then the falling threshold in force sits high by up to the DAC code's whole share, so a supply held between 2.9 and about 3.1 V can read as a brown-out during that time.
 - ISENSE reads zero below a load of a few milliamps (tt 6.0 mA, ss_hot 3.8 mA, ss_cold 4.6 mA, ff_cold 8.8 mA, ff_hot 7.0 mA, model) and is specified from 15 mA.
 - RESET_N, BOR, the threshold and the switch depend on VDD alone; VDDD may come up last or stay off.
@@ -144,9 +145,5 @@ Items still open in this revision (signoff/pending):
 | Item | Reason |
 |---|---|
 | rparasitic | tool: signoff takes the kit's cparasitic but has no Rparasitic subcircuit, so the metal of the 60 mA path is a plain resistor with Rparasitic's temperature coefficient of 3.53e-3 per K |
-| supervisor_runaway_nodes | at ngspice's default reltol of 1e-3, a logic edge inside a long time step still carries Newton's iterate to tens of volts on a small node driven from one side, where the kit's MOS model (PSP 103.6.0, which has no voltage limiting) returns NaN once the iterates reach kilovolts; after three recorded attempts (stack keepers, READY hysteresis, output filters) the best figure was 2 of 15 whole-macro power-ups stopped at 1e-3, so every deck runs at reltol 5e-4 as the fall-back, at about 1.5 times the CPU time; with READY's driver mended since, 7 of 60 whole-macro runs of a wider population (reset, logic_supply and power_up decks at every corner and three print steps, circuit of 2c9e655) still stop at 5e-4, none in a 20 us power-up, all on a 1 ms ramp, in a supply dip or on a slow rise as VDD crosses a threshold or READY rises, where ngspice takes steps of microseconds; ten circuit attempts in all (three this time: a slowed BELOW for por_logic, junction clamps on its nodes and a bounded comparator second stage) and three option sets did not end them, each moving the runaway to the next small node that switches inside a long step, and the CI run of 2c9e655 loses 3 runs to it in the reset and logic_supply rows below (design notes, Tools) |
-| spillway:spec:reset_low | 2 of the 10 reset runs stop ngspice at reltol 5e-4 (ff_cold: the 10 us ramp at 647.4 us on the slow rise, where the reset delay's trigger switches, and the 1 ms ramp at 759.6 us, at READY's edge on the ramp at about 2.5 V; traced in reruns with a preloaded logger of the kit's MOS model: the trigger's nodes and por_logic's release gate, and the bandgap's READY buffer, ran to tens of volts; supervisor_runaway_nodes), so the row has no value; the other 8 give RESET_N at most 16.0 mV (CI run of 2c9e655, schematic, bor_core extracted) |
-| spillway:spec:reset_delay | the same 2 of 10 reset runs stop (see reset_low); the other 8 give 79.7 to 199.9 us, and the 30 mismatch dies of reset_delay_mismatch 193.2 to 210.9 us at ss_hot, all inside 50 to 300 us (CI run of 2c9e655) |
-| spillway:spec:logic_supply_absent | 1 of the 5 logic_supply runs stops ngspice at reltol 5e-4 (ff_cold at 442.2 us, as VDD falls through the falling threshold in the first dip with VDDD at 0 V; traced in a rerun: the comparator's second stage reached 7.1 V as it tripped inside the step, then BELOW's pull-downs took por_logic's bor_n and its stack nodes to -13 V; supervisor_runaway_nodes), so the row has no value; the other 4 miss no checkpoint (CI run of 2c9e655) |
-| spillway:spec:logic_supply_threshold | the same 1 of 5 logic_supply runs stops (see logic_supply_absent); the other 4 give a shift of at most 0.0042 mV against 1 mV (CI run of 2c9e655) |
-| ci_cpu_time | the review asked for .ci/run at two thirds of 2b2e072's CPU time or less, measured side by side; run one after the other on this 8-core machine with nothing beside them, 2b2e072 took 115.7 CPU-minutes and cc980d8 118.3, and the clean-clone runs of the same circuit took 104.3 to 119.9, so about 77 is not reached: every deck solves to reltol 5e-4 because of supervisor_runaway_nodes, and the rows added since 2b2e072 (power_up, the model and its fault, 30 reset dies) add their own time (README, CI time) |
+| ci_cpu_time | the review asked for .ci/run at no more CPU than 7a2a7fe, measured side by side; run one after the other on this 8-core machine with nothing else running, 7a2a7fe took 215.0 CPU-minutes and 28 min 51 s, and add607d 290.4 and 39 min 56 s (1.35 times; a 2-core machine as fast would need about 145 minutes, over CI's 120); the cheapest solver setting under which no run of the population stopped is reltol 2e-4 with a 0.5 us largest step, which costs 1.1 to 1.7 times reltol 5e-4 on the same decks (design notes, Solver setting); three recorded circuit attempts to make reltol 5e-4 stop-free (filters on the low-voltage detector's trigger and on the reset delay's trip, kept, and on the detector node, not kept) each moved the stops to the next snap, and the reset dies' power-up alone and the bandgap decks' longer steps won back part of the cost (README, CI time) |
+| sense_enable_fast | ISENSE settles 74 to 86 us after EN rises into 60 mA (row sense_enable, at most 100 us), because the sense cascode is held until the switch gate is at 0.6 V and the drop detector's kick runs off the same signal; ending the kick where the switch starts to conduct and dropping the hold gave 25.3 to 51.7 us with the no-load ISENSE unchanged, but one of the population's 35 switch-holding runs then stopped ngspice at reltol 2e-4 (power_up, ff_cold, 5 us print step, 326 us, the drop detector's copy-sink node), so it is not kept until that edge is mended (design notes, switch_sense) |
