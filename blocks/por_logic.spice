@@ -123,7 +123,8 @@ XCF3 release_n VSS cap_cmim w=8u l=8u
 * detector trigger filters
 * 100 fF on the trigger's output and both stack nodes. At 5 fF the snap, taken inside an 85 ns step
 * of the power-up ramp, carried Newton's iterate away and stopped ngspice (logic_supply bench,
-* ff_hot, 5 us print step; design notes, Solver setting).
+* ff_hot, 5 us print step; design notes, Solver setting). With them the snap still stopped a ripple
+* run at reltol 5e-4 inside 70 ns steps; the macro's reltol 2e-4 ends that.
 XCF4 supply_good VSS cap_cmim w=8u l=8u
 XCF5 trigger_p VSS cap_cmim w=8u l=8u
 XCF6 trigger_n VSS cap_cmim w=8u l=8u

@@ -58,7 +58,8 @@ XM18 DONE done_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XCF1 done_n VSS cap_cmim w=8u l=8u
 * 100 fF on the trip node. Without it the trip, taken inside a 0.5 us step, carried Newton's iterate
 * away there and stopped ngspice (logic_supply bench, tt and ff_cold, reltol 5e-4; design notes,
-* Solver setting). The inverter charges it in about 60 ns, nothing against the delay.
+* Solver setting). With it the trip still stopped a reset run at reltol 5e-4 inside 0.5 us steps;
+* the macro's reltol 2e-4 ends that. The inverter charges it in about 60 ns, nothing against the delay.
 XCF2 trip VSS cap_cmim w=8u l=8u
 
 * wire loads
