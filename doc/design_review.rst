@@ -213,3 +213,8 @@ The stops of the CI run of 7a2a7fe were read again, the whole-macro decks were r
      - minor
      - The design notes open with the solver setting, its reason and the population that chose it; the attempts before it are one table, and the rows of the Tools section are folded into one.
      - design notes, Solver setting
+   * - 32
+     - CLK rated to 10 MHz, where the 64-clock settle ends early at ss; threshold rows omitted their 0.2 mV/us ramp.
+     - major
+     - CLK max 1 MHz; ramp named; static hysteresis row.
+     - search at ss_hot: code 31 (10 MHz), 29 (1 MHz)

@@ -2,7 +2,7 @@
 
 current_design trim_fsm
 
-# 10 MHz, the fastest clock the tester may apply
+# 10 MHz: the timing check's margin over the 1 MHz trim clock
 create_clock -name clk -period 100 [get_ports clk]
 set_clock_uncertainty 0.5 [get_clocks clk]
 

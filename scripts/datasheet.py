@@ -32,10 +32,13 @@ RUN_BENCHES = ["reset", "logic_supply", "power_up"]
 CHARACTERISTICS = [
     ("Quiescent current, VDD pin", "3.3 V, 27 C, switch on, no load, ISENSE at 0 V",
      ["quiescent"], "uA", EXTRACTED, "first"),
-    ("Falling threshold after trim", "trimmed at 27 C, -20 to 85 C, every corner and mismatch die",
+    ("Falling threshold after trim", "trimmed at 27 C, -20 to 85 C, every corner and mismatch die, "
+     "VDD ramped at 0.2 mV/us",
      ["threshold", "threshold_mismatch"], "V", EXTRACTED, "middle"),
-    ("Hysteresis, rising minus falling threshold", "after trim, -20 to 85 C, every corner",
-     ["hysteresis"], "mV", EXTRACTED, "middle"),
+    ("Hysteresis, rising minus falling threshold", "after trim, -20 to 85 C, every corner, "
+     "VDD ramped at 0.2 mV/us", ["hysteresis"], "mV", EXTRACTED, "middle"),
+    ("Hysteresis, static", "DC trip points at the trim code, 27 C, every corner", ["model:hyst_mv"], "mV",
+     MODEL, "first"),
     ("Falling threshold at fuse code 0, error against 2.90 V", "27 C, every corner and mismatch die",
      ["untrimmed", "untrimmed_mismatch"], "%", EXTRACTED, "first"),
     ("RESET_N low level", "sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps",
@@ -73,7 +76,7 @@ CHARACTERISTICS = [
      "first"),
     ("Model against transistors, trimmed falling threshold", "same code, -20, 27 and 85 C", ["model_agreement"],
      "mV", MODEL, "first"),
-    ("Trim logic setup slack", "slow and fast standard-cell corners, 5% derate, 1 MHz", ["logic_setup_slack"], "ns",
+    ("Trim logic setup slack", "slow and fast standard-cell corners, 5% derate, 10 MHz", ["logic_setup_slack"], "ns",
      "OpenROAD flow", "first"),
     ("Trim logic hold slack", "slow and fast standard-cell corners, 5% derate", ["logic_hold_slack"], "ns",
      "OpenROAD flow", "first"),
@@ -381,7 +384,7 @@ PINS = [
     ("FUSE[5:0]", "input", "VDD", "Burnt trim code; 000000 is mid-scale"),
     ("TRIM", "input", "VDD", "Trim mode; internal pull-down"),
     ("VDDD", "supply", "1.08 to 1.32 V", "Supply of the trim logic only; may be absent"),
-    ("CLK", "input", "VDDD", "Trim clock, 1 MHz nominal, 10 MHz at most"),
+    ("CLK", "input", "VDDD", "Trim clock, 1 MHz"),
     ("CODE[5:0]", "output", "VDDD", "Code found by the search, in the FUSE encoding"),
     ("DONE", "output", "VDDD", "Search finished"),
 ]
@@ -393,7 +396,7 @@ CONDITIONS = [
     ("Load current from VOUT", "0", "", "60", "mA"),
     ("ISENSE pin voltage", "0", "", "1.5", "V"),
     ("RESET_N load, sunk", "", "", "10", "uA"),
-    ("CLK during trim", "", "1", "10", "MHz"),
+    ("CLK during trim", "", "1", "1", "MHz"),
 ]
 
 DIAGRAM = """```
@@ -547,6 +550,10 @@ def write(folder):
         "| 7 | Lower TRIM | | the DAC takes FUSE[5:0] |",
         "| 8 | Check: raise VDD to 3.3 V, wait for RESET_N to release, then lower VDD to 2.915 V | | BOR must stay low |",
         "| 9 | Lower VDD to 2.885 V | | BOR must rise within 100 us |",
+        "",
+        "The search waits 64 clocks after each code step for the comparator to settle, so CLK must not exceed "
+        "1 MHz; at 10 MHz the search fails at the slow corner, ending above the right code, and the die fails "
+        "step 9.",
         "",
         "The search takes about 0.42 ms at 1 MHz, so the test time per die is about 1.5 ms: 0.25 ms for the "
         "DAC reference, 0.5 ms for the search, about 0.5 ms to release and 0.2 ms of levels in the check. "

@@ -35,7 +35,7 @@ The switch also does the sensing. A 19 mm sg13_hv PMOS switch and a 1:100 replic
 | FUSE[5:0] | input | VDD | Burnt trim code; 000000 is mid-scale |
 | TRIM | input | VDD | Trim mode; internal pull-down |
 | VDDD | supply | 1.08 to 1.32 V | Supply of the trim logic only |
-| CLK | input | VDDD | Trim clock, 1 MHz nominal |
+| CLK | input | VDDD | Trim clock, 1 MHz |
 | CODE[5:0] | output | VDDD | Code found by the search, in the FUSE encoding |
 | DONE | output | VDDD | Search finished |
 

@@ -39,7 +39,7 @@ Every figure below comes from the clean clone of add607d on 2026-12-21, except t
 | FUSE[5:0] | input | VDD | Burnt trim code; 000000 is mid-scale |
 | TRIM | input | VDD | Trim mode; internal pull-down |
 | VDDD | supply | 1.08 to 1.32 V | Supply of the trim logic only; may be absent |
-| CLK | input | VDDD | Trim clock, 1 MHz nominal, 10 MHz at most |
+| CLK | input | VDDD | Trim clock, 1 MHz |
 | CODE[5:0] | output | VDDD | Code found by the search, in the FUSE encoding |
 | DONE | output | VDDD | Search finished |
 
@@ -53,7 +53,7 @@ Every figure below comes from the clean clone of add607d on 2026-12-21, except t
 | Load current from VOUT | 0 |  | 60 | mA |
 | ISENSE pin voltage | 0 |  | 1.5 | V |
 | RESET_N load, sunk |  |  | 10 | uA |
-| CLK during trim |  | 1 | 10 | MHz |
+| CLK during trim |  | 1 | 1 | MHz |
 
 ## Electrical characteristics
 
@@ -62,8 +62,9 @@ Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Quiescent current, VDD pin | 3.3 V, 27 C, switch on, no load, ISENSE at 0 V | 6.073 | 6.073 | 6.073 | uA | extracted core, other blocks schematic |
-| Falling threshold after trim | trimmed at 27 C, -20 to 85 C, every corner and mismatch die | 2.877 | 2.898 | 2.922 | V | extracted core, other blocks schematic |
-| Hysteresis, rising minus falling threshold | after trim, -20 to 85 C, every corner | 77.08 | 78.62 | 80.02 | mV | extracted core, other blocks schematic |
+| Falling threshold after trim | trimmed at 27 C, -20 to 85 C, every corner and mismatch die, VDD ramped at 0.2 mV/us | 2.877 | 2.898 | 2.922 | V | extracted core, other blocks schematic |
+| Hysteresis, rising minus falling threshold | after trim, -20 to 85 C, every corner, VDD ramped at 0.2 mV/us | 77.08 | 78.62 | 80.02 | mV | extracted core, other blocks schematic |
+| Hysteresis, static | DC trip points at the trim code, 27 C, every corner | 69.09 | 69.09 | 69.2 | mV | model |
 | Falling threshold at fuse code 0, error against 2.90 V | 27 C, every corner and mismatch die | -3.356 | -1.244 | 1.221 | % | extracted core, other blocks schematic |
 | RESET_N low level | sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps | 0.00769 | 0.0111 | 0.01619 | V | extracted core, other blocks schematic |
 | Reset delay after the rising threshold | 0 to 3.3 V ramps of 10 us and 1 ms, every corner; mismatch dies at ss_hot, 10 us ramp | 72.57 | 140.2 | 212.1 | us | extracted core, other blocks schematic |
@@ -84,7 +85,7 @@ Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at
 | Sense error at 60 mA, three sigma of mismatch | model, every corner | 2.018 | 3.087 | 4.267 | % | model |
 | Drop detector release | switch drop at which ISENSE turns on | 1.792 | 1.812 | 1.893 | mV | model |
 | Model against transistors, trimmed falling threshold | same code, -20, 27 and 85 C | 4.567 | 5.875 | 6.542 | mV | model |
-| Trim logic setup slack | slow and fast standard-cell corners, 5% derate, 1 MHz | 77.94 | 77.94 | 77.94 | ns | OpenROAD flow |
+| Trim logic setup slack | slow and fast standard-cell corners, 5% derate, 10 MHz | 77.94 | 77.94 | 77.94 | ns | OpenROAD flow |
 | Trim logic hold slack | slow and fast standard-cell corners, 5% derate | 0.2218 | 0.2218 | 0.2218 | ns | OpenROAD flow |
 
 ## Typical characteristics
@@ -130,6 +131,8 @@ Layout of bor_core (361 by 140 um).
 | 7 | Lower TRIM | | the DAC takes FUSE[5:0] |
 | 8 | Check: raise VDD to 3.3 V, wait for RESET_N to release, then lower VDD to 2.915 V | | BOR must stay low |
 | 9 | Lower VDD to 2.885 V | | BOR must rise within 100 us |
+
+The search waits 64 clocks after each code step for the comparator to settle, so CLK must not exceed 1 MHz; at 10 MHz the search fails at the slow corner, ending above the right code, and the die fails step 9.
 
 The search takes about 0.42 ms at 1 MHz, so the test time per die is about 1.5 ms: 0.25 ms for the DAC reference, 0.5 ms for the search, about 0.5 ms to release and 0.2 ms of levels in the check. The tester adds the fuse burn between steps 6 and 7, whose time is the fuse macro's own and is not set by this IP.
 
