@@ -535,15 +535,17 @@ def main():
     devices = circuit.flatten(netlist, "bor_core")
 
     # Run the reference and core chain beside the sense chain
+    # Each job of the pool runs its decks in a folder of its own.
     def threshold_chain():
-        nodeset, started = reference_start(header, netlist, folder)
-        reference, spectrum = reference_runs(header, netlist, folder, nodeset, started)
-        core, dac, comparator = core_runs(header, netlist, folder, reference, devices)
+        own = folder / "threshold"
+        nodeset, started = reference_start(header, netlist, own)
+        reference, spectrum = reference_runs(header, netlist, own, nodeset, started)
+        core, dac, comparator = core_runs(header, netlist, own, reference, devices)
         return reference, spectrum, core, dac, comparator
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         chain = pool.submit(threshold_chain)
-        sensing = pool.submit(sense_runs, header, netlist, folder, supply)
+        sensing = pool.submit(sense_runs, header, netlist, folder / "sense", supply)
         reference, reference_noise, core, dac, comparator = chain.result()
 
         # Fit the threshold at each temperature
@@ -565,8 +567,9 @@ def main():
         expected = {p.temp: float(threshold.falling(p, code)) for p in parameters}
         log(f"nominal die: code {code} (fuse code {code ^ threshold.MIDSCALE}), model falling threshold "
             + ", ".join(f"{t} C {v:.4f} V" for t, v in expected.items()))
-        checks = {temp: pool.submit(ramp_check, header, netlist, folder, temp, code, expected[temp]) for temp in TEMPS}
-        core_spectrum = pool.submit(core_noise, header, netlist, folder, reference, comparator, devices,
+        checks = {temp: pool.submit(ramp_check, header, netlist, folder / f"check_{temp}", temp, code, expected[temp])
+                  for temp in TEMPS}
+        core_spectrum = pool.submit(core_noise, header, netlist, folder / "noise", reference, comparator, devices,
                                     core[TRIM_TEMP]["trip"][0])
         sense_results, detector = sensing.result()
         core_spectrum = core_spectrum.result()

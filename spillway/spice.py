@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -19,7 +20,13 @@ def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {MODELS}/osdi/{name}" for name in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
-    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    # Replace the file whole: an ngspice run starting beside this one in the same folder can
+    # otherwise read it half written, load no compact models and fail.
+    path = pathlib.Path(folder) / ".spiceinit"
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, path)
 
 
 def run(deck, folder, name="run", timeout=1800):

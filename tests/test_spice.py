@@ -2,6 +2,7 @@
 
 import pathlib
 import sys
+import threading
 
 import pytest
 
@@ -29,3 +30,24 @@ def test_header_without_a_solver_file_fails(tmp_path):
     (tmp_path / "models.lib").write_text("* models\n.param other=1\n")
     with pytest.raises(spice.SimulationError):
         spice.largest_step(f'.include "{tmp_path / "models.lib"}"\n')
+
+
+def test_spiceinit_is_never_read_half_written(tmp_path):
+    spice.write_spiceinit(tmp_path)
+    whole = (tmp_path / ".spiceinit").read_text()
+    seen = set()
+    done = threading.Event()
+
+    # Read the file while another thread rewrites it
+    def rewrite():
+        for _ in range(2000):
+            spice.write_spiceinit(tmp_path)
+        done.set()
+
+    writer = threading.Thread(target=rewrite)
+    writer.start()
+    while not done.is_set():
+        seen.add((tmp_path / ".spiceinit").read_text())
+    writer.join()
+    assert seen == {whole}
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
