@@ -128,7 +128,7 @@ class Row:
         self.extent[1] = self.x
 
     def tap(self, net):
-        """Place a substrate or well tie."""
+        """Place a substrate or well tie; return its left edge."""
         x0 = self.x
         if self.kind == "n":
             place("ptap1", {"w": "1u", "l": "1u"}, x0, self.edge - 1.0)
@@ -137,6 +137,19 @@ class Row:
         self.pins.append((net, x0 + 0.5, None))
         self.x = x0 + 1.0 + DEVICE_GAP
         self.extent[1] = self.x
+        return x0
+
+    def strip(self, ties, depth):
+        """Lay a substrate tie under the NMOS devices between ties, joined to each tie on Metal1.
+
+        ties are the ties' left edges; depth is the devices' width.
+        """
+        assert self.kind == "n"
+        # 1 um strip, 1 um below the active
+        y = self.edge - depth - 1.0 - 1.0
+        place("ptap1", {"w": f"{ties[-1] + 1.0 - ties[0]:g}u", "l": "1u"}, ties[0], y)
+        for left in ties:
+            vertical("metal1", left + 0.5, y + 0.5, self.edge - 0.5)
 
 
 class Channel:
@@ -435,10 +448,12 @@ def main():
     for drain in ("IB_CMP", "tail", "tail", "second", "second"):
         nrow.mos("VSS", "IB_CMP", drain, 3, 24)
         nrow.tap("VSS")
-    # input pair as A B B A halves, dummies at both ends
+    # input pair as A B B A halves, dummies at both ends,
+    # a tie at the centre for the latch-up reach of the 10 um halves
     nrow.mos("VSS", "VSS", "VSS", 10, 5)
     nrow.mos("tail", "VBG", "mirror", 10, 5)
     nrow.mos("tail", "tap", "first", 10, 5)
+    nrow.tap("VSS")
     nrow.mos("first", "tap", "tail", 10, 5)
     nrow.mos("mirror", "VBG", "tail", 10, 5)
     nrow.mos("VSS", "VSS", "VSS", 10, 5)
@@ -453,14 +468,16 @@ def main():
     nrow.mos("rise", "select_rise", "tap", 1, 0.45)
     nrow.mos("tap", "select_fall", "fall", 1, 0.45)
     nrow.tap("VSS")
-    # DAC bit inverters and reference mirror
+    # DAC bit inverters
     for bit in range(6):
         nrow.mos("VSS", f"D{bit}", f"D{bit}_bar", 0.5, 0.45)
-    nrow.tap("VSS")
+    # reference mirror, with a tie strip along its 48 um devices for the latch-up reach
+    ties = [nrow.tap("VSS")]
     nrow.mos("VSS", "IB_DAC", "IB_DAC", 1.5, 48)
-    nrow.tap("VSS")
+    ties.append(nrow.tap("VSS"))
     nrow.mos("VSS", "IB_DAC", "gate", 1.5, 48)
-    nrow.tap("VSS")
+    ties.append(nrow.tap("VSS"))
+    nrow.strip(ties, 1.5)
     box("thick_oxide", 0.0, n_edge - 11.0, nrow.x, n_edge + 1.0)
 
     # Channel: the comparator's first stage low and far from its second stage
