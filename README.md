@@ -49,7 +49,7 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision add607d on this machine on 2026-12-21 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF PASS spillway`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. Every deck ran at the solver setting below, and every run finished; the run's last line was SIGNOFF PASS for both configurations. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing. A clean clone's `.ci/run` of 71275c8 on this machine on 2026-12-22 gave the same table and the same last lines.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision b3b8703 on this machine on 2026-12-24 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF PASS spillway`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. Every deck ran at the solver setting below, and every run finished; the run's last line was SIGNOFF PASS for both configurations. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply, power-up, model and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. The model rows are the Python model's, with its parameters fitted from block simulations of the same netlists at each corner. Rows below the trim logic's are the project's own, except the stretch rows.
 
@@ -57,9 +57,9 @@ bor_core is simulated as extracted from its layout in every row that holds it (t
 |---|---|---|---|---|---|---|---|
 | Quiescent current, VDD pin, switch on, no load | at most 12 | 6.0729 | uA | tt | 6.0729 | 6.0729 | met on the schematic |
 | Falling threshold after trim at 27 C, measured at -20, 27 and 85 C | at least 2.842, at most 2.958 | 2.8829 | V | ss_hot | 2.8829 | 2.9113 | met on the schematic |
-| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.877 | V | tt sample 24 | 2.877 | 2.9216 | met on the schematic |
-| Rising minus falling threshold after trim | at least 40, at most 100 | 80.018 | mV | ss_hot | 77.08 | 80.018 | met on the schematic |
-| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01619 | V | ss_hot tramp=1m | 0.00769 | 0.01619 | met on the schematic |
+| Falling threshold after trim, fixed-seed mismatch, every die | at least 2.842, at most 2.958 | 2.8717 | V | tt sample 24 | 2.8717 | 2.9187 | met on the schematic |
+| Rising minus falling threshold after trim | at least 40, at most 100 | 80.025 | mV | ss_hot | 77.084 | 80.025 | met on the schematic |
+| RESET_N level while sinking 10 uA, from VDD of 1.2 V until release | at most 0.2 | 0.01625 | V | ss_hot tramp=10u | 0.00774 | 0.01625 | met on the schematic |
 | Reset release after VDD crosses the rising threshold | at least 50, at most 300 | 72.57 | us | ff_cold tramp=1m | 72.57 | 200.63 | met on the schematic |
 | Sense current error against I_load/100 at 60 mA | at least -10, at most 10 | 0.28598 | % | ff_hot vpin=0 | 0.038473 | 0.28598 | met on the schematic |
 | Sense current error at 60 mA, mean and three sigma of mismatch | at least -10, at most 10 | 5.0322 | % | ff_cold vpin=0, 3sigma of 30 samples | -4.3249 | 5.0322 | met on the schematic |
@@ -70,22 +70,22 @@ bor_core is simulated as extracted from its layout in every row that holds it (t
 | Phase margin of the bandgap loop | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
 | Phase margin of the sense loop over load | at least 45 | 67.85 | deg | ss_cold | 67.85 | 73.3 | met on the schematic |
 | Reference within 1% of final after the supply ramp ends | at most 20 | 16.768 | us | ss_cold tramp=10u | 0 | 16.768 | met on the schematic |
-| Model against transistors, trimmed falling threshold at the same code | at most 10 | 6.5417 | mV | ss_hot | 4.567 | 6.5417 | met on the schematic |
+| Model against transistors, trimmed falling threshold at the same code | at most 10 | 6.5424 | mV | ss_hot | 4.5683 | 6.5424 | met on the schematic |
 | Trim logic self-checking and reset benches, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim logic setup slack, slow and fast corners, 5% derate | at least 0 | 77.937 | ns | tt | 77.937 | 77.937 | met |
 | Trim logic hold slack, slow and fast corners, 5% derate | at least 0 | 0.2218 | ns | tt | 0.2218 | 0.2218 | met |
 | Trim logic routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sense current error at 15 mA | at least -25, at most 25 | -0.64311 | % | tt vpin=1.5 | -0.64311 | 0.031028 | met on the schematic (stretch) |
 | Sense current error at 15 mA, mean and three sigma of mismatch | at least -25, at most 25 | 18.223 | % | ff_cold vpin=0, 3sigma of 30 samples | -17.684 | 18.223 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.2437 | % | tt | -1.2437 | -1.0134 | met on the schematic (stretch) |
-| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.3564 | % | tt, 3sigma of 30 samples | -3.3564 | 1.2213 | missed on the schematic (stretch) |
+| Falling threshold at fuse code 0, error against 2.90 V | at least -3, at most 3 | -1.244 | % | tt | -1.244 | -1.0136 | met on the schematic (stretch) |
+| Falling threshold at fuse code 0, mean and three sigma of mismatch | at least -3, at most 3 | -3.5138 | % | tt, 3sigma of 30 samples | -3.5138 | 1.3519 | missed on the schematic (stretch) |
 | Trimmed falling threshold within 2% of 2.90 V at -20, 27 and 85 C, share of 10,000 model dies | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
 | ISENSE at no load with the switch on, every mismatch die | at most 500 | 0.041208 | nA | tt sample 21 | 0.041127 | 0.041208 | met on the schematic |
 | ISENSE overshoot on a 1 to 60 mA load step and back, share of 600 uA | at most 10 | 3.405 | % | ss_cold | 0.7325 | 3.405 | met on the schematic |
 | ISENSE turning points more than 1% of 600 uA from the settled value after the load steps | at most 1 | 1 |  | tt | 0 | 1 | met on the schematic |
-| Reset release after VDD crosses the rising threshold, every mismatch die at the slowest corner | at least 50, at most 300 | 212.08 | us | ss_hot phases=1 tramp=10u sample 1 | 194.24 | 212.08 | met on the schematic |
+| Reset release after VDD crosses the rising threshold, every mismatch die at the slowest corner | at least 50, at most 300 | 212.08 | us | ss_hot phases=1 tramp=10u sample 1 | 194.23 | 212.08 | met on the schematic |
 | Brown-out, reset and release with VDDD at 0 V, then VDDD rising, checkpoints missed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Falling threshold with VDDD present against VDDD absent | at most 1 | 0.0023 | mV | ss_hot | 0 | 0.0023 | met on the schematic |
+| Falling threshold with VDDD present against VDDD absent | at most 1 | 0.0011 | mV | ff_hot | 0.0001 | 0.0011 | met on the schematic |
 | Whole macro from a 20 us power-up at the configuration's options: checkpoints missed | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | ISENSE within 10% of I_load/100 and staying there, time from EN rising into a 60 mA load | at most 100 | 85.43 | us | tt | 73.92 | 85.43 | met on the schematic |
 | Reference within 1% of final after a 100 ms supply ramp | at most 20 | 0 | us | tt tramp=100m | 0 | 0 | met on the schematic |

@@ -4,7 +4,7 @@
 
 spillway-guard is a supervisor hard macro for the 3.3 V rail of a power-management chip on IHP SG13G2. It holds a brown-out detector with power-on reset, trimmed once at 27 C to a falling threshold of 2.90 V, and a load switch of up to 60 mA that reports its own current on a pin. A 1:100 replica of the switch runs at the same drop, held there by a folded-cascode amplifier, and a PMOS cascode passes I_load/100 to ISENSE. A drop detector holds ISENSE at zero at light load, so no amplifier offset passes current there. Reset, brown-out detection and the switch work with VDDD absent.
 
-Every figure below comes from the clean clone of add607d on 2026-12-21, except the curves marked as from the model or from a make target. The comparator, divider and trim DAC (bor_core) are simulated as extracted from their layout; the other analog blocks are schematic transistors.
+Every figure below comes from the clean clone of b3b8703 on 2026-12-24, except the curves marked as from the model or from a make target. The comparator, divider and trim DAC (bor_core) are simulated as extracted from their layout; the other analog blocks are schematic transistors.
 
 ## Block diagram
 
@@ -57,16 +57,16 @@ Every figure below comes from the clean clone of add607d on 2026-12-21, except t
 
 ## Electrical characteristics
 
-Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at 3.6 V, each at -20 and 85 C, with the passives at their matching extremes) and the fixed-seed mismatch dies where the row has them; a mismatch row judged at three sigma enters as its mean less and plus three sigma. Typ is the tt value (at 27 C, or the mean of the mismatch dies). Source: clean clone of add607d on 2026-12-21.
+Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at 3.6 V, each at -20 and 85 C, with the passives at their matching extremes) and the fixed-seed mismatch dies where the row has them; a mismatch row judged at three sigma enters as its mean less and plus three sigma. Typ is the tt value (at 27 C, or the mean of the mismatch dies). Source: clean clone of b3b8703 on 2026-12-24.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Quiescent current, VDD pin | 3.3 V, 27 C, switch on, no load, ISENSE at 0 V | 6.073 | 6.073 | 6.073 | uA | extracted core, other blocks schematic |
-| Falling threshold after trim | trimmed at 27 C, -20 to 85 C, every corner and mismatch die, VDD ramped at 0.2 mV/us | 2.877 | 2.898 | 2.922 | V | extracted core, other blocks schematic |
-| Hysteresis, rising minus falling threshold | after trim, -20 to 85 C, every corner, VDD ramped at 0.2 mV/us | 77.08 | 78.62 | 80.02 | mV | extracted core, other blocks schematic |
+| Falling threshold after trim | trimmed at 27 C, -20 to 85 C, every corner and mismatch die, VDD ramped at 0.2 mV/us | 2.872 | 2.898 | 2.919 | V | extracted core, other blocks schematic |
+| Hysteresis, rising minus falling threshold | after trim, -20 to 85 C, every corner, VDD ramped at 0.2 mV/us | 77.08 | 78.63 | 80.03 | mV | extracted core, other blocks schematic |
 | Hysteresis, static | DC trip points at the trim code, 27 C, every corner | 69.09 | 69.09 | 69.2 | mV | model |
-| Falling threshold at fuse code 0, error against 2.90 V | 27 C, every corner and mismatch die | -3.356 | -1.244 | 1.221 | % | extracted core, other blocks schematic |
-| RESET_N low level | sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps | 0.00769 | 0.0111 | 0.01619 | V | extracted core, other blocks schematic |
+| Falling threshold at fuse code 0, error against 2.90 V | 27 C, every corner and mismatch die | -3.514 | -1.244 | 1.352 | % | extracted core, other blocks schematic |
+| RESET_N low level | sinking 10 uA, VDD from 1.2 V until release, 10 us and 1 ms ramps | 0.00774 | 0.01103 | 0.01625 | V | extracted core, other blocks schematic |
 | Reset delay after the rising threshold | 0 to 3.3 V ramps of 10 us and 1 ms, every corner; mismatch dies at ss_hot, 10 us ramp | 72.57 | 140.2 | 212.1 | us | extracted core, other blocks schematic |
 | Sense current error against I_load/100 | 60 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -4.325 | 0.1366 | 5.032 | % | schematic |
 | Sense current error against I_load/100 | 15 mA, ISENSE pin at 0 and 1.5 V, every corner and mismatch die | -17.68 | -0.5781 | 18.22 | % | schematic |
@@ -78,13 +78,13 @@ Min and Max span the five corners (tt at 3.3 V and 27 C; ss at 2.7 V and fast at
 | Peak gain of the bandgap loop | every corner | -10.01 | -9.407 | -8.797 | dB | schematic |
 | Trim code range left at the tighter end | 10,000 model dies a corner | 17 | 17 | 18 | LSB | model |
 | Trimmed dies within 2% of 2.90 V at -20, 27 and 85 C | 10,000 model dies a corner | 100 | 100 | 100 | % | model |
-| Untrimmed falling threshold, mean error against 2.90 V | fuse code 0, 27 C, 10,000 model dies a corner | -0.8723 | -0.8723 | -0.7019 | % | model |
+| Untrimmed falling threshold, mean error against 2.90 V | fuse code 0, 27 C, 10,000 model dies a corner | -0.8724 | -0.8724 | -0.7019 | % | model |
 | Untrimmed falling threshold, three sigma | fuse code 0, 27 C, 10,000 model dies a corner | 2.145 | 2.188 | 2.225 | % | model |
 | Trim step (LSB) at VDD | 27 C | 7.33 | 7.338 | 7.378 | mV | model |
-| Threshold noise referred to VDD | estimate from .noise over the comparator's bandwidth | 0.3093 | 0.3231 | 0.3303 | mV rms | model |
+| Threshold noise referred to VDD | estimate from .noise over the comparator's bandwidth | 0.3092 | 0.3229 | 0.3302 | mV rms | model |
 | Sense error at 60 mA, three sigma of mismatch | model, every corner | 2.018 | 3.087 | 4.267 | % | model |
 | Drop detector release | switch drop at which ISENSE turns on | 1.792 | 1.812 | 1.893 | mV | model |
-| Model against transistors, trimmed falling threshold | same code, -20, 27 and 85 C | 4.567 | 5.875 | 6.542 | mV | model |
+| Model against transistors, trimmed falling threshold | same code, -20, 27 and 85 C | 4.568 | 5.876 | 6.542 | mV | model |
 | Trim logic setup slack | slow and fast standard-cell corners, 5% derate, 10 MHz | 77.94 | 77.94 | 77.94 | ns | OpenROAD flow |
 | Trim logic hold slack | slow and fast standard-cell corners, 5% derate | 0.2218 | 0.2218 | 0.2218 | ns | OpenROAD flow |
 
