@@ -192,7 +192,7 @@ The stops of the CI run of 7a2a7fe were read again, the whole-macro decks were r
      - CI's cost: the new setting must cost no more CPU than 7a2a7fe, measured side by side, and stay under 25 minutes on 8 cores. Each of the 30 reset dies simulated the dip and the slow rise that only the nominal runs read.
      - major
      - Each reset die runs the power-up alone (its delay timed from the middle of the rising threshold's range, within 0.4 us on the 10 us ramp), and the bandgap-alone start-up decks take the largest step of the setting where they printed finer before. The stop-free setting costs 1.1 to 1.7 times reltol 5e-4 on the same decks, and three circuit attempts did not make 5e-4 stop-free, so the run costs more than 7a2a7fe: 290.4 against 215.0 CPU-minutes, 39 min 56 s against 28 min 51 s on 8 cores, so a 2-core machine as fast would not finish inside CI's 120 minutes (pending list, ci_cpu_time).
-     - .ci/run of 7a2a7fe and of add607d on clean clones, one after the other on this machine with nothing else running, user plus system time from /usr/bin/time -v (README, CI time)
+     - .ci/run of 7a2a7fe and of add607d on clean clones, one after the other on an earlier session's machine with nothing else running, user plus system time from /usr/bin/time -v (README, CI time)
    * - 28
      - After EN rises into 60 mA, VOUT is within 5% of VDD 19 to 37 us later but ISENSE reaches 90% of its final value only 75 to 86 us after EN: for about 50 us the switch carries 60 mA while ISENSE reads zero, which hides an inrush or a short on enable.
      - major

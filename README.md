@@ -49,7 +49,7 @@ The trim DAC's reference line rises with VDD and is pulled back by its 38 nA ref
 
 ## Results
 
-The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision b3b8703 on this machine on 2026-12-24 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF PASS spillway`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. Every deck ran at the solver setting below, and every run finished; the run's last line was SIGNOFF PASS for both configurations. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing.
+The table below is the specification table of `signoff/spillway.toml` from a clean clone's `.ci/run` of revision b3b8703 on this machine on 2026-12-24 (8 cores, empty HOME, exit 0). Its last line was `SIGNOFF PASS spillway`; `signoff/bor_core.toml` ended `SIGNOFF PASS bor_core` in the same run. Only `SIGNOFF PASS` is signed off; every item that failed stands in `signoff/pending`. Every deck ran at the solver setting below, and every run finished; the run's last line was SIGNOFF PASS for both configurations. The stretch row of the untrimmed spread over mismatch is missed, which gates nothing. A clean clone's `.ci/run` of 69d149b on this machine on 2026-12-24 gave the same table and the same last lines.
 
 bor_core is simulated as extracted from its layout in every row that holds it (the threshold, hysteresis, reset, quiescent, logic-supply, power-up, model and whole-circuit rows); the bandgap, reset_delay, por_logic, trim_interface and switch_sense are schematic transistors, which is why signoff words every analog status "on the schematic". The logic rows are from Verilator, Icarus and the OpenROAD flow. The model rows are the Python model's, with its parameters fitted from block simulations of the same netlists at each corner. Rows below the trim logic's are the project's own, except the stretch rows.
 
@@ -100,7 +100,7 @@ bor_core is simulated as extracted from its layout in every row that holds it (t
 
 ### CI time
 
-Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time -v` over `.ci/run`) of clean clones with an empty HOME, one after the other on this session's 8-core machine with nothing else running:
+Times are wall clock and CPU-minutes (user plus system time from `/usr/bin/time -v` over `.ci/run`) of clean clones with an empty HOME, one after the other on an earlier session's 8-core machine with nothing else running:
 
 | Revision | Wall | CPU-minutes | Solver setting | Exit | Last lines |
 |---|---|---|---|---|---|

@@ -148,5 +148,5 @@ Items still open in this revision (signoff/pending):
 | Item | Reason |
 |---|---|
 | rparasitic | tool: signoff takes the kit's cparasitic but has no Rparasitic subcircuit, so the metal of the 60 mA path is a plain resistor with Rparasitic's temperature coefficient of 3.53e-3 per K |
-| ci_cpu_time | the review asked for .ci/run at no more CPU than 7a2a7fe, measured side by side; run one after the other on this 8-core machine with nothing else running, 7a2a7fe took 215.0 CPU-minutes and 28 min 51 s, and add607d 290.4 and 39 min 56 s (1.35 times; a 2-core machine as fast would need about 145 minutes, over CI's 120); the cheapest solver setting under which no run of the population stopped is reltol 2e-4 with a 0.5 us largest step, which costs 1.1 to 1.7 times reltol 5e-4 on the same decks (design notes, Solver setting); three recorded circuit attempts to make reltol 5e-4 stop-free (filters on the low-voltage detector's trigger and on the reset delay's trip, kept, and on the detector node, not kept) each moved the stops to the next snap, and the reset dies' power-up alone and the bandgap decks' longer steps won back part of the cost (README, CI time) |
+| ci_cpu_time | the review asked for .ci/run at no more CPU than 7a2a7fe, measured side by side; run one after the other on an earlier session's 8-core machine with nothing else running, 7a2a7fe took 215.0 CPU-minutes and 28 min 51 s, and add607d 290.4 and 39 min 56 s (1.35 times; a 2-core machine as fast would need about 145 minutes, over CI's 120); the cheapest solver setting under which no run of the population stopped is reltol 2e-4 with a 0.5 us largest step, which costs 1.1 to 1.7 times reltol 5e-4 on the same decks (design notes, Solver setting); three recorded circuit attempts to make reltol 5e-4 stop-free (filters on the low-voltage detector's trigger and on the reset delay's trip, kept, and on the detector node, not kept) each moved the stops to the next snap, and the reset dies' power-up alone and the bandgap decks' longer steps won back part of the cost (README, CI time) |
 | sense_enable_fast | ISENSE settles 74 to 86 us after EN rises into 60 mA (row sense_enable, at most 100 us), because the sense cascode is held until the switch gate is at 0.6 V and the drop detector's kick runs off the same signal; ending the kick where the switch starts to conduct and dropping the hold gave 25.3 to 51.7 us with the no-load ISENSE unchanged, but one of the population's 35 switch-holding runs then stopped ngspice at reltol 2e-4 (power_up, ff_cold, 5 us print step, 326 us, the drop detector's copy-sink node), so it is not kept until that edge is mended (design notes, switch_sense) |
